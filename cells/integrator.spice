@@ -1,0 +1,66 @@
+* integrator
+
+.subckt integrator sum out vcm p0 p0b p1 p1b aze azeb az azb in inb pd BIASNETS vdd vss
+
+* amplifier
+XA pos sum out BIASNETS pd vdd vss ota
+
+* feedback capacitor, four 2 pF units
+XCF1 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF at 2 fF/um2, 62.5 mV per 50 nA packet with the other three
+XCF2 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF3 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF4 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+CBCB cb vss 0.2p $ met3 bottom plates of the array to substrate
+CBCA ca vss 0.04p
+
+* flip switches, phase 0
+XF0AN ca p0 sum vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.5 kOhm with its pfet at VCM, settles Cf well inside 1 us
+XF0AP ca p0b sum vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet for equal conductance
+XF0BN cb p0 out vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF0BP cb p0b out vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ full swing: OUT spans 0.27 to 1.43 V
+
+* flip switches, phase 1
+XF1AN ca p1 out vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF1AP ca p1b out vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF1BN cb p1 sum vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF1BP cb p1b sum vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* offset storage, top plate on the amplifier input
+XCOS pos a sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF: 0.1 mV per fC of charge left on the input
+CBA a vss 0.05p
+
+* unity feedback during AZ, resets Cf too
+XFBN out az sum vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm is enough, the loop only sees 2 pF
+XFBP out azb sum vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Cos bottom plate to SUM during AZ
+XSAN a az sum vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens while pos is already held, so its charge does not matter
+XSAP a azb sum vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Cos bottom plate to VCM while integrating
+XSIN a in vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the stored offset moves onto pos through this one
+XSIP a inb vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* amplifier input to VCM during AZ, opened first
+* The dummies take back the channel charge that the switch leaves on pos when
+* it opens; they are half its size, so the charge splits evenly between its ends.
+XSPN pos aze vcm vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two minimum widths, so that a half-size dummy exists
+XSPP pos azeb vcm vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ complementary, cancels most of the nfet's charge
+XDPN pos azeb pos vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half-size dummy
+XDPP pos aze pos vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half-size dummy
+
+* summing node to VCM in power-down
+* This keeps a reactive electrode at its operating point while the channel
+* sleeps, so the first window after wake-up starts in steady state.
+XPDI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPDJ pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSDN sum pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 60 nA through a few kOhm is well under 1 mV
+XSDP sum pdb vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wiring
+CWS sum vss 0.15p
+CWO out vss 0.1p
+CWP pos vss 0.01p
+CWD pdb vss 2f
+
+.ends integrator
