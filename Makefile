@@ -1,0 +1,35 @@
+# noniq build targets
+
+IVERILOG ?= iverilog
+VVP ?= vvp
+IVERILOG_FLAGS = -g2012 -Wall
+
+LOGIC_DIR = build/logic
+COSIM_DIR = build/cosim
+RTL = rtl/noniq_ctrl.sv
+
+.PHONY: logic cosim
+
+# Run a bench, then fail unless it exited cleanly and printed its final line
+define run_bench
+	@echo "running $(1)"
+	@{ $(VVP) -n $(LOGIC_DIR)/$(1).vvp 2>&1; echo $$? > $(LOGIC_DIR)/$(1).status; } | tee $(LOGIC_DIR)/$(1).log
+	@test "$$(cat $(LOGIC_DIR)/$(1).status)" -eq 0 || { echo "$(1) stopped with an error"; exit 1; }
+	@grep -Eq '^$(2) = [0-9]+$$' $(LOGIC_DIR)/$(1).log || { echo "$(1) ended without its final line"; exit 1; }
+endef
+
+logic: $(LOGIC_DIR)/tb_noniq_ctrl.vvp $(LOGIC_DIR)/tb_reset.vvp
+	$(call run_bench,tb_noniq_ctrl,failures)
+	$(call run_bench,tb_reset,unknown_outputs)
+
+$(LOGIC_DIR)/%.vvp: rtl/%.sv $(RTL)
+	@mkdir -p $(LOGIC_DIR)
+	@echo "compiling $*"
+	@$(IVERILOG) $(IVERILOG_FLAGS) -o $@ $(RTL) $<
+
+cosim: $(COSIM_DIR)/noniq_cosim.vvp
+
+$(COSIM_DIR)/noniq_cosim.vvp: benches/noniq_cosim.sv $(RTL)
+	@mkdir -p $(COSIM_DIR)
+	@echo "compiling noniq_cosim"
+	@$(IVERILOG) $(IVERILOG_FLAGS) -o $@ $(RTL) benches/noniq_cosim.sv

@@ -1,0 +1,31 @@
+// noniq control wrapper for d_cosim
+
+`timescale 1ns/1ps
+
+module noniq_cosim (
+  input  logic [7:0]  in_vec,
+  output logic [25:0] out_vec
+);
+
+  // Clean every input, because d_cosim passes each change through an unknown value
+  wire clk     = (in_vec[7] === 1'b1);
+  wire rst_n   = (in_vec[6] === 1'b1);
+  wire pd      = (in_vec[5] === 1'b1);
+  wire range_i = (in_vec[4] === 1'b1);
+  wire mode_i  = (in_vec[3] === 1'b1);
+  wire nper_1  = (in_vec[2] === 1'b1);
+  wire nper_0  = (in_vec[1] === 1'b1);
+  wire cmp     = (in_vec[0] === 1'b1);
+
+  logic [15:0] count;
+  logic        valid, ready, ovr, sync, pda, az, flip, up, dn, rng;
+
+  noniq_ctrl ctrl (
+    .clk(clk), .rst_n(rst_n), .pd(pd), .range_i(range_i), .mode_i(mode_i),
+    .nper_i({nper_1, nper_0}), .cmp(cmp), .count(count), .valid(valid), .ready(ready),
+    .ovr(ovr), .sync(sync), .pda(pda), .az(az), .flip(flip), .up(up), .dn(dn), .rng(rng)
+  );
+
+  assign out_vec = {pda, az, flip, up, dn, rng, valid, ready, ovr, sync, count};
+
+endmodule
