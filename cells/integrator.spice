@@ -1,9 +1,9 @@
 * integrator
 
-.subckt integrator sum out vcm p0 p0b p1 p1b aze azeb az azb in inb pd BIASNETS vdd vss
+.subckt integrator sum out vcm p0 p0b p1 p1b aze azeb az azb in inb pd ptail nbias ncas pcas vdd vss
 
 * amplifier
-XA pos sum out BIASNETS pd vdd vss ota
+XA pos sum out ptail nbias ncas pcas pd vdd vss ota
 
 * feedback capacitor, four 2 pF units
 XCF1 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF at 2 fF/um2, 62.5 mV per 50 nA packet with the other three

@@ -1,0 +1,61 @@
+* channel bench body
+
+* timing
+.param tclk = 10u
+.param tfirst = {tpd + 3u}
+.param t0 = {tfirst + 14*tclk}
+.param twin = {256*tclk}
+.param tread = {t0 + twin + tclk/2}
+.param tstop = {t0 + twin + tclk}
+
+* supplies
+VDDA vdda 0 {vdd}
+VDDB vddb 0 {vdd}
+VCMS vcms 0 {vcm}
+RVCM vcms vcm 100
+
+* bias and reference currents, bench sources with a finite output resistance
+IBIAS vddb ibias 1u
+RBIAS vddb ibias 1g
+IREF vddb iref 50n
+RREF vddb iref 1g
+
+* clock: rising edges at k*tclk, falling edges at k*tclk + tclk/2
+VCKI cki 0 PULSE({vdd} 0 0 2n 2n {tclk/2-2n} {tclk})
+XCKN clk cki vss vddb sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCKP clk cki vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VSS vss 0 0
+
+* control inputs through kit inverters
+VRSTI rsti 0 PULSE({vdd} 0 1u 2n 2n 1 2)
+VPDI pdi 0 PULSE(0 {vdd} {tpd} 2n 2n 1 2)
+VRNGI rngi 0 {vdd*(1-range)}
+VMODI modi 0 {vdd*(1-mode)}
+VNP1I np1i 0 {vdd*(1-floor(nper/2))}
+VNP0I np0i 0 {vdd*(1-nper+2*floor(nper/2))}
+XIRST rst_n rsti vddb vss bench_inv
+XIPD pd pdi vddb vss bench_inv
+XIRNG range rngi vddb vss bench_inv
+XIMOD mode_in modi vddb vss bench_inv
+XINP1 nper1 np1i vddb vss bench_inv
+XINP0 nper0 np0i vddb vss bench_inv
+
+.subckt bench_inv y a vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+C1 y vss 5f
+.ends bench_inv
+
+* conversion logic, co-simulated
+AIN [clk rst_n pd range mode_in nper1 nper0 cmp] [dclk drst dpd drng dmod dnp1 dnp0 dcmp] adcb
+.model adcb adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p
+ALOGIC [dclk drst dpd drng dmod dnp1 dnp0 dcmp] [dpda daz dflip dup ddn drngl dvalid dready dovr dsync
++ dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/noniq_cosim.vvp"]
+AOUT [dpda daz dflip dup ddn drngl dvalid dready dovr dsync
++ dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
++ [pda az flip up dn rngl valid ready ovr sync c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] dacb
+.model dacb dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+
+* the channel
+XDUT vdda vss vcm in ibias iref clk pda az flip up dn rngl cmp noniq

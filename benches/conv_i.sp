@@ -1,0 +1,19 @@
+* conv_i: one real window, 200 kOhm at 12 mV, from power-down
+.option num_threads=1
+.param mode = 0
+.param range = 0
+.param nper = 0
+.param tpd = 12u
+
+* electrode, excitation following SYNC from the first window on
+VEXC exc 0 SIN({vcm} 12m 390.625 {t0})
+RE exc in 200k
+
+.include $ROOT/cells/integrator.spice
+.include $ROOT/cells/noniq.spice
+.include $ROOT/benches/channel.inc
+.include $ROOT/benches/conv.inc
+
+* figures
+.meas tran real_count param='count + 1e6*(1 - valid)'
+.end

@@ -1,0 +1,44 @@
+* offset: integrator offset before and after correction, IN open
+.option num_threads=1
+.param tclk = 10u
+.param taz = {8*tclk}
+
+* supplies
+VDDA vdda 0 {vdd}
+VDDB vddb 0 {vdd}
+VSS vss 0 0
+VCMS vcms 0 {vcm}
+RVCM vcms vcm 100
+IBIAS vddb ibias 1u
+RBIAS vddb ibias 1g
+
+* controls through kit inverters: AZ for 8 clocks, then integrating
+VAZI azin 0 PULSE(0 {vdd} {taz} 2n 2n 1 2)
+VFLI flin 0 {vdd}
+VPDI pdin 0 {vdd}
+XIAZ az azin vddb vss offset_inv
+XIFL flip flin vddb vss offset_inv
+XIPD pd pdin vddb vss offset_inv
+
+.subckt offset_inv y a vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+C1 y vss 5f
+.ends offset_inv
+
+* integrator with its phases, the comparator input as the output load
+XBIAS ibias icmp ptail nbias ncas pcas pd vdda vss bias
+XCLK flip az pd p0 p0b p1 p1b aze azeb azs azsb ins insb vdda vss clkgen
+XI sum out vcm p0 p0b p1 p1b aze azeb azs azsb ins insb pd ptail nbias ncas pcas vdda vss integrator
+XCMP out vcm vss pd icmp cmp vdda vss comparator
+.include $ROOT/cells/integrator.spice
+
+* figures
+.meas tran os_az avg par('v(sum)-v(vcm)') from={taz-2*tclk} to={taz-100n}
+.meas tran os_int avg par('v(sum)-v(vcm)') from={taz+200n} to={taz+3*tclk}
+.meas tran uncorrected_mv param='os_az*1e3'
+.meas tran corrected_mv param='os_int*1e3'
+
+.tran 10n {taz+3*tclk} 0 50n
+.save v(sum) v(vcm) v(out)
+.end

@@ -1,0 +1,25 @@
+* pd: the channel held in power-down, analog supply current
+.option num_threads=1
+.param mode = 0
+.param range = 0
+.param nper = 0
+.param tpd = 1
+
+* electrode at rest
+VEXC exc 0 {vcm}
+RE exc in 200k
+
+.include $ROOT/cells/integrator.spice
+.include $ROOT/cells/noniq.spice
+.include $ROOT/benches/channel.inc
+
+* figures
+* The clock runs, so every latch in the channel has been clocked into its
+* power-down state before the current is averaged.
+.meas tran pda_level find v(pda) at=50u
+.meas tran idd_avg avg i(VDDA) from=50u to=100u
+.meas tran idd_na param='-idd_avg*1e9 + 1e6*(1 - pda_level/vdd)'
+
+.tran 20n 100u 0 100n
+.save v(pda) i(VDDA)
+.end

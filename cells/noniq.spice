@@ -1,0 +1,46 @@
+* noniq channel
+
+.subckt noniq vdd vss vcm in ibias iref clk pda az flip up dn rng cmp
+
+* logic drivers
+* Each control from the logic reaches the analog blocks through two inverters,
+* as from a standard cell, so every block sees real edges and a real drive.
+XDPD1 pdm pda vdd vss noniq_buf1
+XDPD2 pd pdm vdd vss noniq_buf1
+XDAZ1 azm az vdd vss noniq_buf1
+XDAZ2 azi azm vdd vss noniq_buf1
+XDFL1 flm flip vdd vss noniq_buf1
+XDFL2 fli flm vdd vss noniq_buf1
+XDUP1 upm up vdd vss noniq_buf1
+XDUP2 upi upm vdd vss noniq_buf1
+XDDN1 dnm dn vdd vss noniq_buf1
+XDDN2 dni dnm vdd vss noniq_buf1
+XDRG1 rgm rng vdd vss noniq_buf1
+XDRG2 rgi rgm vdd vss noniq_buf1
+
+* comparator clock
+XDCK1 ckm clk vdd vss noniq_buf1
+XDCK2 cki ckm vdd vss noniq_buf1
+
+* blocks
+XBIAS ibias icmp ptail nbias ncas pcas pd vdd vss bias
+XINT in out vcm p0 p0b p1 p1b aze azeb azs azsb ins insb pd ptail nbias ncas pcas vdd vss integrator
+XCLK fli azi pd p0 p0b p1 p1b aze azeb azs azsb ins insb vdd vss clkgen
+XCMP out vcm cki pd icmp cmp vdd vss comparator
+XREF iref in vcm upi dni rgi pd vdd vss refsrc
+
+* wiring
+CWP0 p0 vss 10f
+CWP1 p1 vss 10f
+CWAZ azs vss 10f
+CWIN ins vss 5f
+CWCK cki vss 10f
+CWPD pd vss 20f
+
+.ends noniq
+
+.subckt noniq_buf1 y a vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, loads are a few tens of fF
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet for balanced edges
+CW y vss 2f
+.ends noniq_buf1

@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again by a second reading of the
+plan and the specification. Each finding below gives the case that failed, how much it
+mattered, what was changed, and the test or run in this repository that covers it. The
+figures quoted for the coverage are in the README's table of results.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Adding phi times the decision gives -196 for +60 nA in phase, because an UP packet is
+       what cancels a positive input current.
+     - Blocks the count rows
+     - The counter adds +phi for a DN packet and -phi for an UP packet.
+     - Logic bench (+60 nA in phase reads +196, a 22 deg lead reads +72), ``conv_i`` at every
+       corner.
+   * - DR-2
+     - A decision drove the next clock's packet but was weighted with its own clock's flip
+       phase, and flips shared the decision edge. In quadrature the count was off by 2 to 6.
+     - Blocks ``imag_count``
+     - Comparator strobed on the rising edge; decision, packet, FLIP, window edges and the end
+       of AZ all change on the falling edge. Each packet is weighted by its own flip phase.
+     - Logic bench (40 and 60 nA in quadrature, sine shifted by -0.3, 0 and +0.3 clock, within
+       2 counts), the planted logic fault, ``conv_q`` at every corner.
+   * - DR-3
+     - OVR after 24 equal decisions fired from 47 nA, inside the linear range.
+     - Function
+     - OVR after 112 equal decisions, documented as a gross-overrange flag.
+     - Logic bench (47, 50 and 60 nA clear in both modes, 300 nA sets it), ``conv_i`` prints
+       ``ovr``.
+   * - DR-4
+     - The swing budget left out the late step near the current peak, so the output reaches
+       0.28 V at ff_hot, where the finite-gain error grows fast.
+     - Margin
+     - Half-clock latency; OTA gain of 80 dB from 0.3 to 1.4 V and 70 dB from 0.27 to 1.43 V.
+     - ``ota_gain`` bench at every corner, ``conv_i`` prints ``out_min`` and ``out_max``.
+   * - DR-5
+     - At 60 nA over 64 periods every error is a gain error, and the allocations added up to
+       1.5% of a 1% limit.
+     - Blocks ``count_error``
+     - Packet within 0.3% of IREF at every corner and range, finite gain 0.3%, injection 0.1%.
+     - ``ref`` bench at every corner. The model's ``count_error_ratio`` is not built yet.
+   * - DR-6
+     - An excitation that starts with SYNC carries a reactive load's start transient into the
+       first window (-12.9% on the series-parallel load).
+     - Function on reactive loads
+     - Two ways of use are documented; the ``conv_rc`` benches use a running excitation.
+     - ``conv_rc_i`` and ``conv_rc_q`` at tt. The first-window error against the time constant
+       belongs to the model, not built yet.
+   * - DR-7
+     - RANGE went straight to the reference, so a change mid-window mixed units.
+     - Function
+     - RANGE is latched with MODE and NPER at the start of AZ.
+     - Logic bench (RANGE toggled mid-window reads 34 or 130, never a mix), ``ref`` bench
+       range settling.
+   * - DR-8
+     - The signal current returns through VCM's source impedance, which sits in series with
+       the electrode.
+     - Margin
+     - VCM must come from 100 Ohm or less; benches feed it through 100 Ohm.
+     - Every channel bench feeds VCM through 100 Ohm. The 1 kOhm comparison run is not made
+       yet.
+   * - DR-9
+     - The reactive-load bench ran two windows in one simulation and was the longest run.
+     - CI time
+     - ``conv_rc`` split into two benches of one window each.
+     - The whole sign-off run in CI, with each bench's time in its log.
