@@ -8,7 +8,11 @@ LOGIC_DIR = build/logic
 COSIM_DIR = build/cosim
 RTL = rtl/noniq_ctrl.sv
 
-.PHONY: logic cosim
+PYTHON ?= python3
+
+.PHONY: all setup test convert signoff logic cosim clean
+
+all: cosim
 
 # Run a bench, then fail unless it exited cleanly and printed its final line
 define run_bench
@@ -33,3 +37,26 @@ $(COSIM_DIR)/noniq_cosim.vvp: benches/noniq_cosim.sv $(RTL)
 	@mkdir -p $(COSIM_DIR)
 	@echo "compiling noniq_cosim"
 	@$(IVERILOG) $(IVERILOG_FLAGS) -o $@ $(RTL) benches/noniq_cosim.sv
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@mkdir -p build
+	@echo "installing Python packages"
+	@$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# Run the measurement-code tests and the logic benches
+test: setup cosim
+	$(PYTHON) -m pytest -q tests
+	@$(MAKE) -s logic
+
+# Convert at the typical corner and print the counts against ideal
+convert: setup cosim
+	$(PYTHON) tools/convert.py
+
+signoff: setup cosim
+	signoff run signoff/noniq.toml
+
+clean:
+	rm -rf build

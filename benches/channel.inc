@@ -22,7 +22,7 @@ RREF vddb iref 1g
 
 * clock: rising edges at k*tclk, falling edges at k*tclk + tclk/2
 VCKI cki 0 PULSE({vdd} 0 0 2n 2n {tclk/2-2n} {tclk})
-XCKN clk cki vss vddb sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCKN clk cki vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCKP clk cki vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VSS vss 0 0
 

@@ -14,32 +14,32 @@ CBCB cb vss 0.2p $ met3 bottom plates of the array to substrate
 CBCA ca vss 0.04p
 
 * flip switches, phase 0
-XF0AN ca p0 sum vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.5 kOhm with its pfet at VCM, settles Cf well inside 1 us
-XF0AP ca p0b sum vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet for equal conductance
-XF0BN cb p0 out vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF0BP cb p0b out vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ full swing: OUT spans 0.27 to 1.43 V
+XF0AN ca p0 sum vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 11 kOhm at ss_cold: Cf settles in 0.1 us, far inside the half clock
+XF0AP ca p0b sum vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet for equal conductance
+XF0BN cb p0 out vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF0BP cb p0b out vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ full swing: OUT spans 0.27 to 1.43 V
 
 * flip switches, phase 1
-XF1AN ca p1 out vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF1AP ca p1b out vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XF1BN cb p1 sum vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF1BP cb p1b sum vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF1AN ca p1 out vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF1AP ca p1b out vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XF1BN cb p1 sum vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF1BP cb p1b sum vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * offset storage, top plate on the amplifier input
 XCOS pos a sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF: 0.1 mV per fC of charge left on the input
 CBA a vss 0.05p
 
 * unity feedback during AZ, resets Cf too
-XFBN out az sum vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm is enough, the loop only sees 2 pF
-XFBP out azb sum vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFBN out az sum vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 kOhm at ss_cold with 0.85 V across it; the AZ loop's phase margin needs it
+XFBP out azb sum vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Cos bottom plate to SUM during AZ
-XSAN a az sum vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens while pos is already held, so its charge does not matter
-XSAP a azb sum vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSAN a az sum vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens while pos is already held, so its charge does not matter
+XSAP a azb sum vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Cos bottom plate to VCM while integrating
-XSIN a in vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the stored offset moves onto pos through this one
-XSIP a inb vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSIN a in vcm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the stored offset moves onto pos through this one
+XSIP a inb vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * amplifier input to VCM during AZ, opened first
 * The dummies take back the channel charge that the switch leaves on pos when
@@ -52,8 +52,8 @@ XDPP pos aze pos vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.
 * summing node to VCM in power-down
 * This keeps a reactive electrode at its operating point while the channel
 * sleeps, so the first window after wake-up starts in steady state.
-XPDI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPDJ pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPDI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long for low leakage in power-down
+XPDJ pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSDN sum pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 60 nA through a few kOhm is well under 1 mV
 XSDP sum pdb vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

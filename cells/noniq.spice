@@ -18,9 +18,9 @@ XDDN2 dni dnm vdd vss noniq_buf1
 XDRG1 rgm rng vdd vss noniq_buf1
 XDRG2 rgi rgm vdd vss noniq_buf1
 
-* comparator clock
+* comparator clock, stopped in power-down
 XDCK1 ckm clk vdd vss noniq_buf1
-XDCK2 cki ckm vdd vss noniq_buf1
+XDCK2 cki ckm pd vdd vss noniq_nor2
 
 * blocks
 XBIAS ibias icmp ptail nbias ncas pcas pd vdd vss bias
@@ -40,7 +40,16 @@ CWPD pd vss 20f
 .ends noniq
 
 .subckt noniq_buf1 y a vdd vss
-XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, loads are a few tens of fF
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet for balanced edges
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 cuts the off current at ff_hot to well under 1 nA; edges stay near 1 ns
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet for balanced edges
 CW y vss 2f
 .ends noniq_buf1
+
+.subckt noniq_nor2 y a b vdd vss
+XNA y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage, as in noniq_buf1
+XNB y b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPA m a vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series, so twice the inverter's pfet
+XPB y b m vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+CW y vss 2f
+CM m vss 1f
+.ends noniq_nor2

@@ -1,6 +1,7 @@
 # Ideal counts and phasors
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -91,3 +92,11 @@ def test_bad_settings_are_refused():
         ideal.ideal_count(60e-9, iref=0)
     with pytest.raises(ValueError):
         ideal.load_current(12e-3, 0)
+
+
+def test_committed_initial_conditions_match_the_generator(tmp_path):
+    # the channel benches put phase 0 of the first window at 155 us
+    out = tmp_path / "rc_ic.inc"
+    ideal.write_rc_ic(str(out), 12e-3, 500e3, 10e6, 2e-9, 155e-6, "xe", "in")
+    committed = (Path(__file__).resolve().parent.parent / "benches" / "rc_ic.inc").read_text()
+    assert out.read_text() == committed

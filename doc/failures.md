@@ -1,0 +1,25 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix.
+
+## Offset-sampling loop short of phase margin at ss_cold
+The unity-feedback loop during AZ had 64 deg in the worst of 10 mismatch samples at ss_cold,
+below the plan's 65 deg. The cause was the feedback switch from OUT to SUM (nfet 1 um, pfet
+2 um), which is 61 kOhm at ss_cold with 0.85 V on both sides and adds a pole with the 2 pF of Cos.
+The AZ switches were widened to 4 and 8 um (15 kOhm), and the flip switches likewise. The
+worst corner is now 78.7 deg (`loop` at ss_cold, schematic).
+
+## Reactive-load bench started from the wrong state
+`conv_rc_i` read 58 counts against 66.70, the figure of a fresh start. The generated `.ic` set
+only the node between the series resistor and the 2 nF capacitor. At the operating point the
+logic's outputs read 0, so the channel was awake and IN sat 4 mV away from where power-down
+holds it, and the capacitor started near 0 V. The generator now sets both ends of the
+capacitor (benches/rc_ic.inc, from model/ideal.py).
+
+## Power-down current of 15 uA, then 150 nA
+The first `pd` run at ff_hot drew 15 uA. The bench's clock inverter had its nfet body on the
+bench supply, so the clock pin never went fully low and the channel's clock buffer conducted
+through. With the body on vss the figure fell to 150 nA, of which 130 nA was the top cell's
+minimum-length logic buffers (about 9 nA each at ff_hot) and the comparator clock, which still
+toggled in power-down. The buffers now use L = 0.5 um and a NOR gate stops the comparator clock
+in power-down: 3.9 nA at ff_hot.
