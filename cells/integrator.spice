@@ -42,20 +42,19 @@ XSIN a in vcm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 XSIP a inb vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * amplifier input to VCM during AZ, opened first
-* The dummies take back the channel charge that the switch leaves on pos when
-* it opens; they are half its size, so the charge splits evenly between its ends.
-XSPN pos aze vcm vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two minimum widths, so that a half-size dummy exists
-XSPP pos azeb vcm vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ complementary, cancels most of the nfet's charge
-XDPN pos azeb pos vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half-size dummy
-XDPP pos aze pos vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half-size dummy
+* Nothing else touches pos, so its leakage sets the drift of the stored offset
+* over a 64-period window. The nfet junction leaks out and the pfet junction in;
+* their drains are drawn so that the two match at 70 C and nearly cancel below.
+XSPN pos aze vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size: 0.1 fC of charge left on pos, 71 fA of junction leakage at 70 C
+XSPP pos azeb vcm vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.136 as=0.12 pd=1.49 ps=1.42 $ drain 0.03 um longer, so its junction leaks the nfet's 71 fA back in
 
 * summing node to VCM in power-down
 * This keeps a reactive electrode at its operating point while the channel
 * sleeps, so the first window after wake-up starts in steady state.
 XPDI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long for low leakage in power-down
 XPDJ pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSDN sum pd vcm vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 60 nA through a few kOhm is well under 1 mV
-XSDP sum pdb vcm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSDN sum pd vcm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 kOhm at ss_cold: 24 nA of load current leaves IN within 0.4 mV of VCM
+XSDP sum pdb vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wiring
 CWS sum vss 0.15p

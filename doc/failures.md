@@ -23,3 +23,14 @@ through. With the body on vss the figure fell to 150 nA, of which 130 nA was the
 minimum-length logic buffers (about 9 nA each at ff_hot) and the comparator clock, which still
 toggled in power-down. The buffers now use L = 0.5 um and a NOR gate stops the comparator clock
 in power-down: 3.9 nA at ff_hot.
+
+## Stored offset drifting through its switch's junctions
+The `hold` bench pins the held amplifier input 15 mV below VCM and reads the current that
+would move it. The first reading, 0.68 pA at ff_hot, was mostly the simulator's 1 pS gmin
+across each junction; the bench now sets gmin to 1e-18 S. The real leakage was then 80 fA at
+ff_hot, or 6 mV of drift over a 64-period window, against a budget of 0.1 mV (0.64 count on
+200 kOhm). Tying the switch bodies to VCM made it worse (17 mV), because a junction near
+zero bias passes Is times the stored offset over the thermal voltage. The fix keeps the bodies
+at the rails, drops the half-size dummies, and draws the pfet drain 0.03 um longer so that its
+junction leakage matches the nfet's at 70 C: -0.02 mV at ff_hot. The corrected offset stays at
+0.17 mV (3 sigma, tt) without the dummies.
