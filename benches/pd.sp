@@ -5,8 +5,8 @@
 .param nper = 0
 .param tpd = 1
 
-* electrode at rest
-VEXC exc 0 {vcm}
+* electrode, excitation running
+VEXC exc 0 SIN({vcm} 12m 390.625 0)
 RE exc in 200k
 
 .include $ROOT/cells/integrator.spice
@@ -19,7 +19,10 @@ RE exc in 200k
 .meas tran pda_level find v(pda) at=50u
 .meas tran idd_avg avg i(VDDA) from=50u to=100u
 .meas tran idd_na param='-idd_avg*1e9 + 1e6*(1 - pda_level/vdd)'
+.meas tran in_low min par('v(in)-v(vcm)') from=50u to=100u
+.meas tran in_high max par('v(in)-v(vcm)') from=50u to=100u
+.meas tran in_hold_mv param='max(abs(in_low), abs(in_high))*1e3 + 1e6*(1 - pda_level/vdd)'
 
 .tran 20n 100u 0 100n
-.save v(pda) i(VDDA)
+.save v(pda) i(VDDA) v(in) v(vcm)
 .end
