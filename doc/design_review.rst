@@ -76,3 +76,53 @@ First review
      - CI time
      - ``conv_rc`` split into two benches of one window each.
      - The whole sign-off run in CI, with each bench's time in its log.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found four more cases. Each was run on
+the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With IN on open switches in power-down, a reactive load rests at 0 V and is far from
+       steady state when PD is released 14 clocks before phase 0 (about 12% low in the first
+       window). The ``conv_rc`` benches hid it by setting the steady state with ``.ic``.
+     - Function on reactive loads
+     - IN is tied to VCM through a switch in power-down and reset, so the load stays at its
+       operating point and the benches' ``.ic`` is the state the chip holds.
+     - ``pd`` bench row ``pd_in_hold`` (IN within 0.5 mV of VCM with 60 nA flowing, every
+       corner); ``conv_rc_i`` and ``conv_rc_q`` start in power-down with the excitation
+       running.
+   * - 2
+     - The stored offset floats for 164 ms at 64 periods, and 12 fA on 2 pF moves it by 1 mV,
+       which on 200 kOhm adds 6.4 counts. No bench looked at the drift.
+     - Accuracy on long windows
+     - The held node carries only a minimum-size switch whose nfet and pfet drain junctions
+       are drawn to leak equally at 70 C; the drift is budgeted at 0.1 mV over 164 ms.
+     - ``hold`` bench row ``hold_droop`` (every corner, at a 15 mV stored offset). The model's
+       drift term waits for the model.
+   * - 3
+     - The plan left the idle period between windows open. Sending both sources to the dump
+       node there lets the electrode current saturate the integrator, and a reactive load then
+       starts every later window with a new transient.
+     - Function on later windows
+     - The loop keeps running through the idle period, packets uncounted, with FLIP following
+       the selected phase, so SUM stays at VCM.
+     - Logic bench (three windows in a row read the same). A second transistor window on the
+       reactive load is not run yet.
+   * - 4
+     - The model took only the nominal packet charge, so the average error of the UP and DN
+       sources against IREF, a gain error, never reached the count-error row.
+     - Blocks ``count_error``
+     - The reference sources are sized for matching, and the 3-sigma error of the average
+       packet from a mismatch run of the ``ref`` bench at ss_cold is to be fed to the model.
+     - Not built yet: the model is pending.
