@@ -1,0 +1,102 @@
+# noniq
+
+noniq is one channel of a wearable bioimpedance chip, built as a hard macro on the SKY130
+1.8 V devices. It turns the current of a skin or tissue electrode pair, excited at 390.6 Hz,
+into 16-bit real and imaginary counts, from 40 pA to 60 nA amplitude. It runs from 1.7 to
+1.9 V and 0 to 70 C, and sleeps between measurements behind a power-down pin.
+
+The converter is a synchronous voltage-to-frequency converter around a multiplying
+integrator. The feedback capacitor is flipped by a square wave in phase or in quadrature
+with the excitation. Every clock, a comparator decision steers a 50 nA (or 12.5 nA) packet
+into the summing node to hold the integrator at VCM, and an up/down counter weights each
+packet by the square wave. The clock is 100 kHz, 256 clocks per excitation period.
+
+```
+ excitation --- Z --+ IN (virtual ground at VCM)
+                    |          +-- Cf = 4 x 2 pF MIM, flipped by FLIP ---+
+  refsrc +-Iref ----+-- SUM ---+ -                                        |
+  (50 or 12.5 nA)   |   VCM -Cos-+ +   ota: folded cascode, PMOS input  OUT +--> comparator --> CMP
+                    |          +------------------------------------------+    (preamp, StrongARM)
+  UP/DN steering <---- logic (rtl/noniq_ctrl.sv) <------------------------------ CMP, CLK 100 kHz
+  clkgen gives non-overlapping FLIP and AZ phases; the OTA offset is stored on Cos before each window
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the tools of this machine kind: ngspice 45 with d_cosim, Icarus Verilog 13, the
+SKY130 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off
+command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`.
+
+Run one conversion at the typical corner and print the counts against ideal (about ten
+minutes):
+
+    make convert
+
+Run the tests (measurement code and the logic benches):
+
+    make test
+
+Both commands install the Python packages and build the co-simulated logic first. CI runs
+`make test` and then `signoff run signoff/noniq.toml`, whole (`.ci/run`).
+
+## Ports
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V, analog blocks and logic |
+| VCM | input | 0.85 V from 100 Ohm or less at 390 Hz; virtual ground and dump node |
+| IN | analog | summing node, where the electrode connects |
+| IBIAS | input | 1 uA into the macro |
+| IREF | input | 50 nA into the macro, the packet reference |
+| CLK | input | 100 kHz conversion clock |
+| RST_N | input | asynchronous reset, active low |
+| PD | input | asynchronous power-down, high to sleep |
+| RANGE | input | 0 for 50 nA packets, 1 for 12.5 nA; latched at the start of AZ |
+| MODE | input | 0 real, 1 imaginary; latched at the start of AZ |
+| NPER[1:0] | input | 1, 4, 16 or 64 periods a window; latched at the start of AZ |
+| COUNT[15:0] | output | two's complement result of the last window |
+| VALID | output | high for one clock when COUNT is updated |
+| READY | output | high from the first window on |
+| OVR | output | with VALID: one decision repeated for 112 clocks, gross overrange |
+| SYNC | output | high on phases 0 to 127, the excitation's in-phase square wave |
+
+A count is (2/pi) x 256 x N x Re{I} / Iref for a window of N periods (Im{I} in mode 1). It is
+positive for a current in phase with SYNC, or leading it. Because every clock carries a packet,
+counts of a window are always even.
+
+## Operation
+
+From PD falling, the logic takes 2 clocks to synchronise, holds the integrator in reset for 4
+clocks and samples the offset for 8, then starts the first window at phase 0, 14 clocks after
+the first falling CLK edge that sees PD low. Windows then repeat, each followed by one idle
+period whose last 8 clocks sample the offset again. The loop keeps running, uncounted, through
+the idle period, so the summing node never leaves VCM.
+
+You can run the excitation from SYNC, which suits resistive loads, or keep it running and
+release PD 14 clocks before its phase 0, which gives a reactive load its steady state from the
+first window. In power-down and reset IN is tied to VCM, so a reactive load keeps its operating
+point while the channel sleeps.
+
+Power-down or reset in a window drops that window: COUNT goes to 0 and VALID stays low. A
+change of RANGE, MODE or NPER takes effect at the next offset sampling. A clock that
+stops inside a window is not flagged yet: the logic freezes with the last packet flowing, and
+the count of that window is wrong unless OVR catches the recovery. This is open in
+`signoff/pending`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one block a file: bias, ota, integrator, comparator, refsrc, clkgen and the top cell noniq |
+| rtl/ | the conversion logic and its Icarus benches |
+| benches/ | ngspice decks, one per row or block figure, and the d_cosim wrapper |
+| model/ | ideal counts, phasors and the benches' initial conditions |
+| tools/ | gm/ID tables, the conversion command |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest for the measurement code, planted faults |
+| doc/ | design review, design failures |
