@@ -14,11 +14,11 @@ VDDB vddb 0 {vdd}
 VCMS vcms 0 {vcm}
 RVCM vcms vcm 100
 
-* bias and reference currents, bench sources with a finite output resistance
+* bias and reference currents, bench sources with the output resistance of a cascode
 IBIAS vddb ibias 1u
 RBIAS vddb ibias 1g
 IREF vddb iref 50n
-RREF vddb iref 1g
+RREF vddb iref 1t
 
 * clock: rising edges at k*tclk, falling edges at k*tclk + tclk/2
 VCKI cki 0 PULSE({vdd} 0 0 2n 2n {tclk/2-2n} {tclk})
