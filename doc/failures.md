@@ -34,3 +34,9 @@ zero bias passes Is times the stored offset over the thermal voltage. The fix ke
 at the rails, drops the half-size dummies, and draws the pfet drain 0.03 um longer so that its
 junction leakage matches the nfet's at 70 C: -0.02 mV at ff_hot. The corrected offset stays at
 0.17 mV (3 sigma, tt) without the dummies.
+
+## Real count 2.8% low at ss_cold
+`conv_i` read 190, 194 and 192 at ss_cold, tt and ff_hot against 195.57. The bench's IREF was
+an ideal 50 nA source with 1 GOhm across it from the bench supply, so about 1 nA more than
+50 nA reached the reference (2%). With the output resistance of a cascode (1 TOhm) both tt
+and ss_cold read 196.
