@@ -30,6 +30,6 @@
 .meas tran idd_avg avg i(VDDA) from={t0} to={t0+twin}
 .meas tran active_uw param='-idd_avg*vdd*1e6'
 
-.tran 20n {tstop} 0 100n
+.tran 20n {tstop} 0 1u
 .save v(ready) v(pd) v(valid) v(ovr) v(xdut.out) i(VDDA)
 + v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
