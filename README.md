@@ -23,7 +23,47 @@ packet by the square wave. The clock is 100 kHz, 256 clocks per excitation perio
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the transistor schematics (no layout is drawn yet), simulated by
+`signoff run signoff/noniq.toml` in the CI run of commit 86c9985 on a clean clone
+(`build/signoff/noniq/spec/values.csv`). The model, the flow and the layout are not built yet;
+their rows are open in `signoff/pending`.
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| real count, 200 kOhm at 12 mV, one period (ideal 195.57) | 187.8 to 203.3 | 196 | 196 | 196 | schematic, `conv_i` |
+| imaginary count, same input | -3 to 3 | 0 | 0 | 0 | schematic, `conv_q` |
+| real count, 500 kOhm + (10 MOhm \|\| 2 nF) (ideal 66.70) | 64.1 to 69.3 | 68 | | | schematic, `conv_rc_i` |
+| imaginary count, same load (ideal 26.94) | 24.0 to 29.9 | 28 | | | schematic, `conv_rc_q` |
+| offset after correction, 3 sigma of 40, mV | -0.5 to 0.5 | -0.17 | -0.16 | | schematic, `offset` |
+| offset before correction, 3 sigma of 40, mV | reported | -14.9 | -16.3 | | schematic, `offset` |
+| active power, uW | 200 or less | 75.4 | | | schematic, `conv_i` |
+| power-down current, nA | 100 or less | | | 3.9 | schematic, `pd` |
+| wake-up, us | 200 or less | 143 | 143 | 143 | schematic, `conv_i` |
+| loop phase margin, deg | 60 or more | 92.0 | 78.7 | 94.4 | schematic, `loop` |
+| logic bench failures | 0 | 0 | | | Icarus, `logic` |
+| unknown outputs after reset | 0 | 0 | | | Icarus, `logic` |
+| count error over 40 pA to 60 nA, 64 periods | ratio 1 or less | | open | | model, not built |
+| model against transistors, counts | 2 or less | open | | | model, not built |
+| flow violations and slack | 0 | open | | | flow, not built |
+
+The project's own rows, from the same run:
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| stored-offset drift over 164 ms, mV | -0.1 to 0.1 | 0.002 | 0.001 | -0.021 | schematic, `hold` |
+| IN less VCM in power-down with 60 nA flowing, mV | 0.5 or less | 0.02 | 0.12 | 0.01 | schematic, `pd` |
+| OTA gain, OUT from 0.3 to 1.4 V, dB | 80 or more | 91.8 | 88.4 | 88.2 | schematic, `ota_gain` |
+| OTA gain, OUT from 0.27 to 1.43 V, dB | 70 or more | 87.2 | 84.8 | 82.3 | schematic, `ota_gain` |
+| UP and DN packets against IREF, both ranges, worst % | -0.3 to 0.3 | 0.098 | 0.109 | 0.095 | schematic, `ref` |
+| range settling, us | 80 or less | 10 | 10 | 10 | schematic, `ref` |
+| comparator wrong decisions | 0 | 0 | 0 | 0 | schematic, `cmp` |
+| least phase gap, ns | 0.5 or more | 4.5 | 5.9 | 3.6 | schematic, `clkgen` |
+| AZ input switch lead, ns | 0.5 or more | 4.5 | 6.0 | 3.6 | schematic, `clkgen` |
+
+Both planted faults (the Cos switches' AZ phases exchanged, and a packet weighted by the flip
+phase of the clock before) turn a passing row into a failing one in the same run. With
+mismatch, the average packet is 4.69% from IREF at 3 sigma (40 samples of `ref` at tt), far
+outside the 0.3% that the count-error row needs; a gain trim is open in `signoff/pending`.
 
 ## Getting started
 
