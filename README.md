@@ -62,8 +62,9 @@ The project's own rows, from the same run:
 
 Both planted faults (the Cos switches' AZ phases exchanged, and a packet weighted by the flip
 phase of the clock before) turn a passing row into a failing one in the same run. With
-mismatch, the average packet is 4.69% from IREF at 3 sigma (40 samples of `ref` at tt), far
-outside the 0.3% that the count-error row needs; a gain trim is open in `signoff/pending`.
+mismatch, the average packet is 4.69% from IREF at 3 sigma (a 40-sample mismatch run of the
+`ref` bench at tt, made outside CI), far outside the 0.3% that the count-error row needs; a gain
+trim is open in `signoff/pending`.
 
 ## Getting started
 
