@@ -10,7 +10,7 @@ RTL = rtl/noniq_ctrl.sv
 
 PYTHON ?= python3
 
-.PHONY: all setup test convert signoff logic cosim clean
+.PHONY: all setup test convert signoff sweeps logic cosim clean
 
 all: cosim
 
@@ -60,3 +60,7 @@ signoff: setup cosim
 
 clean:
 	rm -rf build
+
+# Runs too long for CI, and the range crossings; record the results in doc/sweeps.md
+sweeps: setup cosim
+	signoff run sweeps/long.toml

@@ -12,7 +12,7 @@
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
 VCMS vcms 0 {vcm}
-RVCM vcms vcm 100
+RVCM vcms vcm {rvcm}
 
 * bias and reference currents, bench sources with the output resistance of a cascode
 IBIAS vddb ibias 1u

@@ -3,6 +3,7 @@
 .param mode = 1
 .param range = 0
 .param nper = 0
+.param rvcm = 100
 .param tpd = 12u
 
 * electrode, excitation running since long before power-down release

@@ -7,23 +7,23 @@ XA pos sum out ptail nbias ncas pcas pd vdd vss ota
 
 * feedback capacitor, four 2 pF units
 XCF1 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF at 2 fF/um2, 62.5 mV per 50 nA packet with the other three
-XCF2 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF3 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF4 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF2 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ one of four equal units, so the array can be drawn common-centroid
+XCF3 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ unit
+XCF4 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ unit
 CBCB cb vss 0.2p $ met3 bottom plates of the array to substrate
 CBCA ca vss 0.04p
 
 * flip switches, phase 0
 XF0AN ca p0 sum vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 11 kOhm at ss_cold: Cf settles in 0.1 us, far inside the half clock
 XF0AP ca p0b sum vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet for equal conductance
-XF0BN cb p0 out vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF0BN cb p0 out vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XF0AN
 XF0BP cb p0b out vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ full swing: OUT spans 0.27 to 1.43 V
 
 * flip switches, phase 1
-XF1AN ca p1 out vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XF1AP ca p1b out vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XF1BN cb p1 sum vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XF1BP cb p1b sum vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XF1AN ca p1 out vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XF0AN
+XF1AP ca p1b out vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XF0AP
+XF1BN cb p1 sum vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XF0AN
+XF1BP cb p1b sum vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XF0AP
 
 * offset storage, top plate on the amplifier input
 XCOS pos a sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF: 0.1 mV per fC of charge left on the input
@@ -31,15 +31,15 @@ CBA a vss 0.05p
 
 * unity feedback during AZ, resets Cf too
 XFBN out az sum vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 kOhm at ss_cold with 0.85 V across it; the AZ loop's phase margin needs it
-XFBP out azb sum vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFBP out azb sum vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet for equal conductance
 
 * Cos bottom plate to SUM during AZ
 XSAN a az sum vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens while pos is already held, so its charge does not matter
-XSAP a azb sum vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSAP a azb sum vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet
 
 * Cos bottom plate to VCM while integrating
 XSIN a in vcm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the stored offset moves onto pos through this one
-XSIP a inb vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSIP a inb vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet
 
 * amplifier input to VCM during AZ, opened first
 * Nothing else touches pos, so its leakage sets the drift of the stored offset
@@ -52,9 +52,9 @@ XSPP pos azeb vcm vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.136 as=0.12 pd=
 * This keeps a reactive electrode at its operating point while the channel
 * sleeps, so the first window after wake-up starts in steady state.
 XPDI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long for low leakage in power-down
-XPDJ pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPDJ pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage in power-down
 XSDN sum pd vcm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 kOhm at ss_cold: 24 nA of load current leaves IN within 0.4 mV of VCM
-XSDP sum pdb vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSDP sum pdb vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet
 
 * wiring
 CWS sum vss 0.15p

@@ -1,0 +1,20 @@
+* conv_vcm1k: conv_i with VCM through 1 kOhm instead of 100 Ohm
+.option num_threads=1
+.param mode = 0
+.param range = 0
+.param nper = 0
+.param rvcm = 1k
+.param tpd = 12u
+
+* electrode, excitation following SYNC from the first window on
+VEXC exc 0 SIN({vcm} 12m 390.625 {t0})
+RE exc in 200k
+
+.include $ROOT/cells/integrator.spice
+.include $ROOT/cells/noniq.spice
+.include $ROOT/benches/channel.inc
+.include $ROOT/benches/conv.inc
+
+* figures
+.meas tran real_count param='count + 1e6*(1 - valid)'
+.end
