@@ -83,7 +83,9 @@ Run the tests (measurement code and the logic benches):
     make test
 
 Both commands install the Python packages and build the co-simulated logic first. CI runs
-`make test` and then `signoff run signoff/noniq.toml`, whole (`.ci/run`).
+`make test` and then `signoff run signoff/noniq.toml`, whole (`.ci/run`). Runs too long for CI
+(two windows on the reactive load, VCM through 1 kOhm, the range crossings) are `make sweeps`,
+with their last results in doc/sweeps.md.
 
 ## Ports
 
@@ -139,5 +141,6 @@ the count of that window is wrong unless OVR catches the recovery. This is open 
 | model/ | ideal counts, phasors and the benches' initial conditions |
 | tools/ | gm/ID tables, the conversion command |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| sweeps/ | the configuration of the runs outside CI |
 | tests/ | pytest for the measurement code, planted faults |
 | doc/ | design review, design failures |
