@@ -40,3 +40,8 @@ junction leakage matches the nfet's at 70 C: -0.02 mV at ff_hot. The corrected o
 an ideal 50 nA source with 1 GOhm across it from the bench supply, so about 1 nA more than
 50 nA reached the reference (2%). With the output resistance of a cascode (1 TOhm) both tt
 and ss_cold read 196.
+
+## Planted fault no longer applied
+After comments were added beside the integrator's switch sizes, the planted offset fault's
+context lines no longer matched, and the faults check failed with a rejected hunk (CI run of
+e1abb7d). The patch was made again from the current netlist.
