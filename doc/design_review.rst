@@ -69,8 +69,8 @@ First review
        the electrode.
      - Margin
      - VCM must come from 100 Ohm or less; benches feed it through 100 Ohm.
-     - Every channel bench feeds VCM through 100 Ohm. The 1 kOhm comparison run is not made
-       yet.
+     - Every channel bench feeds VCM through 100 Ohm. ``conv_vcm1k`` (``make sweeps``) reads 196
+       at 1 kOhm, as ``conv_i`` does at 100 Ohm.
    * - DR-9
      - The reactive-load bench ran two windows in one simulation and was the longest run.
      - CI time

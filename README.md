@@ -24,7 +24,7 @@ packet by the square wave. The clock is 100 kHz, 256 clocks per excitation perio
 ## Results
 
 All figures are from the transistor schematics (no layout is drawn yet), simulated by
-`signoff run signoff/noniq.toml` in the CI run of commit 86c9985 on a clean clone
+`signoff run signoff/noniq.toml` in the CI run of commit f14250a on a clean clone
 (`build/signoff/noniq/spec/values.csv`). The model, the flow and the layout are not built yet;
 their rows are open in `signoff/pending`.
 
@@ -39,6 +39,7 @@ their rows are open in `signoff/pending`.
 | active power, uW | 200 or less | 75.4 | | | schematic, `conv_i` |
 | power-down current, nA | 100 or less | | | 3.9 | schematic, `pd` |
 | wake-up, us | 200 or less | 143 | 143 | 143 | schematic, `conv_i` |
+| first window against the excitation's phase 0, ns | -1000 to 1000 | 2.7 | 2.7 | 2.6 | schematic, `conv_i` |
 | loop phase margin, deg | 60 or more | 92.0 | 78.7 | 94.4 | schematic, `loop` |
 | logic bench failures | 0 | 0 | | | Icarus, `logic` |
 | unknown outputs after reset | 0 | 0 | | | Icarus, `logic` |
