@@ -117,8 +117,8 @@ the shortest bench that shows it.
      - Function on later windows
      - The loop keeps running through the idle period, packets uncounted, with FLIP following
        the selected phase, so SUM stays at VCM.
-     - Logic bench (three windows in a row read the same). A second transistor window on the
-       reactive load is not run yet.
+     - Logic bench (three windows in a row read the same); ``conv_rc_second``
+       (``make sweeps``) reads 68 in both windows on the reactive load.
    * - 4
      - The model took only the nominal packet charge, so the average error of the UP and DN
        sources against IREF, a gain error, never reached the count-error row.

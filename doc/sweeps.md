@@ -28,3 +28,13 @@ designed and passed (design runs, not in this configuration).
 
 With VCM through 1 kOhm instead of 100 Ohm, `conv_vcm1k` at tt reads 196, the same as
 `conv_i`. The expected shift is -0.5% (1 count), below the count's step of 2.
+
+## Second window on the reactive load
+
+`conv_rc_second` converts two real windows on 500 kOhm + (10 MOhm || 2 nF) at 12 mV, in steady
+state, with the idle period between them, at tt. Both read 68 (ideal 66.70), and the integrator
+output stays between 0.72 and 0.98 V through the idle period, so the loop holds SUM at VCM
+between windows. The run takes 22 minutes of analysis alone. Under a full `make sweeps` with
+other runs beside it, its first attempt stopped at signoff's 30-minute limit; the bench now
+allows 90 minutes, and the figures above are from `signoff sim sweeps/long.toml
+conv_rc_second --corner tt`.
