@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again by a second reading of the
-plan and the specification. Each finding below gives the case that failed, how much it
-mattered, what was changed, and the test or run in this repository that covers it. The
-figures quoted for the coverage are in the README's table of results.
+The first review of the plan found nine failing cases (DR-1 to DR-9) before any circuit was
+drawn, and a second reading of the plan and the specification found four more. Each row gives
+the case that failed, how much it mattered, what was changed, and the test or run in this
+repository that covers it. The figures of those runs are in the README's table of results and
+in doc/sweeps.md.
 
 First review
 ------------
