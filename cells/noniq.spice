@@ -47,9 +47,9 @@ CW y vss 2f
 
 .subckt noniq_nor2 y a b vdd vss
 XNA y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage, as in noniq_buf1
-XNB y b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB y b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as XNA
 XPA m a vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series, so twice the inverter's pfet
-XPB y b m vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XPB y b m vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ same as XPA
 CW y vss 2f
 CM m vss 1f
 .ends noniq_nor2
