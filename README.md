@@ -127,10 +127,11 @@ first window. In power-down and reset IN is tied to VCM, so a reactive load keep
 point while the channel sleeps.
 
 Power-down or reset in a window drops that window: COUNT goes to 0 and VALID stays low. A
-change of RANGE, MODE or NPER takes effect at the next offset sampling. A clock that
-stops inside a window is not flagged yet: the logic freezes with the last packet flowing, and
-the count of that window is wrong unless OVR catches the recovery. This is open in
-`signoff/pending`.
+change of RANGE, MODE or NPER takes effect at the next offset sampling.
+
+CLK must run whenever PD is low. The channel has no clock-loss detector: a clock that stops
+inside a window freezes the logic with the last packet flowing into the summing node, and the
+count of that window is then wrong without a flag. Assert PD before you stop the clock.
 
 ## Layout of the repository
 
