@@ -10,8 +10,6 @@ XCF1 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF at 2 fF/um2, 62.5 m
 XCF2 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ one of four equal units, so the array can be drawn common-centroid
 XCF3 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ unit
 XCF4 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ unit
-CBCB cb vss 0.2p $ met3 bottom plates of the array to substrate
-CBCA ca vss 0.04p
 
 * flip switches, phase 0
 XF0AN ca p0 sum vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 11 kOhm at ss_cold: Cf settles in 0.1 us, far inside the half clock
@@ -27,7 +25,6 @@ XF1BP cb p1b sum vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58
 
 * offset storage, top plate on the amplifier input
 XCOS pos a sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF: 0.1 mV per fC of charge left on the input
-CBA a vss 0.05p
 
 * unity feedback during AZ, resets Cf too
 XFBN out az sum vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 kOhm at ss_cold with 0.85 V across it; the AZ loop's phase margin needs it
@@ -55,11 +52,5 @@ XPDI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26
 XPDJ pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage in power-down
 XSDN sum pd vcm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 kOhm at ss_cold: 24 nA of load current leaves IN within 0.4 mV of VCM
 XSDP sum pdb vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet
-
-* wiring
-CWS sum vss 0.15p
-CWO out vss 0.1p
-CWP pos vss 0.01p
-CWD pdb vss 2f
 
 .ends integrator

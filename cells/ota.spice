@@ -58,20 +58,4 @@ XMoffb pboost_load pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=
 XMoffl shift_l pd_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ booster pair off, else pcas_r leaks to pboost_load
 XMoffr shift_r pd_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ booster pair off
 
-* wire loads
-Cwtail tail vss 5f
-Cwfoldl fold_l vss 5f
-Cwfoldr fold_r vss 5f
-Cwmirror mirror vss 5f
-Cwtopl top_l vss 3f
-Cwtopr top_r vss 3f
-Cwncasr ncas_r vss 3f
-Cwpcasr pcas_r vss 3f
-Cwnbtail nboost_tail vss 2f
-Cwnbload nboost_load vss 2f
-Cwshl shift_l vss 2f
-Cwshr shift_r vss 2f
-Cwpbtail pboost_tail vss 2f
-Cwpbload pboost_load vss 2f
-Cwpdn pd_n vss 2f
 .ends ota
