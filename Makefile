@@ -10,7 +10,7 @@ RTL = rtl/noniq_ctrl.sv
 
 PYTHON ?= python3
 
-.PHONY: all setup test convert signoff sweeps logic cosim clean
+.PHONY: all setup test convert signoff sweeps logic cosim layout plots clean
 
 all: cosim
 
@@ -37,6 +37,25 @@ $(COSIM_DIR)/noniq_cosim.vvp: benches/noniq_cosim.sv $(RTL)
 	@mkdir -p $(COSIM_DIR)
 	@echo "compiling noniq_cosim"
 	@$(IVERILOG) $(IVERILOG_FLAGS) -o $@ $(RTL) benches/noniq_cosim.sv
+
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DEVICE_DIR = build/gds/devices
+
+layout: build/gds/integrator.gds
+
+# Draw the devices with the PDK generators, then place and wire them
+build/gds/integrator.gds: layout/integrator.py layout/devices.tcl | setup
+	@mkdir -p $(DEVICE_DIR)
+	$(PYTHON) layout/integrator.py --devices $(DEVICE_DIR)/devices.txt
+	@echo "drawing devices in Magic"
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl > $(DEVICE_DIR)/magic.log 2>&1 || { tail -20 $(DEVICE_DIR)/magic.log; exit 1; }
+	$(PYTHON) layout/integrator.py
+
+plots: doc/plots/integrator_layout.png
+
+doc/plots/integrator_layout.png: build/gds/integrator.gds layout/plot.py
+	$(PYTHON) layout/plot.py build/gds/integrator.gds $@
 
 setup: build/.setup
 
