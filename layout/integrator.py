@@ -353,6 +353,12 @@ class Layout:
                 placements.append((name, x - bx0 + index * info["pitch_x"], y, side,
                                    "up" if row == 0 else "down", index == 0))
             self.row_bottom = min(self.row_bottom, y + by0)
+
+        # Bridge the guard-ring metal across the shared ring between the two rows
+        (rx0, ry0), (rx1, ry1) = info["ring"]
+        for index in range(len(PAIR_TOP)):
+            cx = x - bx0 + index * info["pitch_x"]
+            box(self.top, M1, cx + rx0, y + ry1 - 0.1, cx + rx1, y + info["pitch_y"] + ry0 + 0.1)
         self.pair_x = (x - bx0 + x - bx0 + (len(PAIR_TOP) - 1) * info["pitch_x"]) / 2
         x += -bx0 + (len(PAIR_TOP) - 1) * info["pitch_x"] + bx1 + GROUP_GAP
 
