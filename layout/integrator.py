@@ -75,7 +75,7 @@ DEVICES = {
 
 # MIM units: top plate, bottom plate, side
 MIM_SIDE = 31.5
-MIM_ROW = [("ca", "cb")] * 4
+MIM_ROW = [("ca", "cb"), ("ca", "cb"), ("ca", "cb"), ("ca", "cb")]
 COS = ("pos", "a")
 
 # Extra drain area of XSPP on pos, in um of diffusion length
@@ -125,15 +125,17 @@ PAIR_BOTTOM = ("XMdummy XMdumpn XMdumpp XMdumpp XMdumpn XMdumpn XMdumpp "
                "XMinn XMinp XMinp XMinn "
                "XMdumpp XMdumpn XMdumpn XMdumpp XMdumpp XMdumpn XMdummy").split()
 
-# Clock phases run below the row, everything else above it
+# Clock phases run below the row, everything else above it. Cos's bottom plate
+# and SUM flank pos, because both follow pos when the stored offset is applied
+# and so add no error to it.
 CLOCKS = ["p0", "p0b", "p1", "p1b", "aze", "azeb", "az", "azb", "in", "inb"]
-PAIR_BELOW = ["tail", "vss", "fold_l", "fold_r", "pos", "sum"]
-LOWER_TRACKS = CLOCKS + PAIR_BELOW
+PAIR_BELOW = ["pos", "sum", "tail", "vss", "fold_l", "fold_r"]
+LOWER_TRACKS = PAIR_BELOW + CLOCKS
 UPPER_TRACKS = [
-    "vdd", "vss", "ptail", "nbias", "ncas", "pcas", "pd", "pdb", "pd_n",
+    "a", "pos", "sum", "out", "ca", "cb", "vcm", "vss", "vdd",
     "tail", "fold_l", "fold_r", "mirror", "top_l", "top_r", "ncas_r", "pcas_r",
     "nboost_tail", "nboost_load", "shift_l", "shift_r", "pboost_tail", "pboost_load",
-    "vcm", "out", "ca", "cb", "a", "vss:1", "sum", "vss:2", "pos", "vss:3",
+    "ptail", "nbias", "ncas", "pcas", "pd", "pdb", "pd_n",
 ]
 PORTS = ["sum", "out", "vcm", "p0", "p0b", "p1", "p1b", "aze", "azeb", "az", "azb",
          "in", "inb", "pd", "ptail", "nbias", "ncas", "pcas", "vdd", "vss"]
@@ -382,12 +384,6 @@ class Layout:
             y1 = self.track_y("upper", net) + 0.3
             self.m4_line(x, y0, y1, [("lower", net), ("upper", net)])
 
-    def draw_shields(self):
-        shields = [net for net in UPPER_TRACKS if net.startswith("vss")]
-        x = -3.0
-        ys = [self.track_y("upper", net) for net in shields]
-        self.m4_line(x, min(ys) - 0.3, max(ys) + 0.3, [("upper", net) for net in shields])
-
     def draw_mim(self):
         cell, _ = self.mim_cell()
         info = self.mim_info
@@ -424,7 +420,7 @@ class Layout:
                 # Short the dummy plates together
                 box(self.top, M4, x + info["top"][1][0] - 0.5, y - 1, x + strip[0][0] + 0.5, y + 1)
                 if row == 0:
-                    lines.append((x + (strip[0][0] + strip[1][0]) / 2, y + by0 + 0.5, "vss:3"))
+                    lines.append((x + (strip[0][0] + strip[1][0]) / 2, y + by0 + 0.5, "vss"))
                 if row == 2 and column < columns - 1:
                     box(self.top, M3, xr - 0.5, y - 1, xr + MIM_GAP + 0.5, y + 1)
                 if column in (0, columns - 1) and row < 2:
@@ -433,7 +429,7 @@ class Layout:
         # Drop each plate line to its track
         for x, y_end, net in lines:
             y = self.track_y("upper", net)
-            width = 0.48 if net.startswith("vss") else 0.6
+            width = 0.48 if net == "vss" else 0.6
             box(self.top, M4, x - width / 2, y - 0.3, x + width / 2, y_end)
             box(self.top, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
             self.land("upper", net, x)
@@ -479,7 +475,6 @@ def main():
     print("placing the capacitor array")
     layout.draw_mim()
     layout.draw_joins()
-    layout.draw_shields()
     layout.draw_tracks()
     Path("build/gds").mkdir(parents=True, exist_ok=True)
     library.write_gds("build/gds/integrator.gds")

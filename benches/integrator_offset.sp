@@ -1,0 +1,46 @@
+* integrator_offset: the drawn integrator's offset after correction, bench-side bias and phases
+.option num_threads=1
+.param tclk = 10u
+.param taz = {8*tclk}
+
+* supplies
+VDDA vdda 0 {vdd}
+VDDB vddb 0 {vdd}
+VSS vss 0 0
+VCMS vcms 0 {vcm}
+RVCM vcms vcm 100
+IBIAS vddb ibias 1u
+RBIAS vddb ibias 1g
+
+* controls through kit inverters: AZ for 8 clocks, then integrating
+VAZI azin 0 PULSE(0 {vdd} {taz} 2n 2n 1 2)
+VFLI flin 0 {vdd}
+VPDI pdin 0 {vdd}
+XIAZ az azin vddb vss bench_inv
+XIFL flip flin vddb vss bench_inv
+XIPD pd pdin vddb vss bench_inv
+
+.subckt bench_inv y a vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+C1 y vss 5f
+.ends bench_inv
+
+* bias, phases and comparator load are bench parts here
+XBIAS ibias icmp ptail nbias ncas pcas pd vdda vss bias
+XCLK flip az pd p0 p0b p1 p1b aze azeb azs azsb ins insb vdda vss clkgen
+XI sum out vcm p0 p0b p1 p1b aze azeb azs azsb ins insb pd ptail nbias ncas pcas vdda vss integrator
+XCMP out vcm vss pd icmp cmp vdda vss comparator
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/clkgen.spice
+.include $ROOT/cells/comparator.spice
+.include $ROOT/cells/integrator.spice
+.include $ROOT/cells/ota.spice
+
+* figures
+.meas tran os_int avg par('v(sum)-v(vcm)') from={taz+200n} to={taz+3*tclk}
+.meas tran corrected_mv param='os_int*1e3'
+
+.tran 10n {taz+3*tclk} 0 50n
+.save v(sum) v(vcm)
+.end
