@@ -144,11 +144,10 @@ MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8",
           "pl": "sky130_fd_pr__pfet_01v8_lvt"}
 
 # Layers
-DIFF, TAP, POLY, LI, M1, M2, M3, M4 = (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20)
+DIFF, TAP, PSDM = (65, 20), (65, 44), (94, 20)
+M1, M2, M3, M4 = (68, 20), (69, 20), (70, 20), (71, 20)
 VIA1, VIA2, VIA3 = (68, 44), (69, 44), (70, 44)
-PSDM = (94, 20)
 LABEL_M3 = (70, 5)
-CAPM = (89, 44)
 
 TRACK_PITCH = 0.74
 TRACK_WIDTH = 0.34
@@ -208,8 +207,7 @@ def box(cell, layer, x0, y0, x1, y1):
 
 
 def bbox_of(cell, layer):
-    boxes = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
-    return boxes
+    return [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
 
 
 def analyse(cell):
@@ -258,15 +256,10 @@ class Layout:
     def land(self, channel, net, x):
         self.landings[channel].setdefault(net, []).append(x)
 
-    def via1(self, x, y, vertical):
-        # Pad m1 to the via1 enclosure, long in the direction of the stub
-        hx, hy = (0.13, 0.16) if vertical else (0.16, 0.13)
-        box(self.top, M1, x - hx, y - hy, x + hx, y + hy)
-        box(self.top, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-
     def stub(self, x, y, channel, net):
-        # Run m2 from a via1 at (x, y) to the net's track
-        self.via1(x, y, True)
+        # Pad m1 to the via1 enclosure, then run m2 to the net's track
+        box(self.top, M1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        box(self.top, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         track = self.track_y(channel, net)
         box(self.top, M2, x - 0.13, y - 0.16 if track > y else y + 0.16, x + 0.13, track)
         box(self.top, M2, x - 0.14, track - 0.185, x + 0.14, track + 0.185)
@@ -279,7 +272,7 @@ class Layout:
         return self.lower_top - TRACK_PITCH * LOWER_TRACKS.index(net)
 
     def place(self, name, x, y, gate_side, sd_side, bulk_stub):
-        model, drain, gate, source, bulk, *_ = DEVICES[name]
+        drain, gate, source, bulk = DEVICES[name][1:5]
         cell, info = self.device(variant(name, gate_side))
         self.top.add(gdstk.Reference(cell, (x, y)))
         up = sd_side == "up"
@@ -294,20 +287,21 @@ class Layout:
 
         # Extend the drain of XSPP so that its leakage balances XSPN's
         if name == "XSPP":
-            (x0, y0), (x1, y1) = info["strips"][1]
             dx0, dy0, dx1, dy1 = info["diff"]
             box(self.top, DIFF, x + dx1, y + dy0, x + dx1 + XSPP_DRAIN_EXTENSION, y + dy1)
             box(self.top, PSDM, x + dx1 - 0.2, y + dy0 - 0.125,
                 x + dx1 + XSPP_DRAIN_EXTENSION + 0.125, y + dy1 + 0.125)
 
-        # Join the gate contacts and take the gate to its track
+        # Join the gate contacts and take the gate to its track. A short gate whose
+        # stub leaves on the side of the source and drain stubs has no room between
+        # them, so its contact bar is run out past the last strip.
         gate_up = gate_side == "top"
         middle = (info["diff"][1] + info["diff"][3]) / 2
         pads = [pad for pad in info["pads"] if (pad[0][1] > middle) == gate_up]
         (px0, py0), _ = pads[0]
         _, (px1, py1) = pads[-1]
         strips = info["strips"]
-        if gate_up == up and model != "pl" and DEVICES[name][6] < 0.7:
+        if gate_up == up and DEVICES[name][6] < 0.7:
             gx = strips[-1][1][0] + 0.41
             box(self.top, M1, x + px0, y + py0, x + gx + 0.13, y + py1)
         else:
@@ -321,7 +315,6 @@ class Layout:
             (rx0, ry0), (rx1, ry1) = info["ring"]
             ry = ry1 - 0.16 if up else ry0 + 0.16
             self.stub(x + (rx0 + rx1) / 2, y + ry, sd_channel, bulk)
-        return info
 
     def draw_row(self):
         x = 0.0
@@ -385,14 +378,15 @@ class Layout:
             self.m4_line(x, y0, y1, [("lower", net), ("upper", net)])
 
     def draw_mim(self):
-        cell, _ = self.mim_cell()
-        info = self.mim_info
+        source = gdstk.read_gds(DEVICE_FOLDER / "integrator_mim.gds")
+        cell = next(c for c in source.cells if c.name == "integrator_mim")
+        self.library.add(cell)
+        strip, plate = sorted(bbox_of(cell, M4), key=lambda b: b[1][0] - b[0][0])
         (bx0, by0), (bx1, by1) = cell.bounding_box()
-        width, height = bx1 - bx0, by1 - by0
         active = [COS] + MIM_ROW
         columns = len(active) + 2
-        pitch_x, pitch_y = width + MIM_GAP, height + MIM_GAP
-        base_y = self.track_y("upper", UPPER_TRACKS[-1]) + 4.0
+        pitch_x, pitch_y = bx1 - bx0 + MIM_GAP, by1 - by0 + MIM_GAP
+        base_y = self.track_y("upper", UPPER_TRACKS[-1]) + 4.0 - by0
 
         # Put the Cos line above the input pair so that pos stays short
         origin_x = self.pair_x - pitch_x + MIM_GAP - 2.2 - bx0
@@ -400,29 +394,27 @@ class Layout:
         for row in range(3):
             for column in range(columns):
                 x = origin_x + column * pitch_x
-                y = base_y - by0 + row * pitch_y
+                y = base_y + row * pitch_y
                 self.top.add(gdstk.Reference(cell, (x, y)))
-                xr = x + bx1
-                xl = x + bx0
-                top_left = x + info["top"][0][0]
-                strip = info["strip"]
+                strip_x = x + (strip[0][0] + strip[1][0]) / 2
+
+                # Tab an active unit's top plate to its left gap and its bottom plate to its right gap
                 if row == 1 and 0 < column < columns - 1:
                     top_net, bottom_net = active[column - 1]
-                    # Tab the top plate to the left gap and the bottom plate to the right gap
-                    line_top = xl - MIM_GAP + 2.2
-                    line_bottom = xr + 0.8
-                    box(self.top, M4, line_top - 0.3, y - 0.5, top_left + 0.5, y + 0.5)
+                    line_top = x + bx0 - MIM_GAP + 2.2
+                    line_bottom = x + bx1 + 0.8
+                    box(self.top, M4, line_top - 0.3, y - 0.5, x + plate[0][0] + 0.5, y + 0.5)
                     box(self.top, M4, x + strip[0][0], y - 0.5, line_bottom + 0.3, y + 0.5)
                     lines.append((line_top, y + 0.5, top_net))
                     lines.append((line_bottom, y + 0.5, bottom_net))
                     continue
 
-                # Short the dummy plates together
-                box(self.top, M4, x + info["top"][1][0] - 0.5, y - 1, x + strip[0][0] + 0.5, y + 1)
+                # Short each dummy's plates and chain the dummies to vss
+                box(self.top, M4, x + plate[1][0] - 0.5, y - 1, x + strip[0][0] + 0.5, y + 1)
                 if row == 0:
-                    lines.append((x + (strip[0][0] + strip[1][0]) / 2, y + by0 + 0.5, "vss"))
+                    lines.append((strip_x, y + by0 + 0.5, "vss"))
                 if row == 2 and column < columns - 1:
-                    box(self.top, M3, xr - 0.5, y - 1, xr + MIM_GAP + 0.5, y + 1)
+                    box(self.top, M3, x + bx1 - 0.5, y - 1, x + bx1 + MIM_GAP + 0.5, y + 1)
                 if column in (0, columns - 1) and row < 2:
                     box(self.top, M3, x - 1, y + by1 - 0.5, x + 1, y + by1 + MIM_GAP + 0.5)
 
@@ -433,17 +425,6 @@ class Layout:
             box(self.top, M4, x - width / 2, y - 0.3, x + width / 2, y_end)
             box(self.top, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
             self.land("upper", net, x)
-
-    def mim_cell(self):
-        cell, _ = self.cells.get("integrator_mim", (None, None)) or (None, None)
-        if cell is None:
-            source = gdstk.read_gds(DEVICE_FOLDER / "integrator_mim.gds")
-            cell = next(c for c in source.cells if c.name == "integrator_mim")
-            self.library.add(cell)
-            plates = sorted(bbox_of(cell, M4), key=lambda b: b[1][0] - b[0][0])
-            self.mim_info = {"strip": plates[0], "top": plates[-1]}
-            self.cells["integrator_mim"] = (cell, None)
-        return self.cells["integrator_mim"]
 
     def draw_tracks(self):
         for channel, names in (("upper", UPPER_TRACKS), ("lower", LOWER_TRACKS)):
@@ -471,7 +452,6 @@ def main():
     layout = Layout(library)
     print("placing the row")
     layout.draw_row()
-    layout.mim_cell()
     print("placing the capacitor array")
     layout.draw_mim()
     layout.draw_joins()
