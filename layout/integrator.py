@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-# Device table: drain gate source bulk, total width, length, fingers, units
+# Devices: model, drain, gate, source, bulk, total width, length, fingers, units
 DEVICES = {
     # flip, feedback and Cos switches
     "XF0AN": ("n", "ca", "p0", "sum", "vss", 4, 0.15, 1, 1),
@@ -81,7 +81,7 @@ COS = ("pos", "a")
 # Extra drain area of XSPP on pos, in um of diffusion length
 XSPP_DRAIN_EXTENSION = 0.035
 
-# Row of device groups, left to right; each group shares one guard ring
+# Row of device groups, left to right, each group inside one guard ring
 ROW = [
     ["XF0AN", "XF1AN", "XF0BN", "XF1BN", "XFBN", "XSAN", "XSIN"],
     ["XF0AP", "XF0AP", "XF1AP", "XF1AP", "XF0BP", "XF0BP", "XF1BP", "XF1BP",
