@@ -79,7 +79,7 @@ MIM_ROW = [("ca", "cb"), ("ca", "cb"), ("ca", "cb"), ("ca", "cb")]
 COS = ("pos", "a")
 
 # Extra drain area of XSPP on pos, in um of diffusion length
-XSPP_DRAIN_EXTENSION = 0.035
+XSPP_DRAIN_EXTENSION = 0.04
 
 # Row of device groups, left to right, each group inside one guard ring
 ROW = [
