@@ -74,7 +74,8 @@ test: setup cosim
 convert: setup cosim
 	$(PYTHON) tools/convert.py
 
-signoff: setup cosim
+signoff: setup cosim layout
+	signoff run signoff/integrator.toml
 	signoff run signoff/noniq.toml
 
 clean:

@@ -88,6 +88,16 @@ Both commands install the Python packages and build the co-simulated logic first
 (two windows on the reactive load, VCM through 1 kOhm, the range crossings) are `make sweeps`,
 with their last results in doc/sweeps.md.
 
+The integrator core, its OTA included, is drawn by a gdstk script (`layout/integrator.py`)
+from devices that the PDK's own Magic generators draw (`layout/devices.tcl`). Build it before
+any sign-off run, because every bench that holds the integrator simulates its extracted
+netlist:
+
+    make layout
+
+Its DRC, LVS and own offset row run with `signoff run signoff/integrator.toml`, and
+`make plots` draws doc/plots/integrator_layout.png from the GDS.
+
 ## Ports
 
 | pin | direction | function |
