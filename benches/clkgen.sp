@@ -216,11 +216,11 @@ if overlap gt 0.5
   let nonoverlap_ns = -1
 end
 
-* check that every phase is off in power-down
+* check the power-down state: p0 and both AZ phases on through a FLIP edge, p1 and int off
 let pd_errors = 0
-let vhigh = 1e30
-meas tran vhigh max v(p0) from=101e-6 to=120e-6
-if vhigh gt half
+let vlow = -1e30
+meas tran vlow min v(p0) from=101e-6 to=120e-6
+if vlow lt half
   let pd_errors = pd_errors + 1
 end
 let vhigh = 1e30
@@ -228,14 +228,14 @@ meas tran vhigh max v(p1) from=101e-6 to=120e-6
 if vhigh gt half
   let pd_errors = pd_errors + 1
 end
-let vhigh = 1e30
-meas tran vhigh max v(azs) from=101e-6 to=120e-6
-if vhigh gt half
+let vlow = -1e30
+meas tran vlow min v(azs) from=101e-6 to=120e-6
+if vlow lt half
   let pd_errors = pd_errors + 1
 end
-let vhigh = 1e30
-meas tran vhigh max v(aze) from=101e-6 to=120e-6
-if vhigh gt half
+let vlow = -1e30
+meas tran vlow min v(aze) from=101e-6 to=120e-6
+if vlow lt half
   let pd_errors = pd_errors + 1
 end
 let vhigh = 1e30
@@ -243,9 +243,9 @@ meas tran vhigh max v(int) from=101e-6 to=120e-6
 if vhigh gt half
   let pd_errors = pd_errors + 1
 end
-let vlow = 1e30
-meas tran vlow min v(p0b) from=101e-6 to=120e-6
-if vlow lt half
+let vhigh = 1e30
+meas tran vhigh max v(p0b) from=101e-6 to=120e-6
+if vhigh gt half
   let pd_errors = pd_errors + 1
 end
 let vlow = 1e30
@@ -253,14 +253,14 @@ meas tran vlow min v(p1b) from=101e-6 to=120e-6
 if vlow lt half
   let pd_errors = pd_errors + 1
 end
-let vlow = 1e30
-meas tran vlow min v(azsb) from=101e-6 to=120e-6
-if vlow lt half
+let vhigh = 1e30
+meas tran vhigh max v(azsb) from=101e-6 to=120e-6
+if vhigh gt half
   let pd_errors = pd_errors + 1
 end
-let vlow = 1e30
-meas tran vlow min v(azeb) from=101e-6 to=120e-6
-if vlow lt half
+let vhigh = 1e30
+meas tran vhigh max v(azeb) from=101e-6 to=120e-6
+if vhigh gt half
   let pd_errors = pd_errors + 1
 end
 let vlow = 1e30

@@ -20,7 +20,7 @@ XMbout ibias ibref vbench vbench sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32
 XMcmp icmp icmp vbench vbench sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 Xbias ibias icmp ptail nbias ncas pcas pd vddb 0 bias
-Xota inp inn out ptail nbias ncas pcas pd vddo 0 ota
+Xota inp inn out ncas_r ncas_r pcas_r pcas_r ptail nbias ncas pcas pd vddo 0 ota
 
 * loads
 Rinp vcm inp 100

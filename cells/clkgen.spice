@@ -10,13 +10,15 @@ Xifn flipb flip vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 Xiap azinb az vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic, L 0.35 against leakage
 Xian azinb az vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
 
-* turn p0 on while flip is low and p1 is off
-Xg01p g01 flip vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
-Xg02p g02 p1late g01 vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
-Xg03p n0 pd g02 vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
-Xg01n n0 flip vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
-Xg02n n0 p1late vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
-Xg03n n0 pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
+* turn p0 on while flip is low and p1 is off, and throughout power-down
+* Holding p0 in power-down puts Cf between SUM and OUT, which the integrator
+* ties to VCM, so Cf wakes up empty.
+Xg01p g01 flip vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, as wide as the three of the p1 gate
+Xg02p n0 p1late g01 vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series
+Xg03p n0 pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ power-down pull-up, logic size
+Xg01n n0 flip g03 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in series with Xg03n, so twice the logic size
+Xg02n n0 p1late g03 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in series with Xg03n
+Xg03n g03 pdb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ opens the pull-down in power-down
 
 * turn p1 on while flip is high and p0 is off
 Xg11p g11 flipb vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
@@ -34,26 +36,28 @@ Xgt1n nint az vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 
 Xgt2n nint azlate vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
 Xgt3n nint pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
 
-* turn azs on while az is high or aze is still on, and int is off
+* turn azs on while az is high or aze is still on, and int is off, and throughout power-down
 Xgh1p gh1 az vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 Xgh2p hold azelate gh1 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 Xgh1n hold az vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
 Xgh2n hold azelate vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
-Xgz1p gz1 hold vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
-Xgz2p gz2 intlate gz1 vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
-Xgz3p naz pd gz2 vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
-Xgz1n naz hold vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
-Xgz2n naz intlate vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
-Xgz3n naz pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
+Xgz1p gz1 hold vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series
+Xgz2p naz intlate gz1 vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series
+Xgz3p naz pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ power-down pull-up
+Xgz1n naz hold gz3 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in series with Xgz3n
+Xgz2n naz intlate gz3 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in series with Xgz3n
+Xgz3n gz3 pdb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ opens the pull-down in power-down
 
-* turn aze on while az is high and azs is on
-* It turns off as soon as az falls, ahead of azs.
-Xge1p ge1 azinb vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
-Xge2p ge2 azoffl ge1 vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
-Xge3p naze pd ge2 vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
-Xge1n naze azinb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
-Xge2n naze azoffl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
-Xge3n naze pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
+* turn aze on while az is high and azs is on, and throughout power-down
+* It turns off as soon as az falls, ahead of azs. Holding both AZ phases in
+* power-down keeps the held node and Cos at VCM, because a floating held node
+* drifts far enough to kick IN by 0.1 V when AZ starts.
+Xge1p ge1 azinb vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series
+Xge2p naze azoffl ge1 vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series
+Xge3p naze pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ power-down pull-up
+Xge1n naze azinb ge3 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in series with Xge3n
+Xge2n naze azoffl ge3 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in series with Xge3n
+Xge3n ge3 pdb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ opens the pull-down in power-down
 
 * drive the switches
 * The complement switches first on both edges, so a phase is fully off when its true output falls.
@@ -122,15 +126,15 @@ Cw17 azlate vss 1f $ wire
 Cw18 azemid vss 1f $ wire
 Cw19 azelate vss 1f $ wire
 Cw20 g01 vss 0.5f $ wire
-Cw21 g02 vss 0.5f $ wire
+Cw21 g03 vss 0.5f $ wire
 Cw22 g11 vss 0.5f $ wire
 Cw23 g12 vss 0.5f $ wire
 Cw24 gt1 vss 0.5f $ wire
 Cw25 gt2 vss 0.5f $ wire
 Cw26 gh1 vss 0.5f $ wire
 Cw27 gz1 vss 0.5f $ wire
-Cw28 gz2 vss 0.5f $ wire
+Cw28 gz3 vss 0.5f $ wire
 Cw29 ge1 vss 0.5f $ wire
-Cw30 ge2 vss 0.5f $ wire
+Cw30 ge3 vss 0.5f $ wire
 
 .ends clkgen

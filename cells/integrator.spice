@@ -1,9 +1,11 @@
 * integrator
 
-.subckt integrator sum out vcm p0 p0b p1 p1b aze azeb az azb in inb pd ptail nbias ncas pcas vdd vss
+.subckt integrator sum out oa vcm p0 p0b p1 p1b aze azeb az azb in inb pd tie ptail nbias ncas pcas vdd vss
 
 * amplifier
-XA pos sum out ptail nbias ncas pcas pd vdd vss ota
+* Its output oa is a port of its own, joined to out in the top cell, so that the
+* loop bench can open the loop between them. Each booster drives its cascode gate.
+XA pos sum oa ncas_r ncas_r pcas_r pcas_r ptail nbias ncas pcas pd vdd vss ota
 
 * feedback capacitor, four 2 pF units
 XCF1 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF at 2 fF/um2, 62.5 mV per 50 nA packet with the other three
@@ -48,18 +50,24 @@ XSIP a inb vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 p
 XSPN pos aze vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size: 0.1 fC of charge left on pos, 71 fA of junction leakage at 70 C
 XSPP pos azeb vcm vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.136 as=0.12 pd=1.49 ps=1.42 $ drain 0.03 um longer, so its junction leaks the nfet's 71 fA back in
 
-* summing node to VCM in power-down
+* summing node and output to VCM while tie is high
 * This keeps a reactive electrode at its operating point while the channel
-* sleeps, so the first window after wake-up starts in steady state.
-XPDI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long for low leakage in power-down
-XPDJ pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage in power-down
-XSDN sum pd vcm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 kOhm at ss_cold: 24 nA of load current leaves IN within 0.4 mV of VCM
-XSDP sum pdb vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet
+* sleeps, so the first window after wake-up starts in steady state. The clock
+* generator holds p0 and both AZ phases on in power-down, so Cf and Cos sit
+* between tied plates and carry no charge into AZ. The top cell releases tie
+* half a clock after pd, once the amplifier has started, because its start
+* moves OUT by about 0.1 V.
+XPDI tieb tie vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long for low leakage in power-down
+XPDJ tieb tie vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for low leakage in power-down
+XSDN sum tie vcm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 kOhm at ss_cold: 24 nA of load current leaves IN within 0.4 mV of VCM
+XSDP sum tieb vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet
+XODN out tie vcm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XSDN, so the amplifier's start barely moves OUT
+XODP out tieb vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet
 
 * wiring
 CWS sum vss 0.15p
 CWO out vss 0.1p
 CWP pos vss 0.01p
-CWD pdb vss 2f
+CWD tieb vss 2f
 
 .ends integrator

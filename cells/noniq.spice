@@ -22,9 +22,13 @@ XDRG2 rgi rgm vdd vss noniq_buf1
 XDCK1 ckm clk vdd vss noniq_buf1
 XDCK2 cki ckm pd vdd vss noniq_nor2
 
+* IN tie, released by the first CLK rise after pd falls
+XTIE1 tie cki tieb vdd vss noniq_nor2
+XTIE2 tieb pd tie vdd vss noniq_nor2
+
 * blocks
 XBIAS ibias icmp ptail nbias ncas pcas pd vdd vss bias
-XINT in out vcm p0 p0b p1 p1b aze azeb azs azsb ins insb pd ptail nbias ncas pcas vdd vss integrator
+XINT in out out vcm p0 p0b p1 p1b aze azeb azs azsb ins insb pd tie ptail nbias ncas pcas vdd vss integrator
 XCLK fli azi pd p0 p0b p1 p1b aze azeb azs azsb ins insb vdd vss clkgen
 XCMP out vcm cki pd icmp cmp vdd vss comparator
 XREF iref in vcm upi dni rgi pd vdd vss refsrc
@@ -34,6 +38,7 @@ CWP0 p0 vss 10f
 CWP1 p1 vss 10f
 CWAZ azs vss 10f
 CWIN ins vss 5f
+CWTI tie vss 5f
 CWCK cki vss 10f
 CWPD pd vss 20f
 
