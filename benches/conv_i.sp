@@ -17,4 +17,12 @@ RE exc in 200k
 
 * figures
 .meas tran real_count param='count + 1e6*(1 - valid)'
+
+* virtual-ground step
+* Phases 2 to 10 are clear of the window start and of any flip, and the
+* electrode carries only 3 to 15 nA there, so packets of both signs flow.
+.meas tran in_high max par('v(in)-v(vcm)') from={t0+2*tclk} to={t0+10*tclk}
+.meas tran in_low min par('v(in)-v(vcm)') from={t0+2*tclk} to={t0+10*tclk}
+.meas tran step_mv param='(in_high - in_low)/2*1e3'
+.save v(in) v(vcm)
 .end

@@ -17,6 +17,12 @@ def series_parallel(rs, rp, cp, f=F_EXC):
     return rs + rp / (1 + 1j * w * rp * cp)
 
 
+def series_capacitor(rs, cs, f=F_EXC):
+    """Impedance of rs in series with cs, a mainly capacitive electrode."""
+    w = 2 * math.pi * f
+    return rs + 1 / (1j * w * cs)
+
+
 def load_current(v_amp, z):
     """Phasor of the current into the summing node, against the excitation's sine."""
     if z == 0 or not np.isfinite(z):
@@ -100,11 +106,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.command == "counts":
         loads = {
-            "200 kOhm": 200e3,
-            "500 kOhm + (10 MOhm || 2 nF)": series_parallel(500e3, 10e6, 2e-9),
+            "200 kOhm at 12 mV": (12e-3, 200e3),
+            "500 kOhm + (10 MOhm || 2 nF) at 12 mV": (12e-3, series_parallel(500e3, 10e6, 2e-9)),
+            "4.7 kOhm + 47 pF at 0.4 V": (0.4, series_capacitor(4.7e3, 47e-12)),
         }
-        for name, z in loads.items():
-            count = ideal_count(load_current(12e-3, z), args.iref, args.nper)
+        for name, (v_amp, z) in loads.items():
+            count = ideal_count(load_current(v_amp, z), args.iref, args.nper)
             print(f"{name}: real {count.real:.2f}, imaginary {count.imag:.2f}")
     else:
         write_rc_ic(args.out, 12e-3, 500e3, 10e6, 2e-9, args.t0, args.node, args.summing_node)

@@ -28,6 +28,13 @@ def test_series_parallel_counts_and_sign():
     assert count.imag == pytest.approx(26.94, abs=0.01)
 
 
+def test_capacitive_electrode_counts():
+    z = ideal.series_capacitor(4.7e3, 47e-12)
+    count = ideal.ideal_count(ideal.load_current(0.4, z))
+    assert count.real == pytest.approx(0.08, abs=0.01)
+    assert count.imag == pytest.approx(150.40, abs=0.01)
+
+
 def test_count_scales_with_periods_and_range():
     current = 60e-9
     assert ideal.ideal_count(current, nper=4).real == pytest.approx(4 * 195.57, abs=0.05)
