@@ -29,7 +29,7 @@ C1 y vss 5f
 * bias, phases and comparator load are bench parts here
 XBIAS ibias icmp ptail nbias ncas pcas pd vdda vss bias
 XCLK flip az pd p0 p0b p1 p1b aze azeb azs azsb ins insb vdda vss clkgen
-XI sum out vcm p0 p0b p1 p1b aze azeb azs azsb ins insb pd ptail nbias ncas pcas vdda vss integrator
+XI sum out out vcm p0 p0b p1 p1b aze azeb azs azsb ins insb pd pd ptail nbias ncas pcas vdda vss integrator
 XCMP out vcm vss pd icmp cmp vdda vss comparator
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/clkgen.spice

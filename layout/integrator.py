@@ -25,11 +25,13 @@ DEVICES = {
     "XSIP": ("p", "a", "inb", "vcm", "vdd", 8, 0.15, 1, 2),
     "XSPN": ("n", "pos", "aze", "vcm", "vss", 0.42, 0.15, 1, 1),
     "XSPP": ("p", "pos", "azeb", "vcm", "vdd", 0.42, 0.15, 1, 1),
-    # power-down clamp of SUM
-    "XPDI": ("p", "pdb", "pd", "vdd", "vdd", 0.84, 0.5, 1, 1),
-    "XPDJ": ("n", "pdb", "pd", "vss", "vss", 0.42, 0.5, 1, 1),
-    "XSDN": ("n", "sum", "pd", "vcm", "vss", 4, 0.15, 1, 1),
-    "XSDP": ("p", "sum", "pdb", "vcm", "vdd", 8, 0.15, 1, 2),
+    # SUM and OUT tied to VCM
+    "XPDI": ("p", "tieb", "tie", "vdd", "vdd", 0.84, 0.5, 1, 1),
+    "XPDJ": ("n", "tieb", "tie", "vss", "vss", 0.42, 0.5, 1, 1),
+    "XSDN": ("n", "sum", "tie", "vcm", "vss", 4, 0.15, 1, 1),
+    "XSDP": ("p", "sum", "tieb", "vcm", "vdd", 8, 0.15, 1, 2),
+    "XODN": ("n", "out", "tie", "vcm", "vss", 4, 0.15, 1, 1),
+    "XODP": ("p", "out", "tieb", "vcm", "vdd", 8, 0.15, 1, 2),
     # OTA tail, input pair and dump devices
     "XMtail": ("p", "tail", "ptail", "vdd", "vdd", 152, 1, 16, 1),
     "XMinp": ("pl", "fold_l", "pos", "tail", "tail", 14, 1, 1, 4),
@@ -41,11 +43,11 @@ DEVICES = {
     "XMsinkl": ("n", "fold_l", "nbias", "vss", "vss", 33.6, 2, 1, 4),
     "XMsinkr": ("n", "fold_r", "nbias", "vss", "vss", 33.6, 2, 1, 4),
     "XMcasnl": ("n", "mirror", "ncas", "fold_l", "vss", 20, 1, 1, 4),
-    "XMcasnr": ("n", "out", "ncas_r", "fold_r", "vss", 20, 1, 1, 4),
+    "XMcasnr": ("n", "oa", "ncas_r", "fold_r", "vss", 20, 1, 1, 4),
     "XMmirl": ("p", "top_l", "mirror", "vdd", "vdd", 36, 1, 1, 4),
     "XMmirr": ("p", "top_r", "mirror", "vdd", "vdd", 36, 1, 1, 4),
     "XMcaspl": ("p", "mirror", "pcas", "top_l", "vdd", 36, 1, 1, 4),
-    "XMcaspr": ("p", "out", "pcas_r", "top_r", "vdd", 36, 1, 1, 4),
+    "XMcaspr": ("p", "oa", "pcas_r", "top_r", "vdd", 36, 1, 1, 4),
     # OTA cascode boosters
     "XMnbt": ("p", "nboost_tail", "ptail", "vdd", "vdd", 7.2, 1, 1, 1),
     "XMnbl": ("p", "nboost_load", "fold_l", "nboost_tail", "nboost_tail", 2, 1, 1, 1),
@@ -64,7 +66,6 @@ DEVICES = {
     # OTA power-down
     "XMinvp": ("p", "pd_n", "pd", "vdd", "vdd", 1, 0.5, 1, 1),
     "XMinvn": ("n", "pd_n", "pd", "vss", "vss", 0.5, 0.5, 1, 1),
-    "XMoffo": ("n", "out", "pd", "vss", "vss", 0.42, 0.5, 1, 1),
     "XMoffn": ("n", "ncas_r", "pd", "vss", "vss", 0.42, 0.5, 1, 1),
     "XMoffp": ("p", "pcas_r", "pd_n", "vdd", "vdd", 0.42, 0.5, 1, 1),
     "XMoffm": ("p", "mirror", "pd_n", "vdd", "vdd", 0.42, 0.5, 1, 1),
@@ -77,6 +78,8 @@ DEVICES = {
 MIM_SIDE = 31.5
 MIM_ROW = [("ca", "cb"), ("ca", "cb"), ("ca", "cb"), ("ca", "cb")]
 COS = ("pos", "a")
+BOOST_CAP = ("ncas_r", "vss")
+BOOST_CAP_SIDE = 5
 
 # Extra drain area of XSPP on pos, in um of diffusion length
 XSPP_DRAIN_EXTENSION = 0.04
@@ -89,6 +92,9 @@ ROW = [
     ["XSDN"],
     ["XSDP"],
     ["XSDP"],
+    ["XODN"],
+    ["XODP"],
+    ["XODP"],
     ["XPDJ"],
     ["XPDI"],
     ["XSPN"],
@@ -100,7 +106,6 @@ ROW = [
     ["XMshln", "XMshrn"],
     ["XMshl", "XMshr"],
     ["XMnbd", "XMnbo", "XMpbo", "XMpbd"],
-    ["XMoffo"],
     ["XMoffn"],
     ["XMoffb"],
     ["XMinvn"],
@@ -132,13 +137,13 @@ CLOCKS = ["p0", "p0b", "p1", "p1b", "aze", "azeb", "az", "azb", "in", "inb"]
 PAIR_BELOW = ["pos", "sum", "tail", "vss", "fold_l", "fold_r"]
 LOWER_TRACKS = PAIR_BELOW + CLOCKS
 UPPER_TRACKS = [
-    "a", "pos", "sum", "out", "ca", "cb", "vcm", "vss", "vdd",
+    "a", "pos", "sum", "out", "oa", "ca", "cb", "vcm", "vss", "vdd",
     "tail", "fold_l", "fold_r", "mirror", "top_l", "top_r", "ncas_r", "pcas_r",
     "nboost_tail", "nboost_load", "shift_l", "shift_r", "pboost_tail", "pboost_load",
-    "ptail", "nbias", "ncas", "pcas", "pd", "pdb", "pd_n",
+    "ptail", "nbias", "ncas", "pcas", "pd", "pd_n", "tie", "tieb",
 ]
-PORTS = ["sum", "out", "vcm", "p0", "p0b", "p1", "p1b", "aze", "azeb", "az", "azb",
-         "in", "inb", "pd", "ptail", "nbias", "ncas", "pcas", "vdd", "vss"]
+PORTS = ["sum", "out", "oa", "vcm", "p0", "p0b", "p1", "p1b", "aze", "azeb", "az", "azb",
+         "in", "inb", "pd", "tie", "ptail", "nbias", "ncas", "pcas", "vdd", "vss"]
 
 MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8",
           "pl": "sky130_fd_pr__pfet_01v8_lvt"}
@@ -198,6 +203,8 @@ def device_list():
         lines.append(f"{cell} {MODELS[model]} w {finger_width} l {length} nf {fingers} "
                      f"topc {top} botc {bottom} viagl 100")
     lines.append(f"integrator_mim sky130_fd_pr__cap_mim_m3_1 w {MIM_SIDE} l {MIM_SIDE}")
+    lines.append(f"integrator_mim_boost sky130_fd_pr__cap_mim_m3_1 "
+                 f"w {BOOST_CAP_SIDE} l {BOOST_CAP_SIDE}")
     return lines
 
 
@@ -377,11 +384,15 @@ class Layout:
             y1 = self.track_y("upper", net) + 0.3
             self.m4_line(x, y0, y1, [("lower", net), ("upper", net)])
 
-    def draw_mim(self):
-        source = gdstk.read_gds(DEVICE_FOLDER / "integrator_mim.gds")
-        cell = next(c for c in source.cells if c.name == "integrator_mim")
+    def mim(self, name):
+        source = gdstk.read_gds(DEVICE_FOLDER / f"{name}.gds")
+        cell = next(c for c in source.cells if c.name == name)
         self.library.add(cell)
         strip, plate = sorted(bbox_of(cell, M4), key=lambda b: b[1][0] - b[0][0])
+        return cell, strip, plate
+
+    def draw_mim(self):
+        cell, strip, plate = self.mim("integrator_mim")
         (bx0, by0), (bx1, by1) = cell.bounding_box()
         active = [COS] + MIM_ROW
         columns = len(active) + 2
@@ -417,6 +428,18 @@ class Layout:
                     box(self.top, M3, x + bx1 - 0.5, y - 1, x + bx1 + MIM_GAP + 0.5, y + 1)
                 if column in (0, columns - 1) and row < 2:
                     box(self.top, M3, x - 1, y + by1 - 0.5, x + 1, y + by1 + MIM_GAP + 0.5)
+
+        # Put the booster's capacitor right of the array
+        small, small_strip, small_plate = self.mim("integrator_mim_boost")
+        (sx0, sy0), (sx1, sy1) = small.bounding_box()
+        x = origin_x + (columns - 1) * pitch_x + bx1 + 4.0 - sx0
+        y = base_y + by0 - sy0
+        self.top.add(gdstk.Reference(small, (x, y)))
+        top_net, bottom_net = BOOST_CAP
+        line_top = x + sx0 - 1.5
+        box(self.top, M4, line_top - 0.3, y - 0.5, x + small_plate[0][0] + 0.5, y + 0.5)
+        lines.append((line_top, y + 0.5, top_net))
+        lines.append((x + (small_strip[0][0] + small_strip[1][0]) / 2, y + sy0 + 0.5, bottom_net))
 
         # Drop each plate line to its track
         for x, y_end, net in lines:
