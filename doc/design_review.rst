@@ -127,3 +127,88 @@ the shortest bench that shows it.
      - The reference sources are sized for matching, and the 3-sigma error of the average
        packet from a mismatch run of the ``ref`` bench at ss_cold is to be fed to the model.
      - Not built yet: the model is pending.
+
+Gain trim and the first circuit
+-------------------------------
+
+The plan was changed after the first circuit landed: a gain trim at test for the reference's
+mismatch, IN tied to VCM in power-down, the loop kept running through the idle period, and the
+drawn core. A review of the changed plan found five cases (DR-10 to DR-14), and a review of the
+first circuit found the repairs below them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-10
+     - At 0.2344 nA over 64 periods at ss_cold, with packets 1% high, the residue, the trim
+       rounding and the budgeted offset drift add up to 2.14 counts against 2.
+     - Blocks ``count_error`` at low currents
+     - The floor is budgeted in counts: residue 1, rounding 0.5, drift 0.2 (0.03 mV over
+       164 ms), the rest 0.3. Half a count may be taken from the integrator's sign at the
+       window end.
+     - ``hold`` row ``hold_droop`` at +-0.03 mV, every corner (extracted core). The model's
+       dense sweep from 0.1 to 3 nA comes with the model, in the next issue.
+   * - DR-11
+     - A 2.0% untrimmed mismatch scaled by 1/T leaves 0.26% after trim at ff_hot, and the
+       12.5 nA range, one unit, has 1.6 to 2 times the mismatch.
+     - Blocks ``count_error`` margin
+     - Reference units sized for about 1.5% untrimmed on the 50 nA range; residual rows on
+       both ranges.
+     - ``trim`` rows ``trim_residual`` and ``trim_residual_low_range``, 40 samples at ss_cold
+       and ff_hot.
+   * - DR-12
+     - A transient per mismatch sample made the trim bench half of CI.
+     - CI time
+     - Two operating points per sample in one ngspice session; the switching error from a
+       short nominal transient.
+     - ``trim`` bench; each bench's time in doc/sweeps.md.
+   * - DR-13
+     - A 60 nA test input overloads the integrator and brings the finite-gain loss into the
+       code, and the tester's own error was not budgeted.
+     - Trim wrong by 0.2 to 0.4%
+     - The code is found at 40 nA over 64 periods, TRIM = 0, 27 C and 1.8 V; 0.05% is
+       budgeted for the tester.
+     - ``trim`` bench, which adds the 0.05% at its adverse sign.
+   * - DR-14
+     - After an overrange on the 12.5 nA range the idle loop stays on 12.5 nA, overloads and
+       disturbs a reactive load's 2 nF node before the next window.
+     - Function after a range change
+     - The idle loop follows the RANGE and MODE pins; the window uses the latched values.
+     - The logic case comes with the trimmed logic, in the next issue.
+   * - R-1
+     - The OTA's two gain-boost amplifiers are feedback loops with no stability bench.
+     - Stability
+     - Each booster's output and its cascode gate are separate OTA ports, joined in the
+       integrator; the nmos booster's output carries a MIM capacitor.
+     - ``boost`` rows ``boost_n_phase_margin`` and ``boost_p_phase_margin``, every corner.
+   * - R-2
+     - The loop bench copied the integrator's switches and no longer matched them.
+     - Stability figure wrong
+     - The integrator has a bench-only port ``oa`` (the OTA output, joined to ``out`` in the
+       top cell); the loop bench instantiates the integrator itself, opened there.
+     - ``loop`` row ``loop_phase_margin``, every corner, on the extracted core.
+   * - R-3
+     - In power-down OUT sat at VSS with SUM at VCM, so Cf held 6.8 pC, which reached the
+       electrode when AZ started: IN left VCM by -330 mV and the electrode carried 1.66 uA.
+     - Function on reactive loads
+     - OUT is tied to VCM with SUM, and the clock generator holds p0 and both AZ phases in
+       power-down, so Cf and Cos wake up empty. The ties are released half a clock after PD,
+       once the amplifier has started.
+     - ``wake`` row ``wake_in_excursion``, every corner.
+   * - R-4
+     - SUM moves by Iref/Gm with every packet, which a capacitive electrode passes as charge.
+     - Accuracy on capacitive loads
+     - The step is measured; a capacitive electrode converts within 2 counts.
+     - ``conv_i`` reports ``step_mv``; ``conv_c_i`` and ``conv_c_q`` rows ``cap_real_count``
+       and ``cap_imag_count`` at tt.
+   * - R-5
+     - A stopped clock inside a window is not flagged.
+     - Function
+     - CLK must run whenever PD is low, a condition of use in the README.
+     - None; no clock-loss detector is built.
