@@ -123,12 +123,24 @@ ROW = [
 ]
 
 # Input pair in common centroid, ABBA over BAAB, dummies at the ends
-PAIR_TOP = ("XMdummy XMdumpp XMdumpn XMdumpn XMdumpp XMdumpp XMdumpn "
-            "XMinp XMinn XMinn XMinp "
-            "XMdumpn XMdumpp XMdumpp XMdumpn XMdumpn XMdumpp XMdummy").split()
-PAIR_BOTTOM = ("XMdummy XMdumpn XMdumpp XMdumpp XMdumpn XMdumpn XMdumpp "
-               "XMinn XMinp XMinp XMinn "
-               "XMdumpp XMdumpn XMdumpn XMdumpp XMdumpp XMdumpn XMdummy").split()
+PAIR = ("XMinp", "XMinn")
+DUMPS = ("XMdumpp", "XMdumpn")
+PAIR_DUMMY = "XMdummy"
+
+
+def pair_rows():
+    # Centre the pair's units, with the dump units mirrored on both sides
+    folds = DEVICES[PAIR[0]][8]
+    dumps = DEVICES[DUMPS[0]][8] if DUMPS[0] in DEVICES else 0
+    top = [PAIR[0] if column % 4 in (0, 3) else PAIR[1] for column in range(folds)]
+    side = [DUMPS[0] if column % 4 in (0, 3) else DUMPS[1] for column in range(dumps // 2)]
+    top = [PAIR_DUMMY] + side + top + side[::-1] + [PAIR_DUMMY]
+    swap = {PAIR[0]: PAIR[1], PAIR[1]: PAIR[0], DUMPS[0]: DUMPS[1], DUMPS[1]: DUMPS[0]}
+    bottom = [swap.get(name, name) for name in top]
+    return top, bottom
+
+
+PAIR_TOP, PAIR_BOTTOM = pair_rows()
 
 # Clock phases run below the row, everything else above it. Cos's bottom plate
 # and SUM flank pos, because both follow pos when the stored offset is applied
