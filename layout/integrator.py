@@ -343,7 +343,7 @@ class Layout:
                 x = self.draw_pair(x, placements)
                 continue
             for index, name in enumerate(group):
-                cell, info = self.device(variant(name, gate_side_of(name)))
+                info = self.device(variant(name, gate_side_of(name)))[1]
                 (bx0, by0), (bx1, by1) = info["bbox"]
                 if index == 0:
                     x += -bx0
@@ -352,7 +352,6 @@ class Layout:
                 if index < len(group) - 1:
                     x += info["pitch_x"]
             x += bx1 + GROUP_GAP
-        self.row_end = x
         self.lower_top = self.row_bottom - 1.6
         for placement in placements:
             self.place(*placement)
@@ -360,7 +359,7 @@ class Layout:
     def draw_pair(self, x, placements):
         for row, names in enumerate((PAIR_TOP, PAIR_BOTTOM)):
             side = "top" if row == 0 else "bot"
-            cell, info = self.device(variant(names[0], side))
+            info = self.device(variant(names[0], side))[1]
             (bx0, by0), (bx1, by1) = info["bbox"]
             y = -by1 - row * info["pitch_y"]
             for index, name in enumerate(names):
@@ -373,7 +372,7 @@ class Layout:
         for index in range(len(PAIR_TOP)):
             cx = x - bx0 + index * info["pitch_x"]
             box(self.top, M1, cx + rx0, y + ry1 - 0.1, cx + rx1, y + info["pitch_y"] + ry0 + 0.1)
-        self.pair_x = (x - bx0 + x - bx0 + (len(PAIR_TOP) - 1) * info["pitch_x"]) / 2
+        self.pair_x = x - bx0 + (len(PAIR_TOP) - 1) * info["pitch_x"] / 2
         x += -bx0 + (len(PAIR_TOP) - 1) * info["pitch_x"] + bx1 + GROUP_GAP
 
         # Leave a column for the lines that join the pair's lower tracks to the upper ones
