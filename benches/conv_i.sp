@@ -19,10 +19,10 @@ RE exc in 200k
 .meas tran real_count param='count + 1e6*(1 - valid)'
 
 * virtual-ground step
-* Phases 2 to 10 are clear of the window start and of any flip, and the
-* electrode carries only 3 to 15 nA there, so packets of both signs flow.
-.meas tran in_high max par('v(in)-v(vcm)') from={t0+2*tclk} to={t0+10*tclk}
-.meas tran in_low min par('v(in)-v(vcm)') from={t0+2*tclk} to={t0+10*tclk}
-.meas tran step_mv param='(in_high - in_low)/2*1e3'
-.save v(in) v(vcm)
+* IN - VCM is (electrode current + packet)/Gm. Weighting it by the packet sign
+* over phases 2 to 10, where the electrode carries only 3 to 15 nA, leaves
+* Iref/Gm and averages out the switching glitches.
+.meas tran step_avg avg par('(v(in)-v(vcm))*(v(up)-v(dn))/vdd') from={t0+2*tclk} to={t0+10*tclk}
+.meas tran step_mv param='abs(step_avg)*1e3'
+.save v(in) v(vcm) v(up) v(dn)
 .end
