@@ -36,7 +36,7 @@ XMnbl nboost_load fold_l nboost_tail nboost_tail sky130_fd_pr__pfet_01v8 W=2 L=1
 XMnbr nboost fold_r nboost_tail nboost_tail sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMnbl
 XMnbd nboost_load nboost_load vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA, gm/Id 17 from the nfet_01v8 L=2 table: gm*ro 200
 XMnbo nboost nboost_load vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMnbd
-XCnb nboost vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 58 fF halves the loop's crossing to 12 MHz, clear of its mirror pole: 81 deg at ss_cold against 62
+XCnb nboost vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF halves the loop's crossing to about 11 MHz, clear of its mirror pole: 82 deg at ss_cold against 62
 
 * Booster of the pmos cascode. Followers shift top_l and top_r down by 0.75 V,
 * so that an lvt pair can drive pcas_r near 0.55 V. Its output pboost and the
