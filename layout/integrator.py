@@ -123,12 +123,24 @@ ROW = [
 ]
 
 # Input pair in common centroid, ABBA over BAAB, dummies at the ends
-PAIR_TOP = ("XMdummy XMdumpp XMdumpn XMdumpn XMdumpp XMdumpp XMdumpn "
-            "XMinp XMinn XMinn XMinp "
-            "XMdumpn XMdumpp XMdumpp XMdumpn XMdumpn XMdumpp XMdummy").split()
-PAIR_BOTTOM = ("XMdummy XMdumpn XMdumpp XMdumpp XMdumpn XMdumpn XMdumpp "
-               "XMinn XMinp XMinp XMinn "
-               "XMdumpp XMdumpn XMdumpn XMdumpp XMdumpp XMdumpn XMdummy").split()
+PAIR = ("XMinp", "XMinn")
+DUMPS = ("XMdumpp", "XMdumpn")
+PAIR_DUMMY = "XMdummy"
+
+
+def pair_rows():
+    # Centre the pair's units, with the dump units mirrored on both sides
+    folds = DEVICES[PAIR[0]][8]
+    dumps = DEVICES[DUMPS[0]][8] if DUMPS[0] in DEVICES else 0
+    top = [PAIR[0] if column % 4 in (0, 3) else PAIR[1] for column in range(folds)]
+    side = [DUMPS[0] if column % 4 in (0, 3) else DUMPS[1] for column in range(dumps // 2)]
+    top = [PAIR_DUMMY] + side + top + side[::-1] + [PAIR_DUMMY]
+    swap = {PAIR[0]: PAIR[1], PAIR[1]: PAIR[0], DUMPS[0]: DUMPS[1], DUMPS[1]: DUMPS[0]}
+    bottom = [swap.get(name, name) for name in top]
+    return top, bottom
+
+
+PAIR_TOP, PAIR_BOTTOM = pair_rows()
 
 # Clock phases run below the row, everything else above it. Cos's bottom plate
 # and SUM flank pos, because both follow pos when the stored offset is applied
@@ -331,7 +343,7 @@ class Layout:
                 x = self.draw_pair(x, placements)
                 continue
             for index, name in enumerate(group):
-                cell, info = self.device(variant(name, gate_side_of(name)))
+                info = self.device(variant(name, gate_side_of(name)))[1]
                 (bx0, by0), (bx1, by1) = info["bbox"]
                 if index == 0:
                     x += -bx0
@@ -340,7 +352,6 @@ class Layout:
                 if index < len(group) - 1:
                     x += info["pitch_x"]
             x += bx1 + GROUP_GAP
-        self.row_end = x
         self.lower_top = self.row_bottom - 1.6
         for placement in placements:
             self.place(*placement)
@@ -348,7 +359,7 @@ class Layout:
     def draw_pair(self, x, placements):
         for row, names in enumerate((PAIR_TOP, PAIR_BOTTOM)):
             side = "top" if row == 0 else "bot"
-            cell, info = self.device(variant(names[0], side))
+            info = self.device(variant(names[0], side))[1]
             (bx0, by0), (bx1, by1) = info["bbox"]
             y = -by1 - row * info["pitch_y"]
             for index, name in enumerate(names):
@@ -361,7 +372,7 @@ class Layout:
         for index in range(len(PAIR_TOP)):
             cx = x - bx0 + index * info["pitch_x"]
             box(self.top, M1, cx + rx0, y + ry1 - 0.1, cx + rx1, y + info["pitch_y"] + ry0 + 0.1)
-        self.pair_x = (x - bx0 + x - bx0 + (len(PAIR_TOP) - 1) * info["pitch_x"]) / 2
+        self.pair_x = x - bx0 + (len(PAIR_TOP) - 1) * info["pitch_x"] / 2
         x += -bx0 + (len(PAIR_TOP) - 1) * info["pitch_x"] + bx1 + GROUP_GAP
 
         # Leave a column for the lines that join the pair's lower tracks to the upper ones
