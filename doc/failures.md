@@ -45,3 +45,57 @@ and ss_cold read 196.
 After comments were added beside the integrator's switch sizes, the planted offset fault's
 context lines no longer matched, and the faults check failed with a rejected hunk (CI run of
 e1abb7d). The patch was made again from the current netlist.
+
+## Loop bench overstated the offset-sampling margin
+The loop bench carried its own copy of the integrator's switches, and the copy had drifted: its
+held-node switch was 0.84/1.68 um with dummies, while the cell's is 0.42 um without. With the
+bench now instantiating the integrator itself, opened between the bench-only port `oa` and
+`out`, the worst margin is 70.7 deg at ss_cold (schematic), not 78.7 deg.
+
+## nmos gain-boost loop short of margin at ss_cold
+Opened at its output, the nmos-cascode booster had 61.8 deg at ss_cold with 0.35 pF on OUT.
+Its crossing, 22 to 24 MHz, sat near its own mirror pole at about 50 MHz. A 53 fF MIM capacitor
+on the booster output halves the crossing: 81 to 82 deg at every corner (`boost`, schematic).
+
+## Wake-up kick on IN after the first fix
+Tying OUT to VCM in power-down and holding p0 on brought the kick on IN at wake-up only from
+-327 mV to -119 and +92 mV (`wake` at tt). The held node floated in power-down, drifted to
+0.24 V and jumped onto SUM through Cos when AZ started, and the amplifier's start moved OUT by
+about 0.1 V. The clock generator now holds both AZ phases in power-down too, and a latch in
+the top cell releases the IN and OUT ties on the first CLK rise after PD falls, once the
+amplifier has started: 4.0, 18.2 and 3.7 mV at tt, ss_cold and ff_hot (schematic).
+
+## Virtual-ground step read high
+The first measure of the step on SUM, half its peak-to-peak value, gave 1.92 mV at tt because
+it caught the glitches at the packet edges. `conv_i` now weights IN - VCM by the packet's sign
+over phases 2 to 10: 1.38 mV at tt.
+
+## Layout: gate bar shorting the pfet switches
+On two-finger L = 0.15 um devices the kit's generator puts the gate contacts alternately at
+the top and the bottom, and the drawn gate bar joined them across the device, shorting gate,
+source and drain. Each 8 um pfet switch is now drawn as two 4 um single-finger units.
+
+## Layout: pdb shorted to vdd
+In an abutted group, a short device's gate contact ran past its last strip onto the next
+unit's guard-ring metal. Such devices now get a guard ring of their own.
+
+## Layout: mirrors at half width in LVS
+The placement pattern of the sinks, cascodes and mirrors listed four slots for eight units, so
+LVS found them at half width. The patterns were doubled, and the script now stops when the
+number of units placed differs from its size table.
+
+## Layout: guard rings 0.05 um apart
+The guard-ring metal of the input pair's two stacked rows was 0.05 um apart (m1.2, 18 errors
+in KLayout and 36 in Magic). A metal 1 bridge now joins the shared ring.
+
+## Corrected offset over the limit on the extracted core
+The first extraction gave -0.54 mV (3 sigma of 40 at tt) against 0.5 mV. Long gate stubs ran
+from the devices to the pos and SUM tracks at the top of the channel, next to vss shields, and
+put about 60 fF from pos to vss and the tail. A fixed capacitance on pos leaves the share
+Cp / (Cos + Cp) of the offset uncorrected. The pos and SUM tracks now run next to the device
+row, flanked by Cos's bottom plate and SUM, with no phase wire in that channel: -0.298 mV.
+
+## Held-node drift on the extracted core
+The drawn nfet drain of the held-node switch came out at 0.1218 um2 against 0.12 um2 in the
+schematic, so the nfet's junction won and the drift was -0.049 mV at ff_hot against 0.03 mV.
+The pfet's drain extension was lengthened from 0.035 to 0.04 um (0.1386 um2): +0.001 mV.
