@@ -44,8 +44,8 @@ XSIP a inb vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 p
 * Nothing else touches pos, so its leakage sets the drift of the stored offset
 * over a 64-period window. The nfet junction leaks out and the pfet junction in;
 * their drains are drawn so that the two match at 70 C and nearly cancel below.
-XSPN pos aze vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size: 0.1 fC of charge left on pos, 71 fA of junction leakage at 70 C
-XSPP pos azeb vcm vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.136 as=0.12 pd=1.49 ps=1.42 $ drain 0.03 um longer, so its junction leaks the nfet's 71 fA back in
+XSPN pos aze vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size: 0.1 fC of charge left on pos, about 70 fA of junction leakage at 70 C
+XSPP pos azeb vcm vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1386 as=0.1218 pd=1.5 ps=1.42 $ drain drawn 0.04 um longer, so its junction leaks the nfet's current back in
 
 * summing node and output to VCM while tie is high
 * This keeps a reactive electrode at its operating point while the channel
