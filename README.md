@@ -136,6 +136,12 @@ release PD 14 clocks before its phase 0, which gives a reactive load its steady 
 first window. In power-down and reset IN is tied to VCM, so a reactive load keeps its operating
 point while the channel sleeps.
 
+In power-down the integrator output is tied to VCM too, and the clock generator holds the
+flip phase p0 and both offset-sampling phases on, so Cf and Cos sit between plates at VCM and
+wake up empty. The ties on IN and OUT are released on the first CLK rise after PD falls, once
+the amplifier has started. From PD falling to the first window, IN stays within a few mV of
+VCM with 60 nA flowing (row `wake_in_excursion`).
+
 Power-down or reset in a window drops that window: COUNT goes to 0 and VALID stays low. A
 change of RANGE, MODE or NPER takes effect at the next offset sampling.
 
