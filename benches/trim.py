@@ -135,17 +135,17 @@ def control(points):
     # Take the sample's DC currents at the trim point and the corner
     lines = point_currents("mm", points)
 
-    # Switch mismatch off and repeat them
+    # Switch mismatch off for the corner's switching error
     # A run keeps its draw across reset, so MC_MM_SWITCH=0 gives the nominal cell without a
-    # second parse. The nominal currents give the sign of the systematic residual.
+    # second parse. Samples share nothing, so every sample runs these two transients, and the
+    # switching error they give is applied at the trim point too. Its drift from 27 C and 1.8 V
+    # to the corner is below 0.015%, and a second pair of transients would double a sample's CPU.
+    corner = last_point(points)
     lines += ["alterparam MC_MM_SWITCH=0", "reset"]
-    lines += point_currents("nom", points)
+    lines += point_currents("nom", {corner: points[corner]})
 
     # Run the nominal transients at the corner
-    # Samples share nothing, so every sample runs these two transients, and the switching error
-    # they give is applied at the trim point too. Its drift from 27 C and 1.8 V to the corner is
-    # below 0.015%, and a second pair of transients would double the CPU time of a sample.
-    vdd = points[last_point(points)][1]
+    vdd = points[corner][1]
     lines.append(f"option reltol={TRAN_RELTOL:g} chgtol={TRAN_CHGTOL:g}")
     for range_name, low in RANGES.items():
         up_name = f"nom_{range_name}_qup"
@@ -176,11 +176,10 @@ def write_deck(folder, header, netlist, points):
 
 def expected_names(points):
     names = []
-    for kind in ("mm", "nom"):
-        for point in points:
-            for range_name in RANGES:
-                names += [f"{kind}_{point}_{range_name}_{source}" for source in SOURCES]
     for range_name in RANGES:
+        for point in points:
+            names += [f"mm_{point}_{range_name}_{source}" for source in SOURCES]
+        names += [f"nom_{last_point(points)}_{range_name}_{source}" for source in SOURCES]
         names += [f"nom_{range_name}_qup", f"nom_{range_name}_qdn"]
     return names
 
@@ -245,16 +244,7 @@ def count_errors(gain_trim, gain_corner):
     return code, 100 * (count / target - 1), 100 * (published / target - 1)
 
 
-def with_tester(residual, nominal_residual):
-    """Add the tester's error with the sign of the systematic residual.
-
-    The tester's error is common to every part it trims, so it shifts the whole spread outward
-    on the side where the mean lies, and not each sample away from zero.
-    """
-    return residual + math.copysign(TESTER_PCT, nominal_residual)
-
-
-def gains(values, points, kind):
+def gains(values, points):
     """Average gain of each range at each point, with the nominal switching error."""
     result = {}
     corner = last_point(points)
@@ -264,7 +254,7 @@ def gains(values, points, kind):
         switching_up = switching_error(values[f"nom_{range_name}_qup"], nominal["up"], nominal["idle"])
         switching_dn = switching_error(values[f"nom_{range_name}_qdn"], nominal["dn"], nominal["idle"])
         for point in points:
-            currents = {source: values[f"{kind}_{point}_{range_name}_{source}"] for source in SOURCES}
+            currents = {source: values[f"mm_{point}_{range_name}_{source}"] for source in SOURCES}
             result[point, range_name] = average_gain(
                 currents["up"], currents["dn"], currents["idle"], reference, switching_up, switching_dn)
         result["switching", range_name] = (switching_up, switching_dn)
@@ -273,19 +263,20 @@ def gains(values, points, kind):
 
 def report(values, points):
     """Print the figures of both ranges as `name = number` lines."""
-    sample = gains(values, points, "mm")
-    nominal = gains(values, points, "nom")
+    # Print the residual with the tester's error of either sign
+    # The tester's error is common to the parts it trims, so it shifts the whole spread. Both
+    # signs are printed, so that a 3-sigma row on each holds the adverse one on either side.
+    result = gains(values, points)
     corner = last_point(points)
     for range_name in RANGES:
-        switching_up, switching_dn = sample["switching", range_name]
+        switching_up, switching_dn = result["switching", range_name]
+        code, untrimmed, residual = count_errors(result["trim", range_name], result[corner, range_name])
         print(f"switching_up{range_name}_pct = {100 * switching_up:.5g}")
         print(f"switching_dn{range_name}_pct = {100 * switching_dn:.5g}")
-        code, untrimmed, residual = count_errors(sample["trim", range_name], sample[corner, range_name])
-        nominal_residual = count_errors(nominal["trim", range_name], nominal[corner, range_name])[2]
         print(f"trim_code{range_name} = {code}")
         print(f"untrimmed{range_name}_pct = {untrimmed:.5g}")
-        print(f"nominal_residual{range_name}_pct = {nominal_residual:.5g}")
-        print(f"residual{range_name}_pct = {with_tester(residual, nominal_residual):.5g}")
+        print(f"residual{range_name}_plus_pct = {residual + TESTER_PCT:.5g}")
+        print(f"residual{range_name}_minus_pct = {residual - TESTER_PCT:.5g}")
 
 
 def main():

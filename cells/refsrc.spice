@@ -3,59 +3,100 @@
 .subckt refsrc iref sum dump up dn rng pd vdd vss
 
 * take IREF in a cascoded diode
-Xmn0a ndiode iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit: 12.5 nA near weak inversion, 40 um2 for matching
-Xmn0b ndiode iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xmn0c ndiode iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xmn0d ndiode iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xcn0a iref vcasn ndiode vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt leaves 0.22 to 0.25 V on the mirror at every corner
+* Every matched unit is three devices in series, because the kit's models stop at L = 20 um.
+Xmn0a1 mn0a_1 iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit: three 4/20 in series (4/60), gm/Id 21 at 12.5 nA, 0.45% sigma against 1.2% for the former 2/20
+Xmn0a2 mn0a_2 iref mn0a_1 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, second of three
+Xmn0a3 ndiode iref mn0a_2 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, third of three
+Xmn0b1 mn0b_1 iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+Xmn0b2 mn0b_2 iref mn0b_1 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, second of three
+Xmn0b3 ndiode iref mn0b_2 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, third of three
+Xmn0c1 mn0c_1 iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+Xmn0c2 mn0c_2 iref mn0c_1 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, second of three
+Xmn0c3 ndiode iref mn0c_2 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, third of three
+Xmn0d1 mn0d_1 iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+Xmn0d2 mn0d_2 iref mn0d_1 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, second of three
+Xmn0d3 ndiode iref mn0d_2 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, third of three
+Xcn0a iref vcasn ndiode vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt leaves 0.20 to 0.24 V on the mirror at every corner
 Xcn0b iref vcasn ndiode vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
 Xcn0c iref vcasn ndiode vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
 Xcn0d iref vcasn ndiode vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
 
 * bias the cascodes
 * vcasn is fed through its own PMOS branch, so that no loop through the PMOS reference can hold every branch off.
-Xmb1 pbias iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 12.5 nA
+Xmb1 pbias iref vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ W/L 1.3/20, near a unit's 4/60, for about 12.5 nA, bias only
 Xpb1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias only, accuracy not needed
 Xpb2 vcasn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of Xpb1
-Xnb vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.58 V at 12.5 nA, 0.22 V above the cascode Vgs
-Xmb3 vcasp iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 12.5 nA
-Xpb3 vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.02 V at 12.5 nA, 0.25 V above the cascode Vsg
+Xnb vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.56 V at 12.5 nA, 0.22 V above the cascode Vgs
+Xmb3 vcasp iref vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Xmb1
+Xpb3 vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.0 V at 12.5 nA leaves the UP mirrors 0.20 V of Vsd at ss_cold and 0.26 V at ff_hot
 
 * sink the PMOS reference
-Xmr1 nsink iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xmr2 nsink iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xmr3 nsink iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xmr4 nsink iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+Xmr11 mr1_1 iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+Xmr12 mr1_2 iref mr1_1 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, second of three
+Xmr13 nsink iref mr1_2 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, third of three
+Xmr21 mr2_1 iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+Xmr22 mr2_2 iref mr2_1 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, second of three
+Xmr23 nsink iref mr2_2 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, third of three
+Xmr31 mr3_1 iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+Xmr32 mr3_2 iref mr3_1 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, second of three
+Xmr33 nsink iref mr3_2 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, third of three
+Xmr41 mr4_1 iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+Xmr42 mr4_2 iref mr4_1 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, second of three
+Xmr43 nsink iref mr4_2 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, third of three
 Xcr1 pgate vcasn nsink vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
 Xcr2 pgate vcasn nsink vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
 Xcr3 pgate vcasn nsink vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
 Xcr4 pgate vcasn nsink vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
 
 * mirror it into a cascoded PMOS diode
-Xmp0a pdiode pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit: 12.5 nA, 40 um2 for matching
-Xmp0b pdiode pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xmp0c pdiode pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xmp0d pdiode pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+Xmp0a1 mp0a_1 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit: three 2/20 in series (2/60), gm/Id 13 at 12.5 nA, 0.7% sigma against 1.4% for the former 2/20
+Xmp0a2 mp0a_2 pgate mp0a_1 vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, second of three
+Xmp0a3 pdiode pgate mp0a_2 vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, third of three
+Xmp0b1 mp0b_1 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+Xmp0b2 mp0b_2 pgate mp0b_1 vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, second of three
+Xmp0b3 pdiode pgate mp0b_2 vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, third of three
+Xmp0c1 mp0c_1 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+Xmp0c2 mp0c_2 pgate mp0c_1 vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, second of three
+Xmp0c3 pdiode pgate mp0c_2 vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, third of three
+Xmp0d1 mp0d_1 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+Xmp0d2 mp0d_2 pgate mp0d_1 vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, second of three
+Xmp0d3 pdiode pgate mp0d_2 vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, third of three
 Xcp0a pgate vcasp pdiode vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide and short for a low Vsg
 Xcp0b pgate vcasp pdiode vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit cascode
 Xcp0c pgate vcasp pdiode vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit cascode
 Xcp0d pgate vcasp pdiode vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit cascode
 
 * copy four DN units
-Xmd1 nd1 iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xmd2 nd2 iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xmd3 nd3 iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xmd4 nd4 iref vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+Xmd11 md1_1 iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+Xmd12 md1_2 iref md1_1 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, second of three
+Xmd13 nd1 iref md1_2 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, third of three
+Xmd21 md2_1 iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+Xmd22 md2_2 iref md2_1 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, second of three
+Xmd23 nd2 iref md2_2 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, third of three
+Xmd31 md3_1 iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+Xmd32 md3_2 iref md3_1 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, second of three
+Xmd33 nd3 iref md3_2 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, third of three
+Xmd41 md4_1 iref vss vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+Xmd42 md4_2 iref md4_1 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, second of three
+Xmd43 nd4 iref md4_2 vss sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, third of three
 Xcd1 ydn vcasn nd1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
 Xcd2 ydn2 vcasn nd2 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
 Xcd3 ydn3 vcasn nd3 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
 Xcd4 ydn4 vcasn nd4 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode
 
 * copy four UP units
-Xmu1 pu1 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xmu2 pu2 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xmu3 pu3 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-Xmu4 pu4 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+Xmu11 mu1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+Xmu12 mu1_2 pgate mu1_1 vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, second of three
+Xmu13 pu1 pgate mu1_2 vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, third of three
+Xmu21 mu2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+Xmu22 mu2_2 pgate mu2_1 vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, second of three
+Xmu23 pu2 pgate mu2_2 vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, third of three
+Xmu31 mu3_1 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+Xmu32 mu3_2 pgate mu3_1 vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, second of three
+Xmu33 pu3 pgate mu3_2 vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, third of three
+Xmu41 mu4_1 pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+Xmu42 mu4_2 pgate mu4_1 vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, second of three
+Xmu43 pu4 pgate mu4_2 vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, third of three
 Xcu1 yup vcasp pu1 vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit cascode
 Xcu2 yup2 vcasp pu2 vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit cascode
 Xcu3 yup3 vcasp pu3 vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit cascode

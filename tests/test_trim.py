@@ -66,13 +66,6 @@ def test_untrimmed_and_residual_errors():
     assert residual == pytest.approx(0.1943, abs=1e-3)
 
 
-def test_tester_follows_the_systematic_sign():
-    print("checking the tester's sign")
-    assert trim.with_tester(0.10, -0.02) == pytest.approx(0.05)
-    assert trim.with_tester(-0.10, -0.02) == pytest.approx(-0.15)
-    assert trim.with_tester(0.10, 0.02) == pytest.approx(0.15)
-
-
 def test_switching_error_of_a_known_charge():
     print("checking the switching error")
     current = 50e-9
@@ -107,7 +100,8 @@ def test_report_of_a_drifting_sample(capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert int(lines["trim_code50"]) == 41
     assert float(lines["untrimmed50_pct"]) == pytest.approx(100 * (1 / 1.012 - 1), abs=1e-3)
-    assert float(lines["residual50_pct"]) == pytest.approx(-0.1967 + 0.05, abs=2e-3)
+    assert float(lines["residual50_plus_pct"]) == pytest.approx(-0.1967 + 0.05, abs=2e-3)
+    assert float(lines["residual50_minus_pct"]) == pytest.approx(-0.1967 - 0.05, abs=2e-3)
     assert int(lines["trim_code12"]) == 41
 
 
