@@ -137,9 +137,9 @@ def control(points):
 
     # Switch mismatch off for the corner's switching error
     # A run keeps its draw across reset, so MC_MM_SWITCH=0 gives the nominal cell without a
-    # second parse. Samples share nothing, so every sample runs these two transients, and the
-    # switching error they give is applied at the trim point too. Its drift from 27 C and 1.8 V
-    # to the corner is below 0.015%, and a second pair of transients would double a sample's CPU.
+    # second parse. Samples share nothing, so every sample runs these two transients. Their
+    # switching error is applied at the trim point too, because its drift to the corner was
+    # 0.002 to 0.012% a source at ss_cold, and a second pair would double a sample's CPU time.
     corner = last_point(points)
     lines += ["alterparam MC_MM_SWITCH=0", "reset"]
     lines += point_currents("nom", {corner: points[corner]})

@@ -177,6 +177,8 @@ Xor3p park rngnor vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2
 Xor3n park rngnor vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
 
 * shut every branch in power-down
+* IREF alone charges the units' gates after PD falls, so the packets take up to 190 us to come within 0.1%
+* at tt and ss_cold (40 us with the former 2/20 units), while the first window starts 143 us after PD falls.
 Xipdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic, L 0.35 against leakage
 Xipdn pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
 Xoffn1 iref pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel: leakage stays far below 0.1% of IREF at ff 70 C
