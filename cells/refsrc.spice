@@ -23,11 +23,13 @@ Xcn0d iref vcasn ndiode vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 
 
 * bias the cascodes
 * vcasn is fed through its own PMOS branch, so that no loop through the PMOS reference can hold every branch off.
-Xmb1 pbias iref vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ W/L 1.3/20, near a unit's 4/60, for about 12.5 nA, bias only
+Xmb1 pbias iref mb1 vss sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ W/L 1.3/20, near a unit's 4/60, for about 12.5 nA, bias only
+Xsb1 mb1 pdb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the branch in power-down, where iref stays biased
 Xpb1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias only, accuracy not needed
 Xpb2 vcasn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of Xpb1
 Xnb vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.56 V at 12.5 nA, 0.22 V above the cascode Vgs
-Xmb3 vcasp iref vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Xmb1
+Xmb3 vcasp iref mb3 vss sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Xmb1
+Xsb3 mb3 pdb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xsb1
 Xpb3 vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.0 V at 12.5 nA leaves the UP mirrors 0.20 V of Vsd at ss_cold and 0.26 V at ff_hot
 
 * sink the PMOS reference
@@ -177,11 +179,12 @@ Xor3p park rngnor vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2
 Xor3n park rngnor vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
 
 * shut every branch in power-down
-* IREF alone charges the units' gates after PD falls, so the packets take up to 190 us to come within 0.1%
-* at tt and ss_cold (40 us with the former 2/20 units), while the first window starts 143 us after PD falls.
+* In power-down IREF keeps flowing through the NMOS diode, so that the units' gates stay charged.
+* Pulled to vss, they took IREF alone up to 190 us to charge after PD fell, and the first window
+* starts 143 us after PD falls. The cascodes and Xsb1, Xsb3 still shut every supply branch.
 Xipdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic, L 0.35 against leakage
 Xipdn pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum-size logic
-Xoffn1 iref pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel: leakage stays far below 0.1% of IREF at ff 70 C
+Xoffn1 iref pd ndiode vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bypasses the diode's cascodes, whose leakage ends in the diode anyway
 Xoffn2 vcasn pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel
 Xoffp1 pgate pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel: leakage would bypass the PMOS diode
 Xoffp2 pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel
@@ -234,5 +237,7 @@ Cw43 rngnor vss 1f $ wire
 Cw44 rngor1 vss 0.5f $ wire
 Cw45 rngand1 vss 0.5f $ wire
 Cw46 pdb vss 2f $ wire
+Cw47 mb1 vss 0.5f $ wire
+Cw48 mb3 vss 0.5f $ wire
 
 .ends refsrc
