@@ -225,7 +225,11 @@ def average_gain(up, dn, idle, reference, switching_up, switching_dn):
 
 
 def trim_code(gain):
-    """Code found at test from a 40 nA input over 64 periods converted with TRIM = 0."""
+    """Code found at test from a 40 nA input over 64 periods converted with TRIM = 0.
+
+    The 12.5 nA range takes a quarter of that input (10 nA), because 40 nA would overload it,
+    so both ranges convert to the same ideal count.
+    """
     target = ideal.ideal_count(TEST_INPUT, nper=TEST_PERIODS)
     count = target / gain
     error = target / count - 1
