@@ -106,7 +106,7 @@ Its DRC, LVS and own offset row run with `signoff run signoff/integrator.toml`, 
 | VCM | input | 0.85 V from 100 Ohm or less at 390 Hz; virtual ground and dump node |
 | IN | analog | summing node, where the electrode connects |
 | IBIAS | input | 1 uA into the macro |
-| IREF | input | 50 nA into the macro, the packet reference |
+| IREF | input | 50 nA into the macro, the packet reference; keep it flowing in power-down |
 | CLK | input | 100 kHz conversion clock |
 | RST_N | input | asynchronous reset, active low |
 | PD | input | asynchronous power-down, high to sleep |
@@ -144,6 +144,11 @@ VCM with 60 nA flowing (row `wake_in_excursion`).
 
 Power-down or reset in a window drops that window: COUNT goes to 0 and VALID stays low. A
 change of RANGE, MODE or NPER takes effect at the next offset sampling.
+
+IREF must keep flowing in power-down. It holds the reference mirrors' gates at their
+operating point, so the packet sources are within 0.1% of IREF about 100 us after PD falls,
+ahead of the first window at 143 us. With IREF stopped in power-down, the UP source starts
+about 150 us after PD falls and the first window reads low.
 
 CLK must run whenever PD is low. The channel has no clock-loss detector: a clock that stops
 inside a window freezes the logic with the last packet flowing into the summing node, and the
