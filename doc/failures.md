@@ -99,3 +99,32 @@ row, flanked by Cos's bottom plate and SUM, with no phase wire in that channel: 
 The drawn nfet drain of the held-node switch came out at 0.1218 um2 against 0.12 um2 in the
 schematic, so the nfet's junction won and the drift was -0.049 mV at ff_hot against 0.03 mV.
 The pfet's drain extension was lengthened from 0.035 to 0.04 um (0.1386 um2): +0.001 mV.
+
+## Reference resize left 1.75%
+Three 2/20 devices in series on both sides of the reference left 1.75% untrimmed at tt (3 sigma
+of 40), against about 1.5%. The IREF diode's error enters both packets in full, so the NMOS side
+dominates the average; a run with 16 times the cascode area changed nothing. The NMOS units are
+now three 4/20 in series: 1.44% (trim bench with TRIM = 0, 40 samples at tt, schematic).
+
+## Reference bias mirrors overdriven
+At the gate voltage of the longer units, the former 2/20 bias devices would carry about four
+times their current. They are now 1.3/20, near the unit's 4/60, and keep about 12.5 nA.
+
+## Late UP source after wake-up
+The gates of the larger units were pulled to the rails in power-down and charged only by IREF,
+so the UP source came on about 150 us after PD fell, after the first window had started, and
+`conv_i` at tt read 194. IREF now stays in the NMOS diode in power-down, with the two bias
+branches opened by their own switches: the packets are within 0.1% by 96 to 113 us at tt, and
+`conv_i` reads 196 again. The power-down current at ff_hot is 4.1 nA.
+
+## Trim bench at 27 s a sample
+ngspice limits the step to the transient's tstep, and the ref bench's tolerances gave 3,000 to
+8,000 points a transient. The trim bench's transients now use a 100 ns tstep, a 1 us maximum
+step, reltol 1e-4 and chgtol 1e-17 (0.001% on the packet charge; 1e-16 was 0.006% off), and
+run at the corner only: about 10 s a sample.
+
+## Tester's error at the sample's own sign
+Adding the tester's 0.05% with each sample's own sign split the spread into two humps, and the
+3-sigma statistic failed at ff_hot (-0.31 to +0.25%) although |mean| + 3 sigma + 0.05% was
+inside the limit. The trim bench now prints the residual with +0.05% and with -0.05%, and each
+has its own row.
