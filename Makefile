@@ -71,7 +71,7 @@ test: setup cosim
 	@$(MAKE) -s logic
 
 # Convert at the typical corner and print the counts against ideal
-convert: setup cosim
+convert: setup cosim layout
 	$(PYTHON) tools/convert.py
 
 signoff: setup cosim layout
@@ -82,5 +82,5 @@ clean:
 	rm -rf build
 
 # Runs too long for CI, and the range crossings; record the results in doc/sweeps.md
-sweeps: setup cosim
+sweeps: setup cosim layout
 	signoff run sweeps/long.toml

@@ -23,49 +23,75 @@ packet by the square wave. The clock is 100 kHz, 256 clocks per excitation perio
 
 ## Results
 
-All figures are from the transistor schematics (no layout is drawn yet), simulated by
-`signoff run signoff/noniq.toml` in the CI run of commit f14250a on a clean clone
-(`build/signoff/noniq/spec/values.csv`). The model, the flow and the layout are not built yet;
-their rows are open in `signoff/pending`.
+The figures below come from the CI run of commit 81134f4 on a clean clone with an empty HOME
+(`.ci/run`: `signoff run` on signoff/integrator.toml and signoff/noniq.toml, values in
+`build/signoff/*/spec/values.csv`). In the source column, "extracted core" means that the
+integrator, OTA included, was simulated from its Magic extraction of the drawn layout
+(capacitance only), while the bias, comparator, reference and clock generator stayed schematic
+with their estimated wire loads. "Schematic" means that no drawn block was in the bench. The
+model and the logic's flow are not built yet; their rows are open in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| real count, 200 kOhm at 12 mV, one period (ideal 195.57) | 187.8 to 203.3 | 196 | 196 | 196 | schematic, `conv_i` |
-| imaginary count, same input | -3 to 3 | 0 | 0 | 0 | schematic, `conv_q` |
-| real count, 500 kOhm + (10 MOhm \|\| 2 nF) (ideal 66.70) | 64.1 to 69.3 | 68 | | | schematic, `conv_rc_i` |
-| imaginary count, same load (ideal 26.94) | 24.0 to 29.9 | 28 | | | schematic, `conv_rc_q` |
-| offset after correction, 3 sigma of 40, mV | -0.5 to 0.5 | -0.17 | -0.16 | | schematic, `offset` |
-| offset before correction, 3 sigma of 40, mV | reported | -14.9 | -16.3 | | schematic, `offset` |
-| active power, uW | 200 or less | 75.4 | | | schematic, `conv_i` |
-| power-down current, nA | 100 or less | | | 3.9 | schematic, `pd` |
-| wake-up, us | 200 or less | 143 | 143 | 143 | schematic, `conv_i` |
-| first window against the excitation's phase 0, ns | -1000 to 1000 | 2.7 | 2.7 | 2.6 | schematic, `conv_i` |
-| loop phase margin, deg | 60 or more | 92.0 | 78.7 | 94.4 | schematic, `loop` |
+| real count, 200 kOhm at 12 mV, one period (ideal 195.57) | 187.8 to 203.3 | 196 | 196 | 196 | extracted core, `conv_i` |
+| imaginary count, same input | -3 to 3 | 0 | 0 | 0 | extracted core, `conv_q` |
+| real count, 500 kOhm + (10 MOhm \|\| 2 nF) (ideal 66.70) | 64.1 to 69.3 | 68 | | | extracted core, `conv_rc_i` |
+| imaginary count, same load (ideal 26.94) | 24.0 to 29.9 | 28 | | | extracted core, `conv_rc_q` |
+| offset after correction, 3 sigma of 40, mV | -0.5 to 0.5 | -0.30 | -0.27 | | extracted core, `offset` |
+| offset before correction, 3 sigma of 40, mV | reported | -17.0 | -17.8 | | extracted core, `offset` |
+| active power, uW | 200 or less | 77.4 | | | extracted core, `conv_i` |
+| power-down current, nA | 100 or less | | | 4.1 | extracted core, `pd` |
+| wake-up, us | 200 or less | 143 | 143 | 143 | extracted core, `conv_i` |
+| loop phase margin, deg | 60 or more | 85.9 | 74.2 | 87.3 | extracted core, `loop` |
 | logic bench failures | 0 | 0 | | | Icarus, `logic` |
 | unknown outputs after reset | 0 | 0 | | | Icarus, `logic` |
 | count error over 40 pA to 60 nA, 64 periods | ratio 1 or less | | open | | model, not built |
 | model against transistors, counts | 2 or less | open | | | model, not built |
 | flow violations and slack | 0 | open | | | flow, not built |
 
+The drawn core, from the same run (signoff/integrator.toml, SIGNOFF PASS):
+
+| check or row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| DRC, Magic and KLayout | no error | no error | | | layout |
+| LVS, netgen | match | 63 devices and 22 ports match | | | layout |
+| offset after correction, nominal devices, bench-side biases, mV | -0.5 to 0.5 | -0.060 | -0.046 | -0.070 | extracted, `integrator_offset` |
+| area, um2 | | 53,624 (347 x 155 um) | | | layout |
+
 The project's own rows, from the same run:
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| stored-offset drift over 164 ms, mV | -0.1 to 0.1 | 0.002 | 0.001 | -0.021 | schematic, `hold` |
-| IN less VCM in power-down with 60 nA flowing, mV | 0.5 or less | 0.02 | 0.12 | 0.01 | schematic, `pd` |
-| OTA gain, OUT from 0.3 to 1.4 V, dB | 80 or more | 91.8 | 88.4 | 88.2 | schematic, `ota_gain` |
+| stored-offset drift over 164 ms, mV | -0.03 to 0.03 | 0.0016 | 0.0012 | 0.0010 | extracted core, `hold` |
+| IN less VCM in power-down with 60 nA flowing, mV | 0.5 or less | 0.014 | 0.084 | 0.007 | extracted core, `pd` |
+| IN less VCM from PD release to the first window, 60 nA flowing, mV | 25 or less | 8.2 | 19.6 | 7.7 | extracted core, `wake` |
+| step on SUM per packet, mV | reported | 1.29 | 1.15 | 1.37 | extracted core, `conv_i` |
+| real count, 4.7 kOhm + 47 pF at 0.4 V (ideal 0.08) | -1.92 to 2.08 | 0 | | | extracted core, `conv_c_i` |
+| imaginary count, same electrode (ideal 150.40) | 148.40 to 152.40 | 150 | | | extracted core, `conv_c_q` |
+| nmos booster loop phase margin, deg | 60 or more | 81.9 | 82.3 | 81.3 | schematic, `boost` |
+| pmos booster loop phase margin, deg | 60 or more | 78.0 | 77.5 | 78.6 | schematic, `boost` |
+| OTA gain, OUT from 0.3 to 1.4 V, dB | 80 or more | 91.8 | 88.4 | 88.3 | schematic, `ota_gain` |
 | OTA gain, OUT from 0.27 to 1.43 V, dB | 70 or more | 87.2 | 84.8 | 82.3 | schematic, `ota_gain` |
-| UP and DN packets against IREF, both ranges, worst % | -0.3 to 0.3 | 0.098 | 0.109 | 0.095 | schematic, `ref` |
+| UP and DN packets against IREF, both ranges, worst % | -0.3 to 0.3 | 0.078 | 0.091 | 0.075 | schematic, `ref` |
 | range settling, us | 80 or less | 10 | 10 | 10 | schematic, `ref` |
+| count error after trim, 50 nA range, 3 sigma of 40, tester +0.05%, % | -0.25 to 0.25 | | -0.04 to 0.17 | -0.12 to 0.18 | schematic, `trim` |
+| the same, tester -0.05%, % | -0.25 to 0.25 | | -0.14 to 0.07 | -0.22 to 0.08 | schematic, `trim` |
+| count error after trim, 12.5 nA range, tester +0.05%, % | -0.5 to 0.5 | | -0.06 to 0.19 | -0.14 to 0.21 | schematic, `trim` |
+| the same, tester -0.05%, % | -0.5 to 0.5 | | -0.16 to 0.09 | -0.24 to 0.11 | schematic, `trim` |
+| count error before trim, 50 nA range, 3 sigma of 40, % | reported | | -1.49 to 1.59 | -1.27 to 1.32 | schematic, `trim` |
+| count error before trim, 12.5 nA range, % | reported | | -1.79 to 1.83 | -1.53 to 1.53 | schematic, `trim` |
 | comparator wrong decisions | 0 | 0 | 0 | 0 | schematic, `cmp` |
-| least phase gap, ns | 0.5 or more | 4.5 | 5.9 | 3.6 | schematic, `clkgen` |
-| AZ input switch lead, ns | 0.5 or more | 4.5 | 6.0 | 3.6 | schematic, `clkgen` |
+| least phase gap, ns | 0.5 or more | 4.35 | 5.71 | 3.53 | schematic, `clkgen` |
+| AZ input switch lead, ns | 0.5 or more | 4.49 | 5.91 | 3.63 | schematic, `clkgen` |
+| first window against the excitation's phase 0, ns | -1000 to 1000 | 2.7 | 2.7 | 2.6 | extracted core, `conv_i` |
 
-Both planted faults (the Cos switches' AZ phases exchanged, and a packet weighted by the flip
-phase of the clock before) turn a passing row into a failing one in the same run. With
-mismatch, the average packet is 4.69% from IREF at 3 sigma (a 40-sample mismatch run of the
-`ref` bench at tt, made outside CI), far outside the 0.3% that the count-error row needs; a gain
-trim is open in `signoff/pending`.
+All three planted faults built so far are caught in the same run: the Cos switches' AZ
+phases exchanged in both the netlist and the layout script (offset row), a packet weighted by
+the flip phase of the clock before (logic bench), and a Cf unit's bottom plate tabbed to the
+wrong net in the layout script (LVS of the drawn core). The fault that must move a model
+figure waits for the model. Each trim figure is mean - 3 sigma to mean + 3 sigma, and
+the trim codes of the 80 samples lie between -39 and +45 LSB of 0.024% on the 50 nA range
+and between -58 and +53 on the 12.5 nA range.
 
 ## Getting started
 
@@ -74,8 +100,8 @@ SKY130 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's si
 command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
 
-Run one conversion at the typical corner and print the counts against ideal (about ten
-minutes):
+Run one conversion at the typical corner, on the extracted core, and print the counts against
+ideal (about twenty minutes of one core):
 
     make convert
 
@@ -83,10 +109,13 @@ Run the tests (measurement code and the logic benches):
 
     make test
 
-Both commands install the Python packages and build the co-simulated logic first. CI runs
-`make test` and then `signoff run signoff/noniq.toml`, whole (`.ci/run`). Runs too long for CI
-(two windows on the reactive load, VCM through 1 kOhm, the range crossings) are `make sweeps`,
-with their last results in doc/sweeps.md.
+Both commands install the Python packages (pinned in requirements.txt) and build the
+co-simulated logic first, and `make convert` draws the core too. CI runs `make test` and then
+`signoff run`, whole, on every configuration in signoff/ (`.ci/run`): signoff/integrator.toml
+for the drawn core and signoff/noniq.toml for the channel. Runs too long for CI (two windows on
+the reactive load, VCM through 1 kOhm, the range crossings, the offset with mismatch at the
+crossings) are `make sweeps`, with their last results and each bench's run time in
+doc/sweeps.md.
 
 The integrator core, its OTA included, is drawn by a gdstk script (`layout/integrator.py`)
 from devices that the PDK's own Magic generators draw (`layout/devices.tcl`). Build it before
@@ -95,8 +124,9 @@ netlist:
 
     make layout
 
-Its DRC, LVS and own offset row run with `signoff run signoff/integrator.toml`, and
 `make plots` draws doc/plots/integrator_layout.png from the GDS.
+
+![integrator layout](doc/plots/integrator_layout.png)
 
 ## Ports
 
@@ -139,8 +169,8 @@ point while the channel sleeps.
 In power-down the integrator output is tied to VCM too, and the clock generator holds the
 flip phase p0 and both offset-sampling phases on, so Cf and Cos sit between plates at VCM and
 wake up empty. The ties on IN and OUT are released on the first CLK rise after PD falls, once
-the amplifier has started. From PD falling to the first window, IN stays within a few mV of
-VCM with 60 nA flowing (row `wake_in_excursion`).
+the amplifier has started. From PD falling to the first window, IN stays within 20 mV of VCM
+with 60 nA flowing, and the largest excursion lasts well under 1 us (row `wake_in_excursion`).
 
 Power-down or reset in a window drops that window: COUNT goes to 0 and VALID stays low. A
 change of RANGE, MODE or NPER takes effect at the next offset sampling.
