@@ -190,10 +190,11 @@ count of that window is then wrong without a flag. Assert PD before you stop the
 |---|---|
 | cells/ | one block a file: bias, ota, integrator, comparator, refsrc, clkgen and the top cell noniq |
 | rtl/ | the conversion logic and its Icarus benches |
-| benches/ | ngspice decks, one per row or block figure, and the d_cosim wrapper |
+| benches/ | ngspice decks, one per row or block figure, the trim bench and the d_cosim wrapper |
+| layout/ | the Magic device script and the gdstk script that draw the integrator core, and its plot |
 | model/ | ideal counts, phasors and the benches' initial conditions |
 | tools/ | gm/ID tables, the conversion command |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the channel's and the drawn core's sign-off configurations, the locked limits and the pending list |
 | sweeps/ | the configuration of the runs outside CI |
-| tests/ | pytest for the measurement code, planted faults |
-| doc/ | design review, design failures |
+| tests/ | pytest for the measurement and trim code, planted faults |
+| doc/ | design review, design failures, runs outside CI, plots |
