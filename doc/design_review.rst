@@ -76,7 +76,7 @@ First review
      - The reactive-load bench ran two windows in one simulation and was the longest run.
      - CI time
      - ``conv_rc`` split into two benches of one window each.
-     - The whole sign-off run in CI, with each bench's time in its log.
+     - The whole sign-off run in CI, with each bench's time recorded in doc/sweeps.md.
 
 Second review
 -------------
