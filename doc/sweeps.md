@@ -1,9 +1,12 @@
 # Runs outside CI
 
 These runs are too long for CI or cover the crossings of the specification's ranges. They run
-by `make sweeps` (configuration sweeps/long.toml), and the figures below are from that run on
-commit e1abb7d, on the transistor schematics. Rerun them after a change to a cell or a bench,
-and record failures here too.
+by `make sweeps` (configuration sweeps/long.toml). The figures below are from that run on
+commit 11a464f, where the integrator core was simulated from its extracted layout and the other
+blocks from their schematics, with the reference sources as they were before the resize for
+the gain trim. Two of its runs stopped at signoff's time limit (see below) and were made again
+on commit 81134f4, with the resized reference. Rerun the sweeps after a change to a cell or a
+bench, and record failures here too.
 
 ## Range crossings
 
@@ -13,28 +16,71 @@ fast devices hot at 1.7 V with high-resistance passives (ff_hot_lv).
 
 | figure | limit | ss_cold_hv | ss_hot | ff_cold | ff_hot_lv |
 |---|---|---|---|---|---|
-| real count, 200 kOhm at 12 mV (ideal 195.57) | 187.8 to 203.3 | 196 | 194 | 196 | 196 |
-| integrator output range in the window, V | 0.27 to 1.43 | 0.34 to 1.39 | 0.45 to 1.22 | 0.36 to 1.38 | 0.46 to 1.22 |
+| real count, 200 kOhm at 12 mV (ideal 195.57) | 187.8 to 203.3 | 198 | 196 | 196 | 196 |
+| integrator output range in the window, V | 0.27 to 1.43 | 0.36 to 1.37 | 0.46 to 1.22 | 0.37 to 1.36 | 0.47 to 1.21 |
 | wake-up, us | 200 or less | 143 | 143 | 143 | 143 |
-| offset after correction, nominal devices, mV | -0.5 to 0.5 | -0.088 | -0.031 | -0.090 | -0.028 |
-| stored-offset drift over 164 ms, mV | -0.1 to 0.1 | 0.071 | -0.038 | 0.019 | -0.039 |
+| offset after correction, nominal devices, mV | -0.5 to 0.5 | -0.080 | -0.037 | -0.082 | -0.037 |
+| offset after correction, 3 sigma of 40, mV | -0.5 to 0.5 | -0.35 to 0.21 | -0.25 to 0.19 | -0.36 to 0.21 | -0.24 to 0.20 |
+| offset before correction, 3 sigma of 40, mV | reported | -17.2 to 18.8 | -16.6 to 18.2 | -17.3 to 19.2 | -16.7 to 18.5 |
+| stored-offset drift over 164 ms, mV | -0.03 to 0.03 | **0.071** | -0.017 | 0.019 | -0.017 |
 
-The drift is largest at ss_cold_hv, where the pfet's junction sees 1.9 V less VCM and the
-nfet's only VCM, so the balance drawn for 70 C is weakest; the leakage there is under 1 fA.
+The drift misses the limit at ss_cold_hv. There the pfet's junction on the held node sees
+1.9 V less VCM and the nfet's only VCM, so the balance of the two junctions, drawn for 70 C,
+is weakest; the net leakage is about 0.9 fA. At the corners that CI runs the drift is 0.002 mV
+or less, and at the other crossings 0.019 mV or less. The miss is listed in signoff/pending.
+
+In the first `make sweeps`, `conv_i` at ss_cold_hv and ss_hot had not finished after
+signoff's 30 minutes, with 16 simulations sharing the 8 cores (this run and a CI run). Both
+were made again alone with `signoff sim sweeps/long.toml conv_i --corner ...` on commit
+81134f4, and the bench now allows 60 minutes in the sweeps. They took 1064 s (ss_cold_hv) and
+996 s (ss_hot), the last ten minutes beside a CI run. At ss_cold_hv the count is 198, 1.2%
+above ideal and one step of 2 above the other crossings.
+
 The ota, loop, cmp, clkgen and ref benches were run at the crossings while their blocks were
 designed and passed (design runs, not in this configuration).
 
 ## VCM source impedance (DR-8)
 
-With VCM through 1 kOhm instead of 100 Ohm, `conv_vcm1k` at tt reads 196, the same as
-`conv_i`. The expected shift is -0.5% (1 count), below the count's step of 2.
+With VCM through 1 kOhm instead of 100 Ohm, `conv_vcm1k` at tt reads 194, against 196 for
+`conv_i` through 100 Ohm. The expected shift is -0.5% (1 count); counts of a window are even,
+so it shows as one step of 2.
 
 ## Second window on the reactive load
 
 `conv_rc_second` converts two real windows on 500 kOhm + (10 MOhm || 2 nF) at 12 mV, in steady
-state, with the idle period between them, at tt. Both read 68 (ideal 66.70), and the integrator
-output stays between 0.72 and 0.98 V through the idle period, so the loop holds SUM at VCM
-between windows. The run takes 22 minutes of analysis alone. Under a full `make sweeps` with
-other runs beside it, its first attempt stopped at signoff's 30-minute limit; the bench now
-allows 90 minutes, and the figures above are from `signoff sim sweeps/long.toml
-conv_rc_second --corner tt`.
+state, with the idle period between them, at tt. Both read 68 (ideal 66.70), so the loop holds
+SUM at VCM between windows. The run took 78 minutes under a full `make sweeps` on the extracted
+core (the bench allows 90).
+
+## Run time of the CI benches
+
+Wall time of each ngspice run in the CI run of commit 81134f4, from the run folders. That run
+shared the 8 cores with the `make sweeps` above, about 16 simulations at once, so each run
+took roughly twice its time alone. The whole CI took 57 minutes that way. The channel benches
+simulate the extracted core, whose 159 devices and 367 coupling capacitors make them about 2.3
+times slower than on the schematic.
+
+| bench | runs | each, s | total, min |
+|---|---|---|---|
+| conv_i | 3 | 1371 to 1503 | 71.5 |
+| conv_q | 3 | 1431 to 1484 | 72.6 |
+| conv_rc_i | 1 | 1503 | 25.0 |
+| conv_rc_q | 1 | 1486 | 24.8 |
+| conv_c_i | 1 | 1208 | 20.1 |
+| conv_c_q | 1 | 1226 | 20.4 |
+| offset | 80 | 16 to 31 | 32.9 |
+| trim | 80 | 11 to 22 | 19.0 |
+| ref | 3 | 225 to 242 | 11.7 |
+| wake | 3 | 119 to 131 | 6.3 |
+| pd | 3 | 49 to 65 | 2.9 |
+| loop | 3 | 28 to 34 | 1.6 |
+| ota_gain | 3 | 17 to 20 | 0.9 |
+| clkgen | 3 | 17 to 18 | 0.9 |
+| logic | 1 | 43 | 0.7 |
+| cmp | 3 | 12 to 13 | 0.6 |
+| hold | 3 | 7 to 9 | 0.4 |
+| boost | 3 | 5 | 0.2 |
+
+The planted faults reran the offset bench at tt and ss_cold (80 runs) and the logic bench, in
+400 s, and the drawn core's configuration (DRC, LVS, extraction, its offset row at three
+corners and its layout fault) took about 2 minutes.
