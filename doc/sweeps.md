@@ -56,7 +56,10 @@ core (the bench allows 90).
 
 Wall time of each ngspice run in the CI run of commit 81134f4, from the run folders. That run
 shared the 8 cores with the `make sweeps` above, about 16 simulations at once, so each run
-took roughly twice its time alone. The whole CI took 57 minutes that way. The channel benches
+took roughly twice its time alone. The whole CI took 57 minutes that way. A second CI run, of
+commit eef16df on a clean clone with nothing else running after its first ten minutes, took 53
+minutes, with each channel run at 1202 to 1280 s; that is over the plan's 45 minutes and is
+listed in signoff/pending. The channel benches
 simulate the extracted core, whose 159 devices and 367 coupling capacitors make them about 2.3
 times slower than on the schematic.
 
