@@ -1,5 +1,14 @@
 * conversion figures
 
+* Restore the analog step control for the whole window
+* Any XSPICE device makes ngspice cut trtol from 7 to 1, which makes a conversion 2.6 times
+* slower on the extracted core and leaves its counts, power and swing unchanged (doc/sweeps.md).
+* The wake and power-down benches, which judge fast edges, keep trtol at 1.
+.option klu
+.control
+set xtrtol=7
+.endc
+
 .meas tran t_ready when v(ready)={vdd/2} rise=1
 .meas tran t_pdrel when v(pd)={vdd/2} fall=1
 .meas tran wake_us param='(t_ready - t_pdrel)*1e6'

@@ -87,3 +87,29 @@ times slower than on the schematic.
 The planted faults reran the offset bench at tt and ss_cold (80 runs) and the logic bench, in
 400 s, and the drawn core's configuration (DRC, LVS, extraction, its offset row at three
 corners and its layout fault) took about 2 minutes.
+
+## Step control of the conversion benches
+
+Any XSPICE device in a deck makes ngspice cut trtol from 7 to 1 for the whole circuit
+("Reducing trtol to 1 for xspice 'A' devices"), and a `.option trtol` cannot undo it. The
+conversion include now sets `xtrtol` back to 7 and selects the KLU solver. The wake and
+power-down benches, whose figures are fast edges and peaks, keep trtol at 1.
+
+conv_i at tt on the extracted core, commit 258d7d0 with and without the change, run by
+`signoff sim` with the other helpers' simulations sharing the machine (load 5 to 8):
+
+| figure | trtol 1, Sparse | trtol 3, KLU | trtol 7, KLU |
+|---|---|---|---|
+| real_count | 196 | 196 | 196 |
+| out_min, V | 0.41856 | 0.41843 | 0.41840 |
+| out_max, V | 1.2840 | 1.2840 | 1.2841 |
+| active_uw | 77.414 | 77.415 | 77.414 |
+| wake_us | 143.0 | 143.0 | 143.0 |
+| align_ns | 2.68 | | 2.73 |
+| step_mv | 1.288 | 1.193 | 1.193 |
+| run time | 13 min 19 s | 11 min 28 s | 5 min 5 s |
+
+conv_c_i and conv_c_q at trtol 7 read 0 and 150, as in the CI run of 81134f4 at trtol 1. The
+reported step on SUM is an average of a waveform full of switching spikes over eight clocks,
+and it moves by 0.1 mV (7%) with the step control, so read it to about 10%. The 20-clock
+trial runs showed KLU alone about 17% faster than Sparse with the same results.
