@@ -9,6 +9,7 @@ module noniq_ctrl (
   input  logic        range_i,
   input  logic        mode_i,
   input  logic [1:0]  nper_i,
+  input  logic [8:0]  trim_i,
   input  logic        cmp,
   output logic [15:0] count,
   output logic        valid,
@@ -25,6 +26,7 @@ module noniq_ctrl (
 
   localparam logic [7:0] AZ_FIRST_PHASE = 8'd248;
   localparam logic [6:0] OVR_RUN = 7'd112;
+  localparam logic [3:0] LAST_STEP = 4'd12;
 
   // Clear every register at once on reset or power-down, also with a stopped clock
   logic clear;
@@ -47,9 +49,11 @@ module noniq_ctrl (
 
   assign awake = release_sync[1];
 
-  // Decode the latched period count
+  // Window inputs and the period count
   logic       mode;
+  logic       range_w;
   logic [1:0] nper;
+  logic [8:0] trim;
   logic [5:0] last_period;
 
   always_comb begin
@@ -69,6 +73,8 @@ module noniq_ctrl (
   logic       in_window;
   logic [5:0] period;
 
+  logic       tail;
+
   logic       settling_next;
   logic       running_next;
   logic [7:0] phase_next;
@@ -78,6 +84,8 @@ module noniq_ctrl (
   logic       az_start;
   logic       az_next;
   logic       loop_next;
+  logic       idle_next;
+  logic       mode_next;
   logic       flip_next;
 
   always_comb begin
@@ -116,8 +124,12 @@ module noniq_ctrl (
   assign az_next   = settling_next || (running_next && !in_window_next && phase_next >= AZ_FIRST_PHASE);
   assign loop_next = running_next && !az_next;
 
+  // Run the idle loop on the pins as they are, and the window on the latched values
+  assign idle_next = loop_next && !in_window_next;
+  assign mode_next = idle_next ? mode_i : mode;
+
   // Flip where the selected wave is -1: phi_I in mode 0, phi_Q in mode 1
-  assign flip_next = loop_next && (mode ? phase_next[7] ^ phase_next[6] : phase_next[7]);
+  assign flip_next = loop_next && (mode_next ? phase_next[7] ^ phase_next[6] : phase_next[7]);
 
   always_ff @(negedge clk or posedge clear) begin
     if (clear) begin
@@ -129,8 +141,11 @@ module noniq_ctrl (
       in_window    <= 1'b0;
       period       <= 6'd0;
       mode         <= 1'b0;
+      range_w      <= 1'b0;
       nper         <= 2'd0;
+      trim         <= 9'd0;
       rng_q        <= 1'b0;
+      tail         <= 1'b0;
       az_q         <= 1'b0;
       flip_q       <= 1'b0;
       up_q         <= 1'b0;
@@ -153,16 +168,21 @@ module noniq_ctrl (
 
       // Latch the inputs on the first AZ clock
       if (az_start) begin
-        mode  <= mode_i;
-        nper  <= nper_i;
-        rng_q <= range_i;
+        mode    <= mode_i;
+        range_w <= range_i;
+        nper    <= nper_i;
+        trim    <= trim_i;
       end
+      rng_q <= (idle_next || az_start) ? range_i : range_w;
 
       // Register the decision as the packet of the next clock
+      // The clock after a window carries no packet, so that the decision at its end sees the
+      // residue that the window left on the integrator.
+      tail   <= window_end;
       az_q   <= az_next;
       flip_q <= flip_next;
-      up_q   <= loop_next && cmp;
-      dn_q   <= loop_next && !cmp;
+      up_q   <= loop_next && !window_end && cmp;
+      dn_q   <= loop_next && !window_end && !cmp;
 
       if (window_start)
         ready_q <= 1'b1;
@@ -195,17 +215,43 @@ module noniq_ctrl (
     overrange_next = (overrange && !window_start) || run_length_next == OVR_RUN;
   end
 
+  // Scale by 4096 + TRIM, one bit a clock, with 2 x counter + e as the multiplicand
+  // The carries in add 4096 to a positive product and 4095 to a negative one before the
+  // last shift drops 13 bits, which rounds half away from zero with no sign handling.
+  logic               residue_negative;
+  logic               scaling;
+  logic [3:0]         step;
+  logic [12:0]        gain;
+  logic signed [16:0] multiplicand;
+  logic               carry_in;
+  logic signed [17:0] product;
+  logic signed [17:0] partial_sum;
+  logic signed [17:0] product_next;
+
+  assign residue_negative = cmp ^ flip_q;
+  assign gain = 13'd4096 + {{4{trim[8]}}, trim};
+  assign multiplicand = {counter, 1'b1};
+  assign carry_in = (step == LAST_STEP) ^ counter[15];
+  assign partial_sum = product + (gain[step] ? 18'(multiplicand) : 18'sd0) + 18'(carry_in);
+  assign product_next = partial_sum >>> 1;
+
   always_ff @(negedge clk or posedge clear) begin
     if (clear) begin
       counter    <= 16'sd0;
       run_length <= 7'd0;
       overrange  <= 1'b0;
+      scaling    <= 1'b0;
+      step       <= 4'd0;
+      product    <= 18'sd0;
       count_q    <= 16'd0;
       valid_q    <= 1'b0;
       ovr_q      <= 1'b0;
     end else begin
+      // Take one off for a negative residue, so that {counter, 1} is 2 x counter + e
       if (window_start)
         counter <= 16'sd0;
+      else if (tail && residue_negative)
+        counter <= counter - 16'sd1;
       else
         counter <= counter_next;
 
@@ -214,10 +260,20 @@ module noniq_ctrl (
         overrange  <= overrange_next;
       end
 
-      // Publish the result after the last window clock
-      valid_q <= window_end;
-      if (window_end) begin
-        count_q <= counter_next;
+      if (tail) begin
+        scaling <= 1'b1;
+        step    <= 4'd0;
+        product <= 18'sd0;
+      end else if (scaling) begin
+        scaling <= step != LAST_STEP;
+        step    <= step + 4'd1;
+        product <= product_next;
+      end
+
+      // Publish the result with the last step
+      valid_q <= scaling && step == LAST_STEP;
+      if (scaling && step == LAST_STEP) begin
+        count_q <= product_next[15:0];
         ovr_q   <= overrange;
       end
     end

@@ -11,10 +11,20 @@ module tb_noniq_ctrl;
   localparam real VCM = 0.85;
   localparam real PI = 3.14159265358979;
   localparam int  WAKE_CLOCKS = 14;
+  localparam int  VALID_DELAY = 14;
 
-  // Every clock carries one packet, so a count has the parity of 256 N and lands on an even
-  // number. The one-count residue sits on that grid, which puts the bound at 1.5 counts.
+  // Every clock of a window carries one packet, so the counter has the parity of 256 N and
+  // lands on an even number. The one-count residue sits on that grid, which puts the bound at
+  // 1.5 counts. The half count moves a count by at most one, toward the ideal, within that bound.
   localparam real COUNT_TOLERANCE = 1.5;
+
+  // The decision is strobed half a clock before its packet, so the integrator can end a window
+  // half a packet beyond the one-count band: residue under 1.5 counts where the current is near
+  // zero at the window edges. Its sign then puts the ideal within one count of counter + e/2,
+  // and rounding adds half a count: 0.5 + K against K x ideal, 1.5 counts at TRIM = 0.
+  function automatic real half_count_bound(input int trim_code);
+    return 0.5 + (1.0 + trim_code / 4096.0);
+  endfunction
 
   // A current that is not at zero at the window edges leaves a larger residue, up to 2 counts
   // at 60 nA and 22 deg in the loop model.
@@ -26,13 +36,14 @@ module tb_noniq_ctrl;
   logic        range_i = 1'b0;
   logic        mode_i = 1'b0;
   logic [1:0]  nper_i = 2'd0;
+  logic [8:0]  trim_i = 9'd0;
   logic        cmp = 1'b0;
   logic [15:0] count;
   logic        valid, ready, ovr, sync, pda, az, flip, up, dn, rng;
 
   noniq_ctrl dut (
     .clk(clk), .rst_n(rst_n), .pd(pd), .range_i(range_i), .mode_i(mode_i), .nper_i(nper_i),
-    .cmp(cmp), .count(count), .valid(valid), .ready(ready), .ovr(ovr), .sync(sync),
+    .trim_i(trim_i), .cmp(cmp), .count(count), .valid(valid), .ready(ready), .ovr(ovr), .sync(sync),
     .pda(pda), .az(az), .flip(flip), .up(up), .dn(dn), .rng(rng)
   );
 
@@ -79,8 +90,13 @@ module tb_noniq_ctrl;
   end
 
   // Strobe the comparator on the rising edge
+  // A forced comparator asks for the packet of one weight on every clock, which no loop can
+  // do across a flip; it reaches the largest counts.
+  bit cmp_forced = 1'b0;
+  bit forced_positive = 1'b1;
+
   always @(posedge clk)
-    cmp <= (vout > VCM);
+    cmp <= cmp_forced ? (forced_positive ? dut.flip_next : !dut.flip_next) : (vout > VCM);
 
   // Count falling edges since the release
   int edge_index = 0;
@@ -94,8 +110,12 @@ module tb_noniq_ctrl;
 
   // Check the invariants in the middle of every clock
   int invariant_errors = 0;
+  bit in_window_before = 1'b0;
+  bit after_window = 1'b0;
 
   always @(posedge clk) begin
+    after_window = !dut.in_window && in_window_before;
+    in_window_before = dut.in_window;
     if (pda && (az || flip || up || dn || valid || ready || ovr || sync || count != 16'd0)) begin
       if (invariant_errors < 5)
         $display("  invariant: output active with pda at %0t", $time);
@@ -106,9 +126,14 @@ module tb_noniq_ctrl;
         $display("  invariant: packet or flip during az at %0t", $time);
       invariant_errors++;
     end
-    if (!pda && !az && (up == dn)) begin
+    if (!pda && !az && (up == dn) && !(up == 1'b0 && after_window)) begin
       if (invariant_errors < 5)
         $display("  invariant: not exactly one of up and dn at %0t", $time);
+      invariant_errors++;
+    end
+    if (after_window && (up || dn)) begin
+      if (invariant_errors < 5)
+        $display("  invariant: packet in the clock after a window at %0t", $time);
       invariant_errors++;
     end
   end
@@ -129,6 +154,73 @@ module tb_noniq_ctrl;
     end
   end
 
+  // Tally the packets of every window and predict the published count from the rule
+  // COUNT = round((2 x tally + e) x (4096 + TRIM) / 8192), half away from zero, where e is the
+  // weight of the packet that the decision in the quiet clock after the window asks for.
+  int  tally = 0;
+  int  tally_trim = 0;
+  int  tally_e = 0;
+  int  expected_count = 0;
+  int  clocks_since_window = -1;
+  bit  quiet_flip = 1'b0;
+  bit  quiet_pending = 1'b0;
+  bit  window_seen = 1'b0;
+  int  rule_errors = 0;
+  int  latency_errors = 0;
+
+  function automatic int published(input int counter_value, input int e, input int trim_code);
+    longint product;
+    product = longint'(2 * counter_value + e) * longint'(4096 + trim_code);
+    if (product >= 0)
+      return int'((product + 4096) / 8192);
+    return -int'((-product + 4096) / 8192);
+  endfunction
+
+  always @(posedge clk) begin
+    if (pd || !rst_n) begin
+      window_seen = 1'b0;
+      clocks_since_window = -1;
+    end else if (dut.in_window) begin
+      if (!window_seen) begin
+        tally = 0;
+        tally_trim = $signed(trim_i);
+      end
+      window_seen = 1'b1;
+      if (up || dn)
+        tally += (dn ^ flip) ? 1 : -1;
+    end else if (window_seen) begin
+      window_seen = 1'b0;
+      quiet_flip = flip;
+      quiet_pending = 1'b1;
+      clocks_since_window = 0;
+    end else if (clocks_since_window >= 0) begin
+      clocks_since_window++;
+    end
+    if (valid) begin
+      if (clocks_since_window != VALID_DELAY) begin
+        if (latency_errors < 5)
+          $display("  valid %0d clocks after the quiet clock, expected %0d", clocks_since_window, VALID_DELAY);
+        latency_errors++;
+      end
+      if ($signed(count) != expected_count) begin
+        if (rule_errors < 5)
+          $display("  rule: count %0d, expected %0d from tally %0d, e %0d, trim %0d",
+                   $signed(count), expected_count, tally, tally_e, tally_trim);
+        rule_errors++;
+      end
+      clocks_since_window = -1;
+    end
+  end
+
+  // Take e from the decision strobed in the quiet clock, registered at its end
+  always @(negedge clk) begin
+    if (quiet_pending) begin
+      quiet_pending = 1'b0;
+      tally_e = (!cmp ^ quiet_flip) ? 1 : -1;
+      expected_count = published(tally, tally_e, tally_trim);
+    end
+  end
+
   // Compare the sequence with its reference while the inputs stay constant
   bit       sequence_check = 1'b0;
   int       sequence_errors = 0;
@@ -137,7 +229,7 @@ module tb_noniq_ctrl;
 
   always @(posedge clk) begin
     int  j, p, pos, cycle, phase;
-    bit  e_pda, e_az, e_sync, e_flip, e_ready, e_valid, e_window, phi_minus;
+    bit  e_pda, e_az, e_sync, e_flip, e_ready, e_valid, e_window, e_packet, phi_minus;
     if (sequence_check && !pd && rst_n) begin
       j = edge_index - 1;
       e_pda = (j < 2);
@@ -146,6 +238,7 @@ module tb_noniq_ctrl;
       e_flip = 1'b0;
       e_ready = 1'b0;
       e_valid = 1'b0;
+      e_packet = 1'b0;
       if (j >= WAKE_CLOCKS) begin
         p = j - WAKE_CLOCKS;
         phase = p % 256;
@@ -157,12 +250,13 @@ module tb_noniq_ctrl;
         phi_minus = ref_mode ? (phase >= 64 && phase < 192) : (phase >= 128);
         e_flip = !e_az && phi_minus;
         e_ready = 1'b1;
-        e_valid = (pos == ref_periods * 256);
+        e_valid = (pos == ref_periods * 256 + VALID_DELAY);
+        e_packet = !e_az && pos != ref_periods * 256;
       end
-      if ({pda, az, sync, flip, ready, valid} !== {e_pda, e_az, e_sync, e_flip, e_ready, e_valid}) begin
+      if ({pda, az, sync, flip, ready, valid, up | dn} !== {e_pda, e_az, e_sync, e_flip, e_ready, e_valid, e_packet}) begin
         if (sequence_errors < 5)
-          $display("  sequence: clock %0d has pda az sync flip ready valid %b%b%b%b%b%b, expected %b%b%b%b%b%b",
-                   j, pda, az, sync, flip, ready, valid, e_pda, e_az, e_sync, e_flip, e_ready, e_valid);
+          $display("  sequence: clock %0d has pda az sync flip ready valid packet %b%b%b%b%b%b%b, expected %b%b%b%b%b%b%b",
+                   j, pda, az, sync, flip, ready, valid, up | dn, e_pda, e_az, e_sync, e_flip, e_ready, e_valid, e_packet);
         sequence_errors++;
       end
     end
@@ -266,12 +360,14 @@ module tb_noniq_ctrl;
                             input real amp, input real theta_deg, input real shift_clocks, input bit gated,
                             input real ideal, input real tolerance, input int windows,
                             input int expect_ovr);
-    int periods, invariant_before, sequence_before, width_before;
+    int periods, invariant_before, sequence_before, width_before, rule_before, latency_before;
     real first_count;
     periods = periods_of(nper);
     $display("case %s", name);
     invariant_before = invariant_errors;
     width_before = valid_width_errors;
+    rule_before = rule_errors;
+    latency_before = latency_errors;
     sequence_errors = 0;
     ref_periods = periods;
     ref_mode = mode;
@@ -302,6 +398,9 @@ module tb_noniq_ctrl;
     check(name, invariant_errors == invariant_before && valid_width_errors == width_before,
           $sformatf("invariants, %0d broken, %0d valid pulses of wrong width",
                     invariant_errors - invariant_before, valid_width_errors - width_before));
+    check(name, rule_errors == rule_before && latency_errors == latency_before,
+          $sformatf("published rule and valid latency, %0d counts and %0d latencies wrong",
+                    rule_errors - rule_before, latency_errors - latency_before));
   endtask
 
   // Change one input in the middle of the first window and read two windows
@@ -338,7 +437,7 @@ module tb_noniq_ctrl;
     t_first = got_time;
     check(name, got_valid && $abs($itor($signed(got_count)) - ideal_first) <= tolerance,
           $sformatf("first window %s", count_text(got_count, ideal_first, tolerance)));
-    check(name, got_valid && got_time - first_edge == (WAKE_CLOCKS + periods_first * 256) * TCLK + TCLK / 2.0,
+    check(name, got_valid && got_time - first_edge == (WAKE_CLOCKS + periods_first * 256 + VALID_DELAY) * TCLK + TCLK / 2.0,
           $sformatf("first valid %0.0f clocks after the first edge", (got_time - first_edge) / TCLK));
 
     wait_valid((periods_second + 1) * 256 + 2 * WAKE_CLOCKS);
@@ -351,7 +450,7 @@ module tb_noniq_ctrl;
   endtask
 
   // Abort a window with power-down or reset and check the outputs
-  task automatic run_abort(input string name, input bit use_reset);
+  task automatic run_abort(input string name, input bit use_reset, input bit mid_multiply);
     real full_scale;
     int pulses_before;
     bit outputs_clear;
@@ -359,14 +458,16 @@ module tb_noniq_ctrl;
     $display("case %s", name);
     full_scale = ideal_count(60.0e-9, 0.0, 1'b0, 1'b0, 1);
     wake(1'b0, 1'b0, 2'd0, 60.0e-9, 0.0, 0.0, 1'b0);
-    wait_valid(256 + 2 * WAKE_CLOCKS);
+    wait_valid(256 + 2 * WAKE_CLOCKS + VALID_DELAY);
     check(name, got_valid && $abs($itor($signed(got_count)) - full_scale) <= COUNT_TOLERANCE,
           $sformatf("first window %s", count_text(got_count, full_scale, COUNT_TOLERANCE)));
 
-    // Assert in the middle of the second window, between edges
-    repeat (256 + 128) @(negedge clk);
+    // Assert in the middle of the second window or of its scaling, between edges
+    repeat (mid_multiply ? 2 * 256 + 7 - VALID_DELAY : 256 + 128) @(negedge clk);
     #(TCLK / 5.0);
     check(name, count != 16'd0 && ready && !pda, "count held, ready and pda low before the abort");
+    if (mid_multiply)
+      check(name, dut.scaling && !dut.in_window, $sformatf("abort at scaling step %0d", dut.step));
     if (use_reset)
       rst_n = 1'b0;
     else
@@ -387,6 +488,96 @@ module tb_noniq_ctrl;
     check(name, stayed_clear && valid_pulses == pulses_before,
           $sformatf("outputs held clear for 600 clocks, %0d valid pulses", valid_pulses - pulses_before));
     rst_n = 1'b1;
+  endtask
+
+  // Sweep in-phase currents through one window and compare the residue with its bound
+  task automatic run_residue_sweep(input string name, input int trim_code, input int points);
+    real gain, amp, ideal, error, counter_error, worst, worst_counter, bound;
+    int rule_before;
+    $display("case %s", name);
+    gain = 1.0 + trim_code / 4096.0;
+    bound = half_count_bound(trim_code);
+    worst = 0.0;
+    worst_counter = 0.0;
+    rule_before = rule_errors;
+    trim_i = trim_code[8:0];
+    for (int k = 0; k < points; k++) begin
+      amp = (0.37 + 1.913 * k) * 1.0e-9;
+      ideal = gain * ideal_count(amp, (k % 2) ? 180.0 : 0.0, 1'b0, 1'b0, 1);
+      wake(1'b0, 1'b0, 2'd0, amp, (k % 2) ? 180.0 : 0.0, 0.0, 1'b0);
+      wait_valid(256 + 2 * WAKE_CLOCKS + VALID_DELAY);
+      if (!got_valid) begin
+        check(name, 1'b0, $sformatf("%0.2f nA gave no valid", amp * 1.0e9));
+      end else begin
+        error = $itor($signed(got_count)) - ideal;
+        counter_error = $itor(published(tally, 0, trim_code)) - ideal;
+        $display("  %6.2f nA: count %0d, ideal %0.2f, error %+0.2f, tally %0d, e %+0d, counter alone %+0.2f",
+                 (k % 2) ? -amp * 1.0e9 : amp * 1.0e9, $signed(got_count), ideal, error, tally, tally_e,
+                 counter_error);
+        if ($abs(error) > worst)
+          worst = $abs(error);
+        if ($abs(counter_error) > worst_counter)
+          worst_counter = $abs(counter_error);
+      end
+    end
+    trim_i = 9'd0;
+    $display("  largest error %0.3f counts with the half count, %0.3f from the counter alone", worst, worst_counter);
+    check(name, worst <= bound, $sformatf("largest error %0.3f, bound %0.3f", worst, bound));
+    check(name, rule_errors == rule_before, $sformatf("published rule, %0d counts wrong", rule_errors - rule_before));
+  endtask
+
+  // Force every packet to one weight and check the published count against its literal value
+  task automatic run_forced(input string name, input logic [1:0] nper, input bit positive, input int trim_code,
+                            input int expected);
+    int periods;
+    $display("case %s", name);
+    periods = periods_of(nper);
+    trim_i = trim_code[8:0];
+    cmp_forced = 1'b1;
+    forced_positive = positive;
+    wake(1'b0, 1'b0, nper, 0.0, 0.0, 0.0, 1'b0);
+    wait_valid(periods * 256 + 2 * WAKE_CLOCKS + VALID_DELAY);
+    cmp_forced = 1'b0;
+    trim_i = 9'd0;
+    check(name, got_valid && $signed(got_count) == expected && got_ovr,
+          $sformatf("count %0d, expected %0d, ovr %0d, tally %0d, e %+0d", $signed(got_count), expected,
+                    got_ovr, tally, tally_e));
+  endtask
+
+  // Overrange on the 12.5 nA range, then RANGE to 50 nA in the idle period
+  task automatic run_range_after_overrange(input string name);
+    real amp, ideal, swing;
+    $display("case %s", name);
+    amp = 22.0e-9;
+    ideal = ideal_count(amp, 0.0, 1'b0, 1'b0, 1);
+    wake(1'b0, 1'b1, 2'd0, amp, 0.0, 0.0, 1'b0);
+    wait_valid(256 + 2 * WAKE_CLOCKS + VALID_DELAY);
+    check(name, got_valid && got_ovr, $sformatf("first window on 12.5 nA: count %0d, ovr %0d",
+                                                $signed(got_count), got_ovr));
+
+    // Change RANGE in idle phase 31, between edges
+    repeat (32 - VALID_DELAY - 1) @(negedge clk);
+    #(TCLK / 4.0);
+    range_i = 1'b0;
+    @(posedge clk);
+    check(name, rng == 1'b1, $sformatf("rng %0d before the next falling edge", rng));
+    @(posedge clk);
+    check(name, rng == 1'b0 && dut.phase == 8'd32, $sformatf("rng %0d in the idle loop at phase %0d", rng, dut.phase));
+
+    // Measure the integrator over idle phases 128 to 247
+    repeat (128 - 32 - 1) @(posedge clk);
+    swing = 0.0;
+    repeat (120) begin
+      @(posedge clk);
+      if ($abs(vout - VCM) > swing)
+        swing = $abs(vout - VCM);
+    end
+    $display("  largest |OUT - VCM| over idle phases 128 to 247: %0.1f mV", swing * 1.0e3);
+    check(name, swing < 0.15, $sformatf("idle loop back in range, %0.1f mV", swing * 1.0e3));
+
+    wait_valid(256 + 2 * WAKE_CLOCKS + VALID_DELAY);
+    check(name, got_valid && $abs($itor($signed(got_count)) - ideal) <= COUNT_TOLERANCE && !got_ovr,
+          $sformatf("next window on 50 nA: %s, ovr %0d", count_text(got_count, ideal, COUNT_TOLERANCE), got_ovr));
   endtask
 
   // Check the wake-up timing
@@ -481,8 +672,42 @@ module tb_noniq_ctrl;
     run_counts("second_window_60na", 1'b0, 1'b0, 2'd0, 60.0e-9, 0.0, 0.0, 1'b0, full, COUNT_TOLERANCE, 3, 0);
 
     // Abort a window by power-down and by reset
-    run_abort("pd_mid_window", 1'b0);
-    run_abort("reset_mid_window", 1'b1);
+    run_abort("pd_mid_window", 1'b0, 1'b0);
+    run_abort("reset_mid_window", 1'b1, 1'b0);
+    run_abort("pd_mid_multiply", 1'b0, 1'b1);
+    run_abort("reset_mid_multiply", 1'b1, 1'b1);
+
+    // Scale by the gain trim, both signs and the extreme codes
+    trim_i = 9'sd100;
+    run_counts("trim_plus_100", 1'b0, 1'b0, 2'd1, 60.0e-9, 0.0, 0.0, 1'b0, 4.0 * full * (1.0 + 100 / 4096.0),
+               COUNT_TOLERANCE, 1, 0);
+    trim_i = -9'sd100;
+    run_counts("trim_minus_100", 1'b0, 1'b0, 2'd1, 60.0e-9, 0.0, 0.0, 1'b0, 4.0 * full * (1.0 - 100 / 4096.0),
+               COUNT_TOLERANCE, 1, 0);
+    trim_i = 9'sd255;
+    run_counts("trim_plus_255", 1'b0, 1'b0, 2'd2, 60.0e-9, 180.0, 0.0, 1'b0, -16.0 * full * (1.0 + 255 / 4096.0),
+               COUNT_TOLERANCE, 1, 0);
+    trim_i = -9'sd256;
+    run_counts("trim_minus_256", 1'b0, 1'b0, 2'd2, 60.0e-9, 0.0, 0.0, 1'b0, 16.0 * full * (1.0 - 256 / 4096.0),
+               COUNT_TOLERANCE, 1, 0);
+    trim_i = 9'd0;
+
+    // Round a half count away from zero, 256.5 in both signs
+    run_forced("half_count_round_plus", 2'd0, 1'b1, 0, 257);
+    run_forced("half_count_round_minus", 2'd0, 1'b0, 0, -257);
+
+    // Reach the largest counts, 16384 packets of one weight
+    run_forced("largest_count_trim_plus_255", 2'd3, 1'b1, 255, 17405);
+    run_forced("largest_negative_count_trim_plus_255", 2'd3, 1'b0, 255, -17405);
+    run_forced("largest_count_trim_minus_256", 2'd3, 1'b1, -256, 15360);
+
+    // Bound the residue with the half count (DR-10)
+    run_residue_sweep("residue_trim_0", 0, 32);
+    run_residue_sweep("residue_trim_plus_255", 255, 32);
+    run_residue_sweep("residue_trim_minus_256", -256, 32);
+
+    // Follow RANGE in the idle loop (DR-14)
+    run_range_after_overrange("dr14_range_after_overrange");
 
     $display("noniq_ctrl bench finished, %0d checks", checks);
     $display("failures = %0d", failures);

@@ -14,6 +14,7 @@ module tb_reset;
   logic       pd_c = 1'b1;
   logic       range_i, mode_i, cmp;
   logic [1:0] nper_i;
+  logic [8:0] trim_i;
   bit         clock_on = 1'b0;
 
   logic [25:0] out_a, out_b, out_c;
@@ -21,21 +22,21 @@ module tb_reset;
   // Assert reset on one instance, power-down on another, and both from time zero on the third
   noniq_ctrl dut_reset (
     .clk(clk), .rst_n(rst_n_a), .pd(pd_a), .range_i(range_i), .mode_i(mode_i), .nper_i(nper_i),
-    .cmp(cmp), .count(out_a[15:0]), .valid(out_a[16]), .ready(out_a[17]), .ovr(out_a[18]),
+    .trim_i(trim_i), .cmp(cmp), .count(out_a[15:0]), .valid(out_a[16]), .ready(out_a[17]), .ovr(out_a[18]),
     .sync(out_a[19]), .pda(out_a[20]), .az(out_a[21]), .flip(out_a[22]), .up(out_a[23]),
     .dn(out_a[24]), .rng(out_a[25])
   );
 
   noniq_ctrl dut_powerdown (
     .clk(clk), .rst_n(rst_n_b), .pd(pd_b), .range_i(range_i), .mode_i(mode_i), .nper_i(nper_i),
-    .cmp(cmp), .count(out_b[15:0]), .valid(out_b[16]), .ready(out_b[17]), .ovr(out_b[18]),
+    .trim_i(trim_i), .cmp(cmp), .count(out_b[15:0]), .valid(out_b[16]), .ready(out_b[17]), .ovr(out_b[18]),
     .sync(out_b[19]), .pda(out_b[20]), .az(out_b[21]), .flip(out_b[22]), .up(out_b[23]),
     .dn(out_b[24]), .rng(out_b[25])
   );
 
   noniq_ctrl dut_time_zero (
     .clk(clk), .rst_n(rst_n_c), .pd(pd_c), .range_i(range_i), .mode_i(mode_i), .nper_i(nper_i),
-    .cmp(cmp), .count(out_c[15:0]), .valid(out_c[16]), .ready(out_c[17]), .ovr(out_c[18]),
+    .trim_i(trim_i), .cmp(cmp), .count(out_c[15:0]), .valid(out_c[16]), .ready(out_c[17]), .ovr(out_c[18]),
     .sync(out_c[19]), .pda(out_c[20]), .az(out_c[21]), .flip(out_c[22]), .up(out_c[23]),
     .dn(out_c[24]), .rng(out_c[25])
   );
@@ -87,6 +88,7 @@ module tb_reset;
     range_i = 1'b0;
     mode_i = 1'b0;
     nper_i = 2'd0;
+    trim_i = -9'sd77;
     cmp = 1'b0;
     #(TCLK / 10.0);
     rst_n_a = 1'b1;
