@@ -1,12 +1,14 @@
 * channel bench body
 
 * timing
+* VALID rises 14 clocks after the window: one quiet clock for the half count, 13 to scale.
 .param tclk = 10u
 .param tfirst = {tpd + 3u}
 .param t0 = {tfirst + 14*tclk}
 .param twin = {256*tclk}
-.param tread = {t0 + twin + tclk/2}
-.param tstop = {t0 + twin + tclk}
+.param tvalid = {14*tclk}
+.param tread = {t0 + twin + tvalid + tclk/2}
+.param tstop = {tread + tclk/2}
 
 * supplies
 VDDA vdda 0 {vdd}
@@ -47,9 +49,13 @@ C1 y vss 5f
 .ends bench_inv
 
 * conversion logic, co-simulated
+* TRIM is a fuse word that never changes in a run, so its nine bits enter the logic as a
+* logic-level 0 (TRIM = 0) rather than through inverters.
 AIN [clk rst_n pd range mode_in nper1 nper0 cmp] [dclk drst dpd drng dmod dnp1 dnp0 dcmp] adcb
+ATRIM [vss] [dzero] adcb
 .model adcb adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p
-ALOGIC [dclk drst dpd drng dmod dnp1 dnp0 dcmp] [dpda daz dflip dup ddn drngl dvalid dready dovr dsync
+ALOGIC [dclk drst dpd drng dmod dnp1 dnp0 dzero dzero dzero dzero dzero dzero dzero dzero dzero dcmp]
++ [dpda daz dflip dup ddn drngl dvalid dready dovr dsync
 + dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/noniq_cosim.vvp"]
 AOUT [dpda daz dflip dup ddn drngl dvalid dready dovr dsync
