@@ -10,7 +10,7 @@ RTL = rtl/noniq_ctrl.sv
 
 PYTHON ?= python3
 
-.PHONY: all setup test convert signoff sweeps logic cosim layout plots clean
+.PHONY: all setup test convert signoff sweeps logic cosim layout plots flow clean
 
 all: cosim
 
@@ -37,6 +37,10 @@ $(COSIM_DIR)/noniq_cosim.vvp: benches/noniq_cosim.sv $(RTL)
 	@mkdir -p $(COSIM_DIR)
 	@echo "compiling noniq_cosim"
 	@$(IVERILOG) $(IVERILOG_FLAGS) -o $@ $(RTL) benches/noniq_cosim.sv
+
+# Run the logic through the stock sky130hd flow and print its figures
+flow:
+	@flow/run.sh
 
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
