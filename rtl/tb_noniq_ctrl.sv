@@ -492,13 +492,15 @@ module tb_noniq_ctrl;
 
   // Sweep in-phase currents through one window and compare the residue with its bound
   task automatic run_residue_sweep(input string name, input int trim_code, input int points);
-    real gain, amp, ideal, error, counter_error, worst, worst_counter, bound;
+    real gain, amp, ideal, error, counter_error, worst, worst_counter, bound, sum_abs, sum_abs_counter;
     int rule_before;
     $display("case %s", name);
     gain = 1.0 + trim_code / 4096.0;
     bound = half_count_bound(trim_code);
     worst = 0.0;
     worst_counter = 0.0;
+    sum_abs = 0.0;
+    sum_abs_counter = 0.0;
     rule_before = rule_errors;
     trim_i = trim_code[8:0];
     for (int k = 0; k < points; k++) begin
@@ -514,6 +516,8 @@ module tb_noniq_ctrl;
         $display("  %6.2f nA: count %0d, ideal %0.2f, error %+0.2f, tally %0d, e %+0d, counter alone %+0.2f",
                  (k % 2) ? -amp * 1.0e9 : amp * 1.0e9, $signed(got_count), ideal, error, tally, tally_e,
                  counter_error);
+        sum_abs += $abs(error);
+        sum_abs_counter += $abs(counter_error);
         if ($abs(error) > worst)
           worst = $abs(error);
         if ($abs(counter_error) > worst_counter)
@@ -522,6 +526,8 @@ module tb_noniq_ctrl;
     end
     trim_i = 9'd0;
     $display("  largest error %0.3f counts with the half count, %0.3f from the counter alone", worst, worst_counter);
+    $display("  mean |error| %0.3f counts with the half count, %0.3f from the counter alone",
+             sum_abs / points, sum_abs_counter / points);
     check(name, worst <= bound, $sformatf("largest error %0.3f, bound %0.3f", worst, bound));
     check(name, rule_errors == rule_before, $sformatf("published rule, %0d counts wrong", rule_errors - rule_before));
   endtask
@@ -680,16 +686,16 @@ module tb_noniq_ctrl;
     // Scale by the gain trim, both signs and the extreme codes
     trim_i = 9'sd100;
     run_counts("trim_plus_100", 1'b0, 1'b0, 2'd1, 60.0e-9, 0.0, 0.0, 1'b0, 4.0 * full * (1.0 + 100 / 4096.0),
-               COUNT_TOLERANCE, 1, 0);
+               half_count_bound(100), 1, 0);
     trim_i = -9'sd100;
     run_counts("trim_minus_100", 1'b0, 1'b0, 2'd1, 60.0e-9, 0.0, 0.0, 1'b0, 4.0 * full * (1.0 - 100 / 4096.0),
-               COUNT_TOLERANCE, 1, 0);
+               half_count_bound(-100), 1, 0);
     trim_i = 9'sd255;
     run_counts("trim_plus_255", 1'b0, 1'b0, 2'd2, 60.0e-9, 180.0, 0.0, 1'b0, -16.0 * full * (1.0 + 255 / 4096.0),
-               COUNT_TOLERANCE, 1, 0);
+               half_count_bound(255), 1, 0);
     trim_i = -9'sd256;
     run_counts("trim_minus_256", 1'b0, 1'b0, 2'd2, 60.0e-9, 0.0, 0.0, 1'b0, 16.0 * full * (1.0 - 256 / 4096.0),
-               COUNT_TOLERANCE, 1, 0);
+               half_count_bound(-256), 1, 0);
     trim_i = 9'd0;
 
     // Round a half count away from zero, 256.5 in both signs
