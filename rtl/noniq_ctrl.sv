@@ -216,9 +216,11 @@ module noniq_ctrl (
   end
 
   // Scale by 4096 + TRIM, one bit a clock, with 2 x counter + e as the multiplicand
-  // The carries in add 4096 to a positive product and 4095 to a negative one before the
-  // last shift drops 13 bits, which rounds half away from zero with no sign handling.
+  // The carries in add 4096 for e = +1 and 4095 for e = -1 before the last shift drops 13 bits,
+  // so a result that falls exactly on a half count rounds toward the residue. At TRIM = 0 every
+  // result is such a half, and the count then lands on counter + e.
   logic               residue_negative;
+  logic               end_negative;
   logic               scaling;
   logic [3:0]         step;
   logic [12:0]        gain;
@@ -231,7 +233,7 @@ module noniq_ctrl (
   assign residue_negative = cmp ^ flip_q;
   assign gain = 13'd4096 + {{4{trim[8]}}, trim};
   assign multiplicand = {counter, 1'b1};
-  assign carry_in = (step == LAST_STEP) ^ counter[15];
+  assign carry_in = (step == LAST_STEP) ^ end_negative;
   assign partial_sum = product + (gain[step] ? 18'(multiplicand) : 18'sd0) + 18'(carry_in);
   assign product_next = partial_sum >>> 1;
 
@@ -241,6 +243,7 @@ module noniq_ctrl (
       run_length <= 7'd0;
       overrange  <= 1'b0;
       scaling    <= 1'b0;
+      end_negative <= 1'b0;
       step       <= 4'd0;
       product    <= 18'sd0;
       count_q    <= 16'd0;
@@ -261,6 +264,7 @@ module noniq_ctrl (
       end
 
       if (tail) begin
+        end_negative <= residue_negative;
         scaling <= 1'b1;
         step    <= 4'd0;
         product <= 18'sd0;

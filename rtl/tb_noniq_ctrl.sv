@@ -155,7 +155,7 @@ module tb_noniq_ctrl;
   end
 
   // Tally the packets of every window and predict the published count from the rule
-  // COUNT = round((2 x tally + e) x (4096 + TRIM) / 8192), half away from zero, where e is the
+  // COUNT = round((2 x tally + e) x (4096 + TRIM) / 8192), a half toward the sign of e, where e is the
   // weight of the packet that the decision in the quiet clock after the window asks for.
   int  tally = 0;
   int  tally_trim = 0;
@@ -169,11 +169,11 @@ module tb_noniq_ctrl;
   int  latency_errors = 0;
 
   function automatic int published(input int counter_value, input int e, input int trim_code);
-    longint product;
-    product = longint'(2 * counter_value + e) * longint'(4096 + trim_code);
-    if (product >= 0)
-      return int'((product + 4096) / 8192);
-    return -int'((-product + 4096) / 8192);
+    longint shifted;
+    shifted = longint'(2 * counter_value + e) * longint'(4096 + trim_code) + 4096 - (e < 0 ? 1 : 0);
+    if (shifted >= 0)
+      return int'(shifted / 8192);
+    return -int'((-shifted + 8191) / 8192);
   endfunction
 
   always @(posedge clk) begin
@@ -698,7 +698,7 @@ module tb_noniq_ctrl;
                half_count_bound(-256), 1, 0);
     trim_i = 9'd0;
 
-    // Round a half count away from zero, 256.5 in both signs
+    // Round a half count toward the residue, 256.5 in both signs
     run_forced("half_count_round_plus", 2'd0, 1'b1, 0, 257);
     run_forced("half_count_round_minus", 2'd0, 1'b0, 0, -257);
 
