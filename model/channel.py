@@ -1,0 +1,271 @@
+"""Channel model, clock by clock
+
+The integrator holds the charge q on the plate of Cf that FLIP = 0 puts on SUM,
+so dq/dt = phi (I_in + I_packet) and OUT = SUM - phi q / Cf. SUM sits off the
+ideal VCM by
+
+    SUM - VCM = Rvcm I_dump + vos + drift t + noise - (OUT - VCM) / A(OUT)
+                + r_packet I_packet + r_input I_in
+
+where I_dump is the reference current that the packet switches send to the
+dump node, which is VCM. The electrode current is the excitation less SUM
+across the load. The comparator is strobed half a clock into each clock, and
+its decision steers the packet of the next clock.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import ideal, logic, noise
+from model.blocks import check_range
+from model.loads import Load
+
+EXCITATIONS = ("sync", "steady")
+ADVERSE = ("trim_residual", "drift", "cmp_offset", "vos_residual")
+DRIFT_PERIODS = 64
+TRIM_AMPLITUDE = 40e-9
+TRIM_RESISTOR = 200e3
+NOISE_REALIZATIONS = 8
+
+
+@dataclass
+class Conversion:
+    count: object
+    counter: object
+    end_weight: object
+    ideal: object
+    ovr: object
+    out_min: object
+    out_max: object
+    charge: object
+    trace: dict = None
+
+
+def excitation_frequency(blocks):
+    return 1 / (logic.CLOCKS_PER_PERIOD * blocks.tclk)
+
+
+def lanes_of(load, amplitude):
+    """Per-lane load values and amplitudes, broadcast to one length."""
+    loads = [load] if isinstance(load, Load) else list(load)
+    if not loads or not all(isinstance(item, Load) for item in loads):
+        raise ValueError("load must be a model.loads.Load or a sequence of them")
+    if len({item.form for item in loads}) != 1:
+        raise ValueError("the loads of one conversion must share one form")
+    amplitude = np.asarray(amplitude, dtype=float)
+    if amplitude.ndim > 1 or not np.all(np.isfinite(amplitude)):
+        raise ValueError("amplitude must be a finite number or a 1-D array")
+    if np.any(amplitude < 0):
+        raise ValueError("amplitude is the excitation's peak and must not be negative")
+    count = np.broadcast_shapes((len(loads),), np.atleast_1d(amplitude).shape)[0]
+    if len(loads) == 1:
+        loads = loads * count
+    if len(loads) != count:
+        raise ValueError("loads and amplitudes must be of equal length or single")
+    return loads, np.broadcast_to(np.atleast_1d(amplitude), (count,)).copy()
+
+
+def adverse_terms(blocks, adverse, lanes):
+    """Error terms per lane: the block figures, with the named ones put at the given values."""
+    adverse = {} if adverse is None else dict(adverse)
+    unknown = set(adverse) - set(ADVERSE)
+    if unknown:
+        raise ValueError(f"unknown adverse terms {sorted(unknown)}; known: {', '.join(ADVERSE)}")
+    terms = {"trim_residual": 0.0, "drift": blocks.drift, "cmp_offset": blocks.cmp_offset,
+             "vos_residual": blocks.vos_residual}
+    terms.update(adverse)
+    result = {}
+    for name, value in terms.items():
+        value = np.asarray(value, dtype=float)
+        if not np.all(np.isfinite(value)):
+            raise ValueError(f"adverse term {name} must be finite")
+        result[name] = np.broadcast_to(value, (lanes,)).copy()
+    return result
+
+
+def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitation="sync",
+            seed=None, adverse=None, rvcm=100.0, phase=0.0, substeps=None, trace=False):
+    """One window of the channel: the published COUNT and what led to it.
+
+    amplitude is the excitation's peak (V) about VCM, phase its phase (rad) at
+    the window start. "sync" starts the excitation with the window and the load
+    from rest; "steady" has the load in steady state. load and amplitude may be
+    sequences, converted side by side.
+    """
+    logic.check_nper(nper)
+    check_range(range_)
+    logic.phi(0, mode)
+    trim = logic.check_trim(trim)
+    if excitation not in EXCITATIONS:
+        raise ValueError(f"excitation must be 'sync' or 'steady', got {excitation!r}")
+    if not (isinstance(rvcm, (int, float)) and rvcm >= 0):
+        raise ValueError(f"rvcm must be a resistance of 0 or more, got {rvcm!r}")
+    scalar = isinstance(load, Load) and np.ndim(amplitude) == 0
+    loads, amplitude = lanes_of(load, amplitude)
+    lanes = amplitude.size
+    terms = adverse_terms(blocks, adverse, lanes)
+    reactive = loads[0].reactive
+    if substeps is None:
+        substeps = 20 if reactive else 2
+    if substeps < 2 or substeps % 2:
+        raise ValueError("substeps must be even and 2 or more")
+
+    # timing
+    period = blocks.tclk
+    step = period / substeps
+    clocks = logic.CLOCKS_PER_PERIOD * nper
+    omega = 2 * math.pi * excitation_frequency(blocks)
+    drift_rate = terms["drift"] / (DRIFT_PERIODS * logic.CLOCKS_PER_PERIOD * period)
+
+    # packets, with the trim residual as a common gain error
+    q_up, q_dn = blocks.packets(range_)
+    i_up = q_up * (1 + terms["trim_residual"]) / period
+    i_dn = q_dn * (1 + terms["trim_residual"]) / period
+
+    # load in series with r_input
+    rs = np.array([item.rs for item in loads]) + blocks.r_input
+    rp = np.array([item.rp for item in loads])
+    cp = np.array([item.cp for item in loads])
+    if reactive:
+        finite = np.where(np.isinf(rp), 1.0, rp)
+        ratio = np.where(np.isinf(rp), 1.0, finite / (rs + finite))
+        tau = cp * rs * ratio
+        with np.errstate(divide="ignore", invalid="ignore"):
+            decay = np.where(tau > 0, np.exp(-step / np.where(tau > 0, tau, 1.0)), 0.0)
+            settle = np.where(tau > 0, tau * (1 - decay), 0.0)
+        leak = np.where(np.isinf(rp), 0.0, 1 / rp)
+
+    # noise and the resets' kT/C
+    draws = None
+    cos_ktc = np.zeros(lanes)
+    cf_ktc = np.zeros(lanes)
+    if seed is not None:
+        rng = np.random.default_rng(seed)
+        realizations = min(lanes, NOISE_REALIZATIONS)
+        draws = noise.draw(blocks, (clocks + 1) * substeps, step, rng, realizations)
+        pick = np.arange(lanes) % realizations
+        cos_ktc, cf_ktc = noise.ktc_draw(blocks, rng, lanes)
+
+    # state at the end of AZ: Cf reset, SUM at VCM, the load at rest or in steady state
+    q = blocks.cf * cf_ktc
+    sum_v = np.zeros(lanes)
+    offset = terms["vos_residual"] + cos_ktc
+    if excitation == "steady":
+        cap = np.array([item.cap_voltage(a, phase / omega) for item, a in zip(loads, amplitude)])
+    else:
+        cap = np.zeros(lanes)
+    decision = 0.0 > terms["cmp_offset"]
+    up = decision.copy()
+
+    counter = np.zeros(lanes, dtype=np.int64)
+    run = np.zeros(lanes, dtype=np.int64)
+    ovr = np.zeros(lanes, dtype=bool)
+    out_min = np.full(lanes, np.inf)
+    out_max = np.full(lanes, -np.inf)
+    weighted = np.zeros(lanes)
+    record = {"out": [], "q": [], "up": [], "phi": [], "sum": []} if trace else None
+
+    for k in range(clocks + 1):
+        weight = int(logic.phi(k, mode))
+        window = k < clocks
+
+        # packet of this clock, and where the other source dumps
+        if window:
+            packet = np.where(up, i_up, -i_dn)
+            dump = np.where(up, -i_dn, i_up)
+            counter += np.where(up, -weight, weight)
+        else:
+            packet = 0.0
+            dump = i_up - i_dn
+        vcm_node = rvcm * dump
+        steady_part = vcm_node + offset + blocks.r_packet * packet
+
+        for j in range(substeps):
+            start = (k * substeps + j) * step
+
+            # SUM less the input's own step
+            out = sum_v - weight * q / blocks.cf
+            others = steady_part + drift_rate * start - out / blocks.gain(blocks.vcm + out)
+            if draws is not None:
+                others = others + draws[pick, k * substeps + j]
+
+            # charge from the electrode over the sub-step
+            if reactive:
+                drive = amplitude * np.sin(omega * (start + step / 2) + phase) - others
+                target = drive * ratio
+                if np.all(tau > 0):
+                    area = target * step + (cap - target) * settle
+                    charge = (drive * step - area) / rs
+                    cap = target + (cap - target) * decay
+                else:
+                    end = amplitude * np.sin(omega * (start + step) + phase) - others
+                    charge = cp * (end - cap) + leak * drive * step
+                    cap = end
+            else:
+                swing = amplitude * (np.cos(omega * start + phase) - np.cos(omega * (start + step) + phase)) / omega
+                charge = (swing - others * step) / rs
+            sum_v = others + blocks.r_input * charge / step
+
+            q = q + weight * (charge + packet * step)
+            if window:
+                weighted += weight * charge
+                out = sum_v - weight * q / blocks.cf
+                out_min = np.minimum(out_min, out)
+                out_max = np.maximum(out_max, out)
+
+            # comparator strobe on the rising edge
+            if j == substeps // 2 - 1:
+                out = sum_v - weight * q / blocks.cf
+                decision = (out - vcm_node) > terms["cmp_offset"]
+                if trace:
+                    record["out"].append(blocks.vcm + out[0])
+                    record["q"].append(q[0])
+                    record["up"].append(bool(up[0]) if window else None)
+                    record["phi"].append(weight)
+                    record["sum"].append(sum_v[0])
+
+        # run of equal decisions inside the window
+        if window:
+            run = np.where((decision == up) & (k > 0), run + 1, 1)
+            ovr |= run >= logic.OVR_RUN
+        up = decision
+
+    # publish with the end weight of the decision after the window
+    end_weight = np.where(decision, -weight, weight)
+    count, saturated = logic.publish(counter, end_weight, np.broadcast_to(trim, (lanes,)))
+    charge_unit = blocks.iref_of(range_) * period
+    exact = np.array([ideal.ideal_count(ideal.load_current(a * np.exp(1j * phase), item.impedance(excitation_frequency(blocks))),
+                                        blocks.iref_of(range_), nper)
+                      for item, a in zip(loads, amplitude)])
+    result = Conversion(
+        count=count, counter=counter, end_weight=end_weight, ideal=exact,
+        ovr=ovr | saturated, out_min=blocks.vcm + out_min, out_max=blocks.vcm + out_max,
+        charge=weighted / charge_unit,
+        trace={name: np.array(values) for name, values in record.items()} if trace else None,
+    )
+    if scalar:
+        for name in ("count", "counter", "end_weight", "ovr", "out_min", "out_max", "charge", "ideal"):
+            value = getattr(result, name)[0]
+            setattr(result, name, value.item() if hasattr(value, "item") else value)
+    return result
+
+
+def round_half_away(value):
+    return int(math.copysign(math.floor(abs(value) + 0.5), value))
+
+
+def trim_code(blocks, range_=0, rvcm=100.0):
+    """TRIM as the test finds it: 40 nA (10 nA on the 12.5 nA range) on 200 kOhm,
+    64 periods, TRIM = 0, with the packets at 27 C and 1.8 V; TRIM = round(4096 e)
+    with e = ideal / count - 1, clipped to the code's range."""
+    check_range(range_)
+    at_test = blocks.replace(q_up=blocks.q_up_trim, q_dn=blocks.q_dn_trim)
+    current = TRIM_AMPLITUDE if range_ == 0 else TRIM_AMPLITUDE / 4
+    result = convert(at_test, Load.resistor(TRIM_RESISTOR), current * TRIM_RESISTOR, nper=64,
+                     range_=range_, trim=0, rvcm=rvcm)
+    if result.count == 0:
+        raise ValueError("the trim conversion read 0")
+    error = result.ideal.real / result.count - 1
+    return max(logic.TRIM_MIN, min(logic.TRIM_MAX, round_half_away(logic.TRIM_ONE * error)))

@@ -1,0 +1,96 @@
+"""Noise estimate
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient. The channel's noise is therefore an estimate: the OTA's
+input-referred density at SUM from .noise in the integrating connection,
+weighted by the flip (phi) and the load's admittance over the window, plus the
+kT/C of Cos and of the Cf reset. Time-domain samples are drawn from a seeded
+generator, shaped to that density up to the Nyquist frequency of the model's
+sub-step, never from trnoise.
+"""
+
+import math
+
+import numpy as np
+
+from model import logic
+
+BOLTZMANN = 1.380649e-23
+
+
+def density(blocks, f):
+    """Input-referred density at SUM, V/rtHz, log-log between the table's points.
+
+    Below the table the first segment's slope continues (1/f noise), above it
+    the last value holds (white).
+    """
+    table_f = np.log(np.asarray(blocks.noise["f"]))
+    table_v = np.asarray(blocks.noise["vn"], dtype=float)
+    if not np.any(table_v > 0):
+        return np.zeros_like(np.asarray(f, dtype=float))
+    table_v = np.log(np.maximum(table_v, 1e-30))
+    log_f = np.log(np.maximum(np.asarray(f, dtype=float), 1e-30))
+    slope = (table_v[1] - table_v[0]) / (table_f[1] - table_f[0])
+    inside = np.interp(log_f, table_f, table_v)
+    below = table_v[0] + slope * (log_f - table_f[0])
+    return np.exp(np.where(log_f < table_f[0], below, inside))
+
+
+def draw(blocks, steps, step_time, rng, realizations=1):
+    """Seeded noise samples at SUM, shape (realizations, steps), spectrum from density()."""
+    size = int(steps)
+    white = rng.standard_normal((realizations, size))
+    frequency = np.fft.rfftfreq(size, step_time)
+    scale = density(blocks, frequency) * math.sqrt(0.5 / step_time)
+
+    # drop the mean, which whole periods cancel anyway
+    scale[0] = 0.0
+    return np.fft.irfft(np.fft.rfft(white, axis=1) * scale, n=size, axis=1)
+
+
+def ktc_draw(blocks, rng, lanes):
+    """Offset left on Cos and voltage left on Cf by their resets, one draw a lane."""
+    cos = rng.standard_normal(lanes) * blocks.ktc["cos"]
+    cf_reset = rng.standard_normal(lanes) * blocks.ktc["cf_reset"]
+    return cos, cf_reset
+
+
+def ktc(capacitance, temp_c):
+    """kT/C noise voltage, V rms."""
+    return math.sqrt(BOLTZMANN * (temp_c + 273.15) / capacitance)
+
+
+def estimate(blocks, load, nper=64, mode=0, range_=0, substeps=20):
+    """Estimated count noise of one window, counts rms, with its parts.
+
+    The OTA part is (1/Q) sqrt(integral of S(f) |Y(f)|^2 |PHI(f)|^2 df), where
+    PHI is the spectrum of the window's phi and Y the admittance that the noise
+    at SUM sees (the load, with r_input in series). A constant on SUM gives no
+    weighted charge over whole periods, so the kT/C of Cos enters only through
+    the decisions; the Cf reset leaves its charge as a start error.
+    """
+    logic.check_nper(nper)
+    charge = blocks.iref_of(range_) * blocks.tclk
+    step_time = blocks.tclk / substeps
+    clocks = logic.CLOCKS_PER_PERIOD * nper
+
+    # spectrum of phi, zero-padded to resolve the excitation frequency
+    weights = np.repeat(logic.phi(np.arange(clocks), mode), substeps).astype(float)
+    padded = 4 * weights.size
+    spectrum = np.fft.rfft(weights, n=padded) * step_time
+    frequency = np.fft.rfftfreq(padded, step_time)
+    spacing = frequency[1]
+
+    # admittance seen from SUM
+    admittance = np.zeros_like(frequency, dtype=complex)
+    positive = frequency > 0
+    impedance = load.impedance(frequency[positive]) + blocks.r_input
+    admittance[positive] = 1 / impedance
+
+    ota = math.sqrt(np.sum(density(blocks, frequency[positive]) ** 2
+                           * np.abs(admittance[positive]) ** 2
+                           * np.abs(spectrum[positive]) ** 2) * spacing) / charge
+    cf_reset = blocks.cf * blocks.ktc["cf_reset"] / charge
+    total = math.hypot(ota, cf_reset)
+    return {"total": total, "ota": ota, "cf_reset": cf_reset, "cos": 0.0,
+            "bandwidth_hz": 0.5 / step_time}

@@ -1,0 +1,125 @@
+"""Sweeps of the model"""
+
+import itertools
+import math
+
+import numpy as np
+
+from model import channel, loads, logic
+
+ELECTRODE = 200e3
+LOWEST = 40e-12
+HIGHEST = 60e-9
+DENSE = (0.1e-9, 3e-9)
+DENSE_STEP = 1e-12
+TRIM_RESIDUAL = 0.0025
+DRIFT_LIMIT = 0.03e-3
+CMP_OFFSET_ADVERSE = 10e-3
+NOISE_SEED = 1
+FLOOR_COUNTS = 2.0
+READING = 0.01
+
+
+def sweep_currents(dense_step=DENSE_STEP, points=61):
+    """40 pA to 60 nA on a log grid, dense and linear from 0.1 to 3 nA."""
+    sparse = np.geomspace(LOWEST, HIGHEST, points)
+    dense = np.arange(DENSE[0], DENSE[1] + dense_step / 2, dense_step)
+    return np.unique(np.round(np.concatenate([sparse, dense]), 15))
+
+
+def error_ratio(count, ideal):
+    """|count - ideal| / max(2 counts, 1% of ideal)."""
+    ideal = np.asarray(ideal, dtype=float)
+    return np.abs(np.asarray(count) - ideal) / np.maximum(FLOOR_COUNTS, READING * np.abs(ideal))
+
+
+def worst(ratios):
+    """Index of the largest ratio; the first one on a tie."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.size == 0 or not np.all(np.isfinite(ratios)):
+        raise ValueError("ratios must be a non-empty set of finite numbers")
+    return int(np.argmax(ratios))
+
+
+def count_error(blocks, currents=None, resistance=ELECTRODE, trim_residual=TRIM_RESIDUAL,
+                drift=DRIFT_LIMIT, cmp_offset=CMP_OFFSET_ADVERSE, seed=NOISE_SEED, nper=64,
+                rvcm=100.0, progress=None):
+    """Worst |count - ideal| / max(2 counts, 1% of ideal) over the input currents.
+
+    Each current is made by the electrode resistor with an excitation of
+    current x resistance. Every combination of signs of the trim residual, the
+    offset drift and the comparator offset is converted, and the worst stands.
+    The noise comes from one fixed seed. Returns (ratio, worst current, table).
+    """
+    currents = sweep_currents() if currents is None else np.asarray(currents, dtype=float)
+    if currents.ndim != 1 or currents.size == 0 or np.any(currents <= 0):
+        raise ValueError("currents must be a non-empty list of positive amplitudes")
+    trim = channel.trim_code(blocks, rvcm=rvcm)
+
+    # every sign of every adverse term, side by side
+    signs = list(itertools.product((1, -1), repeat=3))
+    lanes_current = np.tile(currents, len(signs))
+    sign_rows = np.repeat(np.array(signs), currents.size, axis=0)
+    adverse = {
+        "trim_residual": sign_rows[:, 0] * trim_residual,
+        "drift": sign_rows[:, 1] * drift,
+        "cmp_offset": sign_rows[:, 2] * cmp_offset,
+    }
+    if progress:
+        progress(f"count error: {currents.size} currents x {len(signs)} sign sets, TRIM = {trim}")
+    result = channel.convert(blocks, loads.Load.resistor(resistance), lanes_current * resistance,
+                             nper=nper, trim=trim, seed=seed, adverse=adverse, rvcm=rvcm)
+    ratios = error_ratio(result.count, result.ideal.real).reshape(len(signs), currents.size)
+    counts = np.asarray(result.count).reshape(len(signs), currents.size)
+    ideals = result.ideal.real[: currents.size]
+
+    # worst sign set at each current
+    table = []
+    for index, current in enumerate(currents):
+        binding = worst(ratios[:, index])
+        table.append({
+            "current": float(current), "ideal": float(ideals[index]),
+            "count": int(counts[binding, index]), "ratio": float(ratios[binding, index]),
+            "signs": dict(zip(("trim_residual", "drift", "cmp_offset"), signs[binding])),
+        })
+    top = worst([row["ratio"] for row in table])
+    return table[top]["ratio"], table[top]["current"], table
+
+
+def rc_magnitude_error(blocks, rvcm=100.0, trim=None):
+    """Error of |Z| from one real and one imaginary window, steady excitation, percent."""
+    load = loads.Load.series_parallel(500e3, 10e6, 2e-9)
+    trim = channel.trim_code(blocks, rvcm=rvcm) if trim is None else trim
+    real = channel.convert(blocks, load, 12e-3, mode=0, trim=trim, excitation="steady", rvcm=rvcm)
+    imaginary = channel.convert(blocks, load, 12e-3, mode=1, trim=trim, excitation="steady", rvcm=rvcm)
+    measured = abs(complex(real.count, imaginary.count))
+    exact = abs(real.ideal)
+    return 100 * abs(measured / exact - 1)
+
+
+def first_window_error(blocks, taus, nper=1, rs=500e3, rp=10e6, amplitude=12e-3, rvcm=100.0):
+    """First real window after wake-up with the excitation following SYNC, against
+    the load's time constant, for Rs + (Rp || Cp) with Cp set by tau.
+
+    Each row gives the error of the electrode's weighted charge (no residue)
+    and of the published count, against the ideal count, in percent.
+    """
+    logic.check_nper(nper)
+    taus = np.asarray(taus, dtype=float)
+    if taus.ndim != 1 or taus.size == 0 or np.any(taus <= 0):
+        raise ValueError("taus must be a non-empty list of positive time constants")
+    parallel = rs * rp / (rs + rp)
+    family = [loads.Load.series_parallel(rs, rp, tau / parallel) for tau in taus]
+    first = channel.convert(blocks, family, amplitude, nper=nper, excitation="sync", rvcm=rvcm)
+    steady = channel.convert(blocks, family, amplitude, nper=nper, excitation="steady", rvcm=rvcm)
+    rows = []
+    for index, tau in enumerate(taus):
+        ideal = first.ideal[index].real
+        rows.append({
+            "tau": float(tau), "cp": family[index].cp, "ideal": float(ideal),
+            "charge_error_pct": 100 * (first.charge[index] / ideal - 1),
+            "count": int(first.count[index]),
+            "count_error_pct": 100 * (first.count[index] / ideal - 1),
+            "steady_count": int(steady.count[index]),
+        })
+    return rows

@@ -1,0 +1,298 @@
+# Channel model
+
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import blocks, channel, ideal, logic, noise, sweep
+from model.loads import Load
+
+RESISTOR = Load.resistor(200e3)
+RC = Load.series_parallel(500e3, 10e6, 2e-9)
+ELECTRODE_C = Load.capacitor(47e-12, rs=4.7e3)
+
+# A window's counter has the parity of 256 N and the end weight adds half a
+# count, so an ideal loop lands within one count of the ideal. A load whose
+# current is not at zero at the window edges leaves up to two.
+RESIDUE = 1.0
+LEAD_RESIDUE = 2.0
+
+
+def ideal_convert(load, amplitude, **options):
+    options.setdefault("rvcm", 0.0)
+    return channel.convert(blocks.ideal(), load, amplitude, **options)
+
+
+# ideal loop, known answers
+
+def test_ideal_loop_on_a_resistor():
+    print("converting 200 kOhm at 12 mV with ideal blocks")
+    result = ideal_convert(RESISTOR, 12e-3)
+    assert result.ideal.real == pytest.approx(195.57, abs=0.01)
+    assert abs(result.count - 195.57) <= RESIDUE
+    assert result.charge == pytest.approx(195.57, abs=0.01)
+    assert not result.ovr
+
+
+def test_negative_current_gives_a_negative_count():
+    print("converting 200 kOhm with the excitation inverted")
+    result = ideal_convert(RESISTOR, 12e-3, phase=math.pi)
+    assert abs(result.count + 195.57) <= RESIDUE
+
+
+def test_quadrature_of_a_resistor_is_about_zero():
+    print("converting 200 kOhm in quadrature")
+    result = ideal_convert(RESISTOR, 12e-3, mode=1)
+    assert abs(result.count) <= RESIDUE
+    assert abs(result.charge) < 0.01
+
+
+@pytest.mark.parametrize("mode, expected", [(0, 66.70), (1, 26.94)])
+def test_ideal_loop_on_the_series_parallel_load(mode, expected):
+    print(f"converting 500 kOhm + (10 MOhm || 2 nF) in steady state, mode {mode}")
+    result = ideal_convert(RC, 12e-3, mode=mode, excitation="steady")
+    assert abs(result.count - expected) <= LEAD_RESIDUE
+    assert result.charge == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("mode, expected", [(0, 0.08), (1, 150.40)])
+def test_ideal_loop_on_a_capacitive_electrode(mode, expected):
+    print(f"converting 4.7 kOhm + 47 pF at 0.4 V, mode {mode}")
+    result = ideal_convert(ELECTRODE_C, 0.4, mode=mode, excitation="steady")
+    assert abs(result.count - expected) <= LEAD_RESIDUE
+    assert result.charge == pytest.approx(expected, abs=0.1)
+
+
+def test_count_scales_with_periods_and_range():
+    print("converting over 4 periods, and on the 12.5 nA range")
+    four = ideal_convert(RESISTOR, 12e-3, nper=4)
+    assert abs(four.count - 4 * 195.57) <= RESIDUE
+    low = ideal_convert(RESISTOR, 2e-3, range_=1)
+    assert low.ideal.real == pytest.approx(4 * 195.57 / 6, abs=0.01)
+    assert abs(low.count - low.ideal.real) <= RESIDUE
+
+
+def test_gross_overrange_sets_ovr():
+    print("converting 60 nA on the 12.5 nA range")
+    assert ideal_convert(RESISTOR, 12e-3, range_=1).ovr
+
+
+# error terms, each with its own known answer
+
+def test_packet_step_above_the_input_step_raises_the_charge():
+    print("r_packet 2 kOhm above r_input on 200 kOhm")
+    figures = blocks.ideal(r_packet=27e3, r_input=25e3)
+    result = channel.convert(figures, RESISTOR, 12e-3, rvcm=0.0)
+    assert result.charge / 195.57 - 1 == pytest.approx(2e3 / 200e3, rel=0.1)
+
+    figures = blocks.ideal(r_packet=25e3, r_input=27e3)
+    result = channel.convert(figures, RESISTOR, 12e-3, rvcm=0.0)
+    assert result.charge / 195.57 - 1 == pytest.approx(-2e3 / 200e3, rel=0.1)
+
+
+def test_vcm_source_resistance_lowers_the_charge():
+    print("VCM through 2 kOhm on 200 kOhm")
+    result = ideal_convert(RESISTOR, 12e-3, rvcm=2e3)
+    assert result.charge / 195.57 - 1 == pytest.approx(-2e3 / 202e3, rel=0.1)
+
+
+def test_finite_gain_lowers_the_count():
+    print("OTA gain of 60 dB")
+    figures = blocks.ideal(gain_out={"out": [0.0, 1.8], "gain": [1000.0, 1000.0]})
+    result = channel.convert(figures, RESISTOR, 12e-3, rvcm=0.0)
+    loss = 1 - result.charge / 195.57
+    assert 0.01 < loss < 0.04
+
+
+def test_drift_over_the_window_moves_the_count_by_its_budget():
+    # A ramp of D over 64 periods on SUM gives T D / (4 R) of weighted charge a window.
+    print("offset drift of 0.03 mV over 64 periods")
+    figures = blocks.ideal()
+    base = channel.convert(figures, RESISTOR, 1e-3, nper=64, rvcm=0.0)
+    moved = channel.convert(figures, RESISTOR, 1e-3, nper=64, rvcm=0.0, adverse={"drift": 0.03e-3})
+    expected = 256 * 10e-6 * 0.03e-3 / (4 * 200e3) / (50e-9 * 10e-6)
+    assert moved.charge - base.charge == pytest.approx(expected, rel=0.05)
+
+
+# published count
+
+@pytest.mark.parametrize("counter, end_weight, trim, expected", [
+    (100, 1, 0, 101),
+    (100, -1, 0, 100),
+    (-100, -1, 0, -101),
+    (-100, 1, 0, -100),
+    (50, 1, 41, 51),
+    (50, -1, -41, 49),
+    (196, 1, 0, 197),
+])
+def test_publish_rounds_half_away_from_zero(counter, end_weight, trim, expected):
+    count, saturated = logic.publish(counter, end_weight, trim)
+    assert count == expected
+    assert not saturated
+
+
+def test_publish_saturates_with_ovr():
+    assert logic.publish(20000, -1, 0) == (20000, False)
+    assert logic.publish(32767, 1, 255) == (32767, True)
+    assert logic.publish(-32768, -1, 255) == (-32768, True)
+
+
+@pytest.mark.parametrize("end_weight, trim", [(0, 0), (2, 0), (1, 256), (1, -257), (1, 1.5)])
+def test_publish_refuses_bad_inputs(end_weight, trim):
+    with pytest.raises(ValueError):
+        logic.publish(10, end_weight, trim)
+
+
+# trim
+
+@pytest.mark.parametrize("gain, expected", [(1.01, 41), (0.99, -41)])
+def test_trim_code_of_a_one_percent_packet_error(gain, expected):
+    print(f"trim with packets {gain:g} of IREF")
+    charge = 50e-9 * 10e-6 * gain
+    packets = {"50": charge, "12": charge / 4}
+    figures = blocks.ideal(q_up_trim=packets, q_dn_trim=packets)
+    code = channel.trim_code(figures, rvcm=0.0)
+    assert abs(code - expected) <= 1
+
+
+def test_trim_uses_the_trim_packets_only():
+    charge = 50e-9 * 10e-6 * 1.01
+    packets = {"50": charge, "12": charge / 4}
+    figures = blocks.ideal(q_up=packets, q_dn=packets)
+    assert abs(channel.trim_code(figures, rvcm=0.0)) <= 1
+
+
+# picking the worst
+
+@pytest.mark.parametrize("ratios, expected", [([0.2, 0.9, 0.5], 1), ([0.9, 0.2, 0.5], 0), ([0.2, 0.5, 0.9], 2)])
+def test_worst_picks_the_largest_ratio_in_any_order(ratios, expected):
+    assert sweep.worst(ratios) == expected
+
+
+def test_error_ratio_uses_the_floor_and_the_reading():
+    assert sweep.error_ratio(102, 100) == pytest.approx(1.0)
+    assert sweep.error_ratio(1010, 1000) == pytest.approx(1.0)
+    assert sweep.error_ratio(1, 0.0) == pytest.approx(0.5)
+    assert sweep.error_ratio(3980, 4000) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("currents", [[20e-9, 2e-9], [2e-9, 20e-9]])
+def test_count_error_returns_its_worst_row_in_either_order(currents):
+    print(f"count error over {currents}")
+    figures = blocks.ideal(vos_residual=0.0)
+    ratio, worst_current, table = sweep.count_error(figures, currents=currents, nper=1, rvcm=0.0)
+    assert ratio == max(row["ratio"] for row in table)
+    assert worst_current == next(row["current"] for row in table if row["ratio"] == ratio)
+    assert len(table) == 2
+
+
+def test_count_error_sees_a_large_trim_residual():
+    # 5% of the ideal 163 counts is 8 counts, four times the 2-count floor
+    print("count error with a 5% trim residual")
+    ratio, _, _ = sweep.count_error(blocks.ideal(), currents=[50e-9], nper=1, rvcm=0.0, trim_residual=0.05)
+    assert 3.5 < ratio < 4.7
+
+
+# noise estimate
+
+def test_white_noise_estimate_on_a_resistor():
+    # White density S on R over a window T_w gives sigma = sqrt(S T_w / 2) / (R Q).
+    figures = blocks.ideal(noise={"f": [1.0, 1e7], "vn": [1e-6, 1e-6]})
+    estimate = noise.estimate(figures, RESISTOR, nper=1)
+    expected = 1e-6 * math.sqrt(2.56e-3 / 2) / (200e3 * 50e-9 * 10e-6)
+    assert estimate["ota"] == pytest.approx(expected, rel=0.05)
+
+
+def test_seeded_noise_repeats_and_has_its_density():
+    figures = blocks.ideal(noise={"f": [1.0, 1e7], "vn": [1e-6, 1e-6]})
+    first = noise.draw(figures, 4096, 5e-6, np.random.default_rng(7), 2)
+    again = noise.draw(figures, 4096, 5e-6, np.random.default_rng(7), 2)
+    assert np.array_equal(first, again)
+    assert np.std(first) == pytest.approx(1e-6 * math.sqrt(0.5 / 5e-6), rel=0.05)
+    one = channel.convert(figures, RESISTOR, 12e-3, rvcm=0.0, seed=3)
+    two = channel.convert(figures, RESISTOR, 12e-3, rvcm=0.0, seed=3)
+    assert one.charge == two.charge
+
+
+# first window (DR-6)
+
+def test_first_window_of_the_series_parallel_load():
+    print("first window of 500 kOhm + (10 MOhm || 2 nF), NPER 1 and 4")
+    one = sweep.first_window_error(blocks.ideal(), [0.952e-3], nper=1, rvcm=0.0)[0]
+    four = sweep.first_window_error(blocks.ideal(), [0.952e-3], nper=4, rvcm=0.0)[0]
+    assert one["charge_error_pct"] == pytest.approx(-12.9, abs=0.5)
+    assert four["charge_error_pct"] == pytest.approx(-3.5, abs=0.3)
+
+
+# missing or garbled inputs
+
+def nominal_data():
+    return json.loads((blocks.FOLDER / "nominal.json").read_text())
+
+
+def test_nominal_blocks_load():
+    figures = blocks.nominal()
+    assert figures.iref == 50e-9
+    assert figures.q_up["50"] > 0
+
+
+@pytest.mark.parametrize("field", ["r_packet", "q_dn", "gain_out", "noise", "ktc", "cf"])
+def test_blocks_with_a_field_missing_fail(tmp_path, field):
+    data = nominal_data()
+    del data[field]
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match=field):
+        blocks.load(path)
+
+
+@pytest.mark.parametrize("field, value", [
+    ("r_input", "25k"), ("cf", None), ("drift", True), ("q_up", {"50": "5e-13", "12": 1.25e-13}),
+    ("gain_out", {"out": [0.3, 1.4], "gain": [1e4]}), ("cf", -8e-12), ("noise", {"f": [1.0], "vn": [1e-7]}),
+])
+def test_blocks_with_a_garbled_field_fail(tmp_path, field, value):
+    data = nominal_data()
+    data[field] = value
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        blocks.load(path)
+
+
+def test_blocks_that_are_not_json_fail(tmp_path):
+    path = tmp_path / "blocks.json"
+    path.write_text("{ corner: tt")
+    with pytest.raises(ValueError):
+        blocks.load(path)
+
+
+def test_unknown_load_form_fails():
+    with pytest.raises(ValueError):
+        Load("inductor", rs=1e3)
+    with pytest.raises(ValueError):
+        Load.resistor(-200e3)
+    with pytest.raises(ValueError):
+        Load.series_parallel(500e3, 10e6, 0.0)
+
+
+@pytest.mark.parametrize("options", [
+    {"nper": 2}, {"nper": 0}, {"mode": 2}, {"range_": 3}, {"trim": 300}, {"excitation": "free"},
+    {"adverse": {"gain": 0.01}}, {"rvcm": -1.0}, {"substeps": 3},
+])
+def test_bad_conversion_settings_fail(options):
+    with pytest.raises(ValueError):
+        ideal_convert(RESISTOR, 12e-3, **options)
+
+
+def test_negative_amplitude_fails():
+    with pytest.raises(ValueError):
+        ideal_convert(RESISTOR, -12e-3)
+    with pytest.raises(ValueError):
+        ideal_convert(RESISTOR, [12e-3, -1e-3])
+
+
+def test_ideal_helpers_still_agree_with_the_load():
+    assert RC.impedance() == pytest.approx(ideal.series_parallel(500e3, 10e6, 2e-9))
+    assert RC.tau == pytest.approx(2e-9 * 500e3 * 10e6 / 10.5e6)
