@@ -47,6 +47,7 @@ class Blocks:
     noise: dict
     ktc: dict
     conv_i: dict = None
+    sum_per_out: dict = None
     extra: dict = field(default_factory=dict)
 
     def iref_of(self, range_):
@@ -61,6 +62,25 @@ class Blocks:
     def gain(self, out):
         """OTA DC gain at the output voltage out, held at the ends of the table."""
         return np.interp(out, self.gain_out["out"], self.gain_out["gain"])
+
+    @property
+    def r_input_real(self):
+        """In-phase part of r_input. Its quadrature part is the finite gain, which sum_from_out carries."""
+        phase = self.extra.get("r_input_phase_deg", 0.0)
+        return self.r_input * math.cos(math.radians(phase))
+
+    def sum_from_out(self, out, weight):
+        """SUM - VCM that OUT - VCM leaves in the integrating connection, FLIP = 0 for weight +1.
+
+        Without a measured sum_per_out this is the OTA's own -1/A(OUT). With
+        it, the measured ratio of its flip phase stands at mid-range and the
+        gain's fall towards the rails is added.
+        """
+        own = -out / self.gain(self.vcm + out)
+        if self.sum_per_out is None:
+            return own
+        ratio = self.sum_per_out["p0" if weight > 0 else "p1"]
+        return own + out * (ratio + 1 / self.gain(self.vcm))
 
     def replace(self, **changes):
         values = {name: getattr(self, name) for name in self.__dataclass_fields__}
@@ -161,6 +181,15 @@ def parse(data):
             raise ValueError("blocks: field conv_i must be an object")
         values["conv_i"] = {name: number(data["conv_i"], name, "blocks conv_i")
                             for name in data["conv_i"] if not name.startswith("source")}
+    if "sum_per_out" in data and data["sum_per_out"] is not None:
+        if not isinstance(data["sum_per_out"], dict):
+            raise ValueError("blocks: field sum_per_out must be an object with keys p0 and p1")
+        values["sum_per_out"] = {name: number(data["sum_per_out"], name, "blocks sum_per_out")
+                                 for name in ("p0", "p1")}
+    if "r_input_phase_deg" in data:
+        phase = number(data, "r_input_phase_deg")
+        if not -90 < phase < 90:
+            raise ValueError(f"blocks: r_input_phase_deg must lie between -90 and 90, got {phase}")
     known = set(values) | {"source", "sources", "note"}
     values["extra"] = {name: value for name, value in data.items() if name not in known}
     return Blocks(**values)

@@ -43,6 +43,23 @@ class Conversion:
     trace: dict = None
 
 
+class OutToSum:
+    """SUM - VCM that OUT leaves, looked up on a 0.5 mV grid of OUT for speed."""
+
+    GRID = 0.5e-3
+
+    def __init__(self, blocks):
+        self.low = -blocks.vcm
+        levels = np.arange(0.0, blocks.vdd + self.GRID, self.GRID) + self.low
+        self.last = levels.size - 1
+        self.table = {weight: blocks.sum_from_out(levels, weight) for weight in (1, -1)}
+
+    def __call__(self, out, weight):
+        index = ((out - self.low) * (1 / self.GRID) + 0.5).astype(np.int64)
+        np.clip(index, 0, self.last, out=index)
+        return self.table[weight][index]
+
+
 def excitation_frequency(blocks):
     return 1 / (logic.CLOCKS_PER_PERIOD * blocks.tclk)
 
@@ -102,7 +119,10 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
         raise ValueError(f"excitation must be 'sync' or 'steady', got {excitation!r}")
     if not (isinstance(rvcm, (int, float)) and rvcm >= 0):
         raise ValueError(f"rvcm must be a resistance of 0 or more, got {rvcm!r}")
-    scalar = isinstance(load, Load) and np.ndim(amplitude) == 0
+    spread = max([np.size(value) for value in (adverse or {}).values()] + [1])
+    scalar = isinstance(load, Load) and np.ndim(amplitude) == 0 and spread == 1
+    if spread > 1 and np.ndim(amplitude) == 0:
+        amplitude = np.full(spread, float(amplitude))
     loads, amplitude = lanes_of(load, amplitude)
     lanes = amplitude.size
     terms = adverse_terms(blocks, adverse, lanes)
@@ -125,7 +145,7 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
     i_dn = q_dn * (1 + terms["trim_residual"]) / period
 
     # load in series with r_input
-    rs = np.array([item.rs for item in loads]) + blocks.r_input
+    rs = np.array([item.rs for item in loads]) + blocks.r_input_real
     rp = np.array([item.rp for item in loads])
     cp = np.array([item.cp for item in loads])
     if reactive:
@@ -135,7 +155,11 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
         with np.errstate(divide="ignore", invalid="ignore"):
             decay = np.where(tau > 0, np.exp(-step / np.where(tau > 0, tau, 1.0)), 0.0)
             settle = np.where(tau > 0, tau * (1 - decay), 0.0)
-        leak = np.where(np.isinf(rp), 0.0, 1 / rp)
+        leak = np.where(np.isinf(rp), 0.0, 1 / np.where(np.isinf(rp), 1.0, rp))
+        exponential = bool(np.all(tau > 0))
+        if not exponential and np.any(tau > 0):
+            raise ValueError("loads of one conversion must all have a time constant, or none")
+    r_input_step = blocks.r_input_real / step
 
     # noise and the resets' kT/C
     draws = None
@@ -149,7 +173,7 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
         cos_ktc, cf_ktc = noise.ktc_draw(blocks, rng, lanes)
 
     # state at the end of AZ: Cf reset, SUM at VCM, the load at rest or in steady state
-    q = blocks.cf * cf_ktc
+    q = blocks.cf * cf_ktc.copy()
     sum_v = np.zeros(lanes)
     offset = terms["vos_residual"] + cos_ktc
     if excitation == "steady":
@@ -166,16 +190,20 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
     out_max = np.full(lanes, -np.inf)
     weighted = np.zeros(lanes)
     record = {"out": [], "q": [], "up": [], "phi": [], "sum": []} if trace else None
+    follow = OutToSum(blocks)
+    both = i_up + i_dn
 
     for k in range(clocks + 1):
         weight = int(logic.phi(k, mode))
         window = k < clocks
+        out = sum_v - weight * q / blocks.cf
 
         # packet of this clock, and where the other source dumps
         if window:
-            packet = np.where(up, i_up, -i_dn)
-            dump = np.where(up, -i_dn, i_up)
-            counter += np.where(up, -weight, weight)
+            rising = up.astype(float)
+            packet = rising * both - i_dn
+            dump = i_up - rising * both
+            counter += weight - 2 * weight * up
         else:
             packet = 0.0
             dump = i_up - i_dn
@@ -186,38 +214,35 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
             start = (k * substeps + j) * step
 
             # SUM less the input's own step
-            out = sum_v - weight * q / blocks.cf
-            others = steady_part + drift_rate * start - out / blocks.gain(blocks.vcm + out)
+            others = steady_part + drift_rate * start + follow(out, weight)
             if draws is not None:
-                others = others + draws[pick, k * substeps + j]
+                others += draws[pick, k * substeps + j]
 
             # charge from the electrode over the sub-step
             if reactive:
-                drive = amplitude * np.sin(omega * (start + step / 2) + phase) - others
+                drive = amplitude * math.sin(omega * (start + step / 2) + phase) - others
                 target = drive * ratio
-                if np.all(tau > 0):
-                    area = target * step + (cap - target) * settle
-                    charge = (drive * step - area) / rs
+                if exponential:
+                    charge = (drive * step - target * step - (cap - target) * settle) / rs
                     cap = target + (cap - target) * decay
                 else:
-                    end = amplitude * np.sin(omega * (start + step) + phase) - others
+                    end = amplitude * math.sin(omega * (start + step) + phase) - others
                     charge = cp * (end - cap) + leak * drive * step
                     cap = end
             else:
-                swing = amplitude * (np.cos(omega * start + phase) - np.cos(omega * (start + step) + phase)) / omega
-                charge = (swing - others * step) / rs
-            sum_v = others + blocks.r_input * charge / step
+                swing = (math.cos(omega * start + phase) - math.cos(omega * (start + step) + phase)) / omega
+                charge = (amplitude * swing - others * step) / rs
+            sum_v = others + r_input_step * charge
 
-            q = q + weight * (charge + packet * step)
+            q += weight * (charge + packet * step)
+            out = sum_v - weight * q / blocks.cf
             if window:
                 weighted += weight * charge
-                out = sum_v - weight * q / blocks.cf
-                out_min = np.minimum(out_min, out)
-                out_max = np.maximum(out_max, out)
+                np.minimum(out_min, out, out=out_min)
+                np.maximum(out_max, out, out=out_max)
 
             # comparator strobe on the rising edge
             if j == substeps // 2 - 1:
-                out = sum_v - weight * q / blocks.cf
                 decision = (out - vcm_node) > terms["cmp_offset"]
                 if trace:
                     record["out"].append(blocks.vcm + out[0])
@@ -228,7 +253,8 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
 
         # run of equal decisions inside the window
         if window:
-            run = np.where((decision == up) & (k > 0), run + 1, 1)
+            same = decision == up
+            run = (run + 1) * same + ~same if k > 0 else np.ones(lanes, dtype=np.int64)
             ovr |= run >= logic.OVR_RUN
         up = decision
 

@@ -84,7 +84,7 @@ def estimate(blocks, load, nper=64, mode=0, range_=0, substeps=20):
     # admittance seen from SUM
     admittance = np.zeros_like(frequency, dtype=complex)
     positive = frequency > 0
-    impedance = load.impedance(frequency[positive]) + blocks.r_input
+    impedance = load.impedance(frequency[positive]) + blocks.r_input_real
     admittance[positive] = 1 / impedance
 
     ota = math.sqrt(np.sum(density(blocks, frequency[positive]) ** 2

@@ -43,18 +43,20 @@ def worst(ratios):
 
 def count_error(blocks, currents=None, resistance=ELECTRODE, trim_residual=TRIM_RESIDUAL,
                 drift=DRIFT_LIMIT, cmp_offset=CMP_OFFSET_ADVERSE, seed=NOISE_SEED, nper=64,
-                rvcm=100.0, progress=None):
+                rvcm=100.0, trim=None, progress=None):
     """Worst |count - ideal| / max(2 counts, 1% of ideal) over the input currents.
 
     Each current is made by the electrode resistor with an excitation of
     current x resistance. Every combination of signs of the trim residual, the
     offset drift and the comparator offset is converted, and the worst stands.
-    The noise comes from one fixed seed. Returns (ratio, worst current, table).
+    The noise comes from one fixed seed. TRIM is found as at test unless given.
+    Returns (ratio, worst current, table).
     """
     currents = sweep_currents() if currents is None else np.asarray(currents, dtype=float)
     if currents.ndim != 1 or currents.size == 0 or np.any(currents <= 0):
         raise ValueError("currents must be a non-empty list of positive amplitudes")
-    trim = channel.trim_code(blocks, rvcm=rvcm)
+    if trim is None:
+        trim = channel.trim_code(blocks, rvcm=rvcm)
 
     # every sign of every adverse term, side by side
     signs = list(itertools.product((1, -1), repeat=3))
@@ -111,7 +113,6 @@ def first_window_error(blocks, taus, nper=1, rs=500e3, rp=10e6, amplitude=12e-3,
     parallel = rs * rp / (rs + rp)
     family = [loads.Load.series_parallel(rs, rp, tau / parallel) for tau in taus]
     first = channel.convert(blocks, family, amplitude, nper=nper, excitation="sync", rvcm=rvcm)
-    steady = channel.convert(blocks, family, amplitude, nper=nper, excitation="steady", rvcm=rvcm)
     rows = []
     for index, tau in enumerate(taus):
         ideal = first.ideal[index].real
@@ -120,6 +121,5 @@ def first_window_error(blocks, taus, nper=1, rs=500e3, rp=10e6, amplitude=12e-3,
             "charge_error_pct": 100 * (first.charge[index] / ideal - 1),
             "count": int(first.count[index]),
             "count_error_pct": 100 * (first.count[index] / ideal - 1),
-            "steady_count": int(steady.count[index]),
         })
     return rows

@@ -107,13 +107,13 @@ def test_finite_gain_lowers_the_count():
 
 
 def test_drift_over_the_window_moves_the_count_by_its_budget():
-    # A ramp of D over 64 periods on SUM gives T D / (4 R) of weighted charge a window.
-    print("offset drift of 0.03 mV over 64 periods")
+    # A ramp of D over 64 periods on SUM gives T D / (4 R) of weighted charge over
+    # 64 periods, and a sixteenth of that over 4.
+    print("offset drift of 0.48 mV over 64 periods, 4-period window")
     figures = blocks.ideal()
-    base = channel.convert(figures, RESISTOR, 1e-3, nper=64, rvcm=0.0)
-    moved = channel.convert(figures, RESISTOR, 1e-3, nper=64, rvcm=0.0, adverse={"drift": 0.03e-3})
-    expected = 256 * 10e-6 * 0.03e-3 / (4 * 200e3) / (50e-9 * 10e-6)
-    assert moved.charge - base.charge == pytest.approx(expected, rel=0.05)
+    result = channel.convert(figures, RESISTOR, 1e-3, nper=4, rvcm=0.0, adverse={"drift": [0.0, 0.48e-3]})
+    expected = 256 * 10e-6 * 0.48e-3 / (4 * 200e3) / (50e-9 * 10e-6) / 16
+    assert result.charge[1] - result.charge[0] == pytest.approx(expected, rel=0.05)
 
 
 # published count
@@ -182,7 +182,7 @@ def test_error_ratio_uses_the_floor_and_the_reading():
 def test_count_error_returns_its_worst_row_in_either_order(currents):
     print(f"count error over {currents}")
     figures = blocks.ideal(vos_residual=0.0)
-    ratio, worst_current, table = sweep.count_error(figures, currents=currents, nper=1, rvcm=0.0)
+    ratio, worst_current, table = sweep.count_error(figures, currents=currents, nper=1, rvcm=0.0, trim=0)
     assert ratio == max(row["ratio"] for row in table)
     assert worst_current == next(row["current"] for row in table if row["ratio"] == ratio)
     assert len(table) == 2
@@ -191,7 +191,7 @@ def test_count_error_returns_its_worst_row_in_either_order(currents):
 def test_count_error_sees_a_large_trim_residual():
     # 5% of the ideal 163 counts is 8 counts, four times the 2-count floor
     print("count error with a 5% trim residual")
-    ratio, _, _ = sweep.count_error(blocks.ideal(), currents=[50e-9], nper=1, rvcm=0.0, trim_residual=0.05)
+    ratio, _, _ = sweep.count_error(blocks.ideal(), currents=[50e-9], nper=1, rvcm=0.0, trim=0, trim_residual=0.05)
     assert 3.5 < ratio < 4.7
 
 
