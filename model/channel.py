@@ -1,17 +1,4 @@
-"""Channel model, clock by clock
-
-The integrator holds the charge q on the plate of Cf that FLIP = 0 puts on SUM,
-so dq/dt = phi (I_in + I_packet) and OUT = SUM - phi q / Cf. SUM sits off the
-ideal VCM by
-
-    SUM - VCM = Rvcm I_dump + vos + drift t + noise - (OUT - VCM) / A(OUT)
-                + r_packet I_packet + r_input I_in
-
-where I_dump is the reference current that the packet switches send to the
-dump node, which is VCM. The electrode current is the excitation less SUM
-across the load. The comparator is strobed half a clock into each clock, and
-its decision steers the packet of the next clock.
-"""
+"""Channel model, clock by clock"""
 
 import math
 from dataclasses import dataclass
@@ -106,7 +93,12 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
             seed=None, adverse=None, rvcm=100.0, phase=0.0, substeps=None, trace=False):
     """One window of the channel: the published COUNT and what led to it.
 
-    amplitude is the excitation's peak (V) about VCM, phase its phase (rad) at
+    The integrator holds the charge q on the Cf plate that FLIP = 0 puts on
+    SUM, so dq/dt = phi (I_in + I_packet) and OUT = SUM - phi q / Cf. SUM
+    leaves VCM by the VCM source's drop, the stored offset and its drift, the
+    noise, what OUT leaves through the OTA, and the steps r_packet I_packet and
+    r_input I_in. The electrode current is the excitation less SUM across the
+    load. amplitude is the excitation's peak (V) about VCM, phase its phase (rad) at
     the window start. "sync" starts the excitation with the window and the load
     from rest; "steady" has the load in steady state. load and amplitude may be
     sequences, converted side by side.
@@ -213,7 +205,7 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
         for j in range(substeps):
             start = (k * substeps + j) * step
 
-            # SUM less the input's own step
+            # SUM less the input's own step: Rvcm I_dump + vos + drift t + r_packet I_packet + f(OUT) + noise
             others = steady_part + drift_rate * start + follow(out, weight)
             if draws is not None:
                 others += draws[pick, k * substeps + j]
@@ -232,8 +224,10 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
             else:
                 swing = (math.cos(omega * start + phase) - math.cos(omega * (start + step) + phase)) / omega
                 charge = (amplitude * swing - others * step) / rs
+            # SUM - VCM = others + r_input I_in
             sum_v = others + r_input_step * charge
 
+            # dq = phi (I_in + I_packet) dt, OUT = SUM - phi q / Cf
             q += weight * (charge + packet * step)
             out = sum_v - weight * q / blocks.cf
             if window:

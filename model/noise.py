@@ -1,13 +1,4 @@
-"""Noise estimate
-
-ngspice has no periodic noise analysis, and its devices are silent in a
-transient. The channel's noise is therefore an estimate: the OTA's
-input-referred density at SUM from .noise in the integrating connection,
-weighted by the flip (phi) and the load's admittance over the window, plus the
-kT/C of Cos and of the Cf reset. Time-domain samples are drawn from a seeded
-generator, shaped to that density up to the Nyquist frequency of the model's
-sub-step, never from trnoise.
-"""
+"""Noise estimate"""
 
 import math
 
@@ -37,7 +28,13 @@ def density(blocks, f):
 
 
 def draw(blocks, steps, step_time, rng, realizations=1):
-    """Seeded noise samples at SUM, shape (realizations, steps), spectrum from density()."""
+    """Seeded noise samples at SUM, shape (realizations, steps), an estimate.
+
+    ngspice has no periodic noise analysis and its devices are silent in a
+    transient, so the samples are white Gaussian draws from the seeded
+    generator, shaped to the .noise density up to the sub-step's Nyquist
+    frequency. trnoise is never used.
+    """
     size = int(steps)
     white = rng.standard_normal((realizations, size))
     frequency = np.fft.rfftfreq(size, step_time)
@@ -62,6 +59,10 @@ def ktc(capacitance, temp_c):
 
 def estimate(blocks, load, nper=64, mode=0, range_=0, substeps=20):
     """Estimated count noise of one window, counts rms, with its parts.
+
+    ngspice has no periodic noise analysis, so this is an estimate from the
+    OTA's input-referred density at SUM (.noise in the integrating connection),
+    weighted by the flip, plus the kT/C of Cos and of the Cf reset.
 
     The OTA part is (1/Q) sqrt(integral of S(f) |Y(f)|^2 |PHI(f)|^2 df), where
     PHI is the spectrum of the window's phi and Y the admittance that the noise

@@ -3,8 +3,6 @@
 import argparse
 import sys
 
-import numpy as np
-
 from model import blocks as block_figures
 from model import channel, noise, sweep
 from model.loads import Load
@@ -13,7 +11,6 @@ CONV_I = (Load.resistor(200e3), 12e-3)
 CONV_RC = (Load.series_parallel(500e3, 10e6, 2e-9), 12e-3)
 CONV_C = (Load.capacitor(47e-12, rs=4.7e3), 0.4)
 DR6_TAUS = (0.1e-3, 0.3e-3, 0.952e-3, 2e-3, 5e-3)
-
 
 def benches(figures, rvcm=100.0):
     """Counts of the transistor benches' cases, TRIM = 0 and nominal devices as there."""
@@ -30,7 +27,6 @@ def benches(figures, rvcm=100.0):
             result[f"{name}_{suffix}"] = channel.convert(
                 figures, load, amplitude, mode=mode, excitation="steady", rvcm=rvcm).count
     return result
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model figures for one corner's block figures")
@@ -66,7 +62,6 @@ def main(argv=None):
             print(f"progress: first window, NPER {nper}, tau {row['tau'] * 1e3:.3g} ms: "
                   f"charge {row['charge_error_pct']:+.2f}%, count {row['count']} against {row['ideal']:.2f}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,7 +1,6 @@
 """Sweeps of the model"""
 
 import itertools
-import math
 
 import numpy as np
 
@@ -14,7 +13,9 @@ DENSE = (0.1e-9, 3e-9)
 DENSE_STEP = 1e-12
 TRIM_RESIDUAL = 0.0025
 DRIFT_LIMIT = 0.03e-3
-CMP_OFFSET_ADVERSE = 10e-3
+# Three sigma of the comparator's preamplifier pair (2 mV sigma by its area).
+# A constant comparator offset cancels over whole periods but shifts the end residue.
+CMP_OFFSET_ADVERSE = 6e-3
 NOISE_SEED = 1
 FLOOR_COUNTS = 2.0
 READING = 0.01

@@ -98,6 +98,14 @@ def test_vcm_source_resistance_lowers_the_charge():
     assert result.charge / 195.57 - 1 == pytest.approx(-2e3 / 202e3, rel=0.1)
 
 
+def test_out_coupling_on_sum_raises_the_count():
+    # SUM following OUT, against the OTA's own -1/A, adds electrode current in both halves
+    print("SUM following OUT by 1e-3")
+    plain = channel.convert(blocks.ideal(), RESISTOR, 12e-3, rvcm=0.0)
+    coupled = channel.convert(blocks.ideal(sum_per_out={"p0": 1e-3, "p1": 1e-3}), RESISTOR, 12e-3, rvcm=0.0)
+    assert coupled.charge > plain.charge + 1.0
+
+
 def test_finite_gain_lowers_the_count():
     print("OTA gain of 60 dB")
     figures = blocks.ideal(gain_out={"out": [0.0, 1.8], "gain": [1000.0, 1000.0]})
@@ -251,6 +259,7 @@ def test_blocks_with_a_field_missing_fail(tmp_path, field):
 @pytest.mark.parametrize("field, value", [
     ("r_input", "25k"), ("cf", None), ("drift", True), ("q_up", {"50": "5e-13", "12": 1.25e-13}),
     ("gain_out", {"out": [0.3, 1.4], "gain": [1e4]}), ("cf", -8e-12), ("noise", {"f": [1.0], "vn": [1e-7]}),
+    ("sum_per_out", {"p0": 3e-5}), ("sum_per_out", {"p0": "3e-5", "p1": 3e-5}), ("r_input_phase_deg", 120.0),
 ])
 def test_blocks_with_a_garbled_field_fail(tmp_path, field, value):
     data = nominal_data()
