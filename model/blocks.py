@@ -48,6 +48,7 @@ class Blocks:
     ktc: dict
     conv_i: dict = None
     sum_per_out: dict = None
+    c_pos: float = 2.15e-12
     extra: dict = field(default_factory=dict)
 
     def iref_of(self, range_):
@@ -186,6 +187,10 @@ def parse(data):
             raise ValueError("blocks: field sum_per_out must be an object with keys p0 and p1")
         values["sum_per_out"] = {name: number(data["sum_per_out"], name, "blocks sum_per_out")
                                  for name in ("p0", "p1")}
+    if "c_pos" in data:
+        values["c_pos"] = number(data, "c_pos")
+        if values["c_pos"] <= 0:
+            raise ValueError(f"blocks: field c_pos must be positive, got {values['c_pos']}")
     if "r_input_phase_deg" in data:
         phase = number(data, "r_input_phase_deg")
         if not -90 < phase < 90:

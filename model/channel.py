@@ -90,7 +90,7 @@ def adverse_terms(blocks, adverse, lanes):
 
 
 def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitation="sync",
-            seed=None, adverse=None, rvcm=100.0, phase=0.0, substeps=None, trace=False):
+            seed=None, adverse=None, rvcm=100.0, phase=0.0, substeps=None, trace=False, gmin=0.0):
     """One window of the channel: the published COUNT and what led to it.
 
     The integrator holds the charge q on the Cf plate that FLIP = 0 puts on
@@ -101,7 +101,8 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
     load. amplitude is the excitation's peak (V) about VCM, phase its phase (rad) at
     the window start. "sync" starts the excitation with the window and the load
     from rest; "steady" has the load in steady state. load and amplitude may be
-    sequences, converted side by side.
+    sequences, converted side by side. gmin emulates the simulator's
+    conductance across every junction, which leaks into the held node.
     """
     logic.check_nper(nper)
     check_range(range_)
@@ -111,6 +112,8 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
         raise ValueError(f"excitation must be 'sync' or 'steady', got {excitation!r}")
     if not (isinstance(rvcm, (int, float)) and rvcm >= 0):
         raise ValueError(f"rvcm must be a resistance of 0 or more, got {rvcm!r}")
+    if not (isinstance(gmin, (int, float)) and gmin >= 0):
+        raise ValueError(f"gmin must be a conductance of 0 or more, got {gmin!r}")
     spread = max([np.size(value) for value in (adverse or {}).values()] + [1])
     scalar = isinstance(load, Load) and np.ndim(amplitude) == 0 and spread == 1
     if spread > 1 and np.ndim(amplitude) == 0:
@@ -130,6 +133,9 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
     clocks = logic.CLOCKS_PER_PERIOD * nper
     omega = 2 * math.pi * excitation_frequency(blocks)
     drift_rate = terms["drift"] / (DRIFT_PERIODS * logic.CLOCKS_PER_PERIOD * period)
+
+    # gmin across the held node's two switch junctions, one to VDD and one to ground
+    drift_rate = drift_rate + gmin * (blocks.vdd - 2 * blocks.vcm) / blocks.c_pos
 
     # packets, with the trim residual as a common gain error
     q_up, q_dn = blocks.packets(range_)

@@ -12,20 +12,24 @@ CONV_RC = (Load.series_parallel(500e3, 10e6, 2e-9), 12e-3)
 CONV_C = (Load.capacitor(47e-12, rs=4.7e3), 0.4)
 DR6_TAUS = (0.1e-3, 0.3e-3, 0.952e-3, 2e-3, 5e-3)
 
-def benches(figures, rvcm=100.0):
-    """Counts of the transistor benches' cases, TRIM = 0 and nominal devices as there."""
+# The channel benches run with ngspice's default gmin, which leaks into the held node
+BENCH_GMIN = 1e-12
+
+def benches(figures, rvcm=100.0, gmin=BENCH_GMIN):
+    """Counts of the transistor benches' cases, with TRIM = 0, nominal devices and gmin as there."""
     result = {}
     load, amplitude = CONV_I
-    conv_i = channel.convert(figures, load, amplitude, rvcm=rvcm)
-    result["conv_i"] = conv_i.count
-    result["conv_i_charge"] = conv_i.charge
+    for suffix, conductance in (("", gmin), ("_without_gmin", 0.0)):
+        conv_i = channel.convert(figures, load, amplitude, rvcm=rvcm, gmin=conductance)
+        result["conv_i" + suffix] = conv_i.count
+        result["conv_i_charge" + suffix] = conv_i.charge
     result["conv_i_out_min"] = conv_i.out_min
     result["conv_i_out_max"] = conv_i.out_max
-    result["conv_q"] = channel.convert(figures, load, amplitude, mode=1, rvcm=rvcm).count
+    result["conv_q"] = channel.convert(figures, load, amplitude, mode=1, rvcm=rvcm, gmin=gmin).count
     for name, (load, amplitude) in (("conv_rc", CONV_RC), ("conv_c", CONV_C)):
         for suffix, mode in (("i", 0), ("q", 1)):
             result[f"{name}_{suffix}"] = channel.convert(
-                figures, load, amplitude, mode=mode, excitation="steady", rvcm=rvcm).count
+                figures, load, amplitude, mode=mode, excitation="steady", rvcm=rvcm, gmin=gmin).count
     return result
 
 def main(argv=None):
@@ -38,6 +42,7 @@ def main(argv=None):
     print(f"progress: block figures of {figures.corner} ({figures.generated_by})")
 
     # transistor benches' cases
+    print("progress: the transistor benches' cases")
     counts = benches(figures, args.rvcm)
     for name, value in counts.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
@@ -45,6 +50,7 @@ def main(argv=None):
         print(f"agree_counts = {abs(counts['conv_i'] - figures.conv_i['real_count'])}")
 
     # trim and the specification's model rows
+    print("progress: trim at 27 C and 1.8 V")
     print(f"trim_code = {channel.trim_code(figures, rvcm=args.rvcm)}")
     currents = sweep.sweep_currents(dense_step=10e-12) if args.quick else None
     ratio, current, table = sweep.count_error(figures, currents=currents, rvcm=args.rvcm, progress=print)
@@ -56,6 +62,8 @@ def main(argv=None):
     # noise estimate and the first window
     load, _ = CONV_I
     estimate = noise.estimate(figures, load, nper=64)
+    print(f"progress: noise estimate on 200 kOhm over 64 periods: OTA {estimate['ota']:.3f}, "
+          f"Cf reset {estimate['cf_reset']:.4f} counts rms, to {estimate['bandwidth_hz'] / 1e3:.0f} kHz")
     print(f"noise_counts_rms_estimate = {estimate['total']:.4f}")
     for nper in (1, 4):
         for row in sweep.first_window_error(figures, DR6_TAUS, nper=nper, rvcm=args.rvcm):

@@ -124,6 +124,19 @@ def test_drift_over_the_window_moves_the_count_by_its_budget():
     assert result.charge[1] - result.charge[0] == pytest.approx(expected, rel=0.05)
 
 
+def test_simulator_gmin_drifts_the_held_node():
+    # 1 pS across junctions at 0.95 V and 0.85 V leaks 0.1 pA into 2.15 pF
+    print("held node with the simulator's default gmin")
+    figures = blocks.ideal(vdd=1.8, vcm=0.85)
+    leaky = channel.convert(figures, RESISTOR, 12e-3, rvcm=0.0, gmin=1e-12)
+    drift = 0.1e-12 / 2.15e-12 * 64 * 256 * 10e-6
+    ramp = channel.convert(figures, RESISTOR, 12e-3, rvcm=0.0, adverse={"drift": drift})
+    assert leaky.charge == pytest.approx(ramp.charge, abs=1e-6)
+    assert leaky.charge - 195.57 == pytest.approx(0.78, abs=0.05)
+    balanced = channel.convert(blocks.ideal(vdd=1.7, vcm=0.85), RESISTOR, 12e-3, rvcm=0.0, gmin=1e-12)
+    assert balanced.charge == pytest.approx(195.57, abs=0.01)
+
+
 # published count
 
 @pytest.mark.parametrize("counter, end_weight, trim, expected", [
@@ -288,7 +301,7 @@ def test_unknown_load_form_fails():
 
 @pytest.mark.parametrize("options", [
     {"nper": 2}, {"nper": 0}, {"mode": 2}, {"range_": 3}, {"trim": 300}, {"excitation": "free"},
-    {"adverse": {"gain": 0.01}}, {"rvcm": -1.0}, {"substeps": 3},
+    {"adverse": {"gain": 0.01}}, {"rvcm": -1.0}, {"substeps": 3}, {"gmin": -1e-12},
 ])
 def test_bad_conversion_settings_fail(options):
     with pytest.raises(ValueError):
