@@ -61,3 +61,92 @@ offset or the stored offset at a chosen value, one value or one per lane.
 refuses a file with a field missing or garbled. `model.blocks.nominal()` reads
 `model/blocks/tt.json` when `make model-blocks` has written it, and `model/blocks/nominal.json`
 otherwise. The nominal file names the source of every figure in its `sources` object.
+
+## Results with the nominal figures
+
+The figures below come from `python3 -m model.report` on `model/blocks/nominal.json` (tt), with
+VCM through 100 Ohm. The transistor counts are those of the extracted core at tt.
+
+| case | model | transistors |
+|---|---|---|
+| conv_i, 200 kOhm at 12 mV, real (ideal 195.57) | counter 196, COUNT 197 | 196 |
+| conv_q, same input, imaginary | -1 | 0 |
+| conv_rc_i, 500 kOhm + (10 MOhm \|\| 2 nF), steady (ideal 66.70) | 68 | 68 |
+| conv_rc_q, same load (ideal 26.94) | 27 | 28 |
+| conv_c_i, 4.7 kOhm + 47 pF at 0.4 V (ideal 0.08) | 1 | 0 |
+| conv_c_q, same electrode (ideal 150.40) | 149 | 150 |
+
+The logic in rtl/noniq_ctrl.sv still publishes the raw counter, so the conv_i bench reads what
+the model calls the counter. With the planned end weight and TRIM = 0, a positive count is rounded
+half a count up, which gives 197.
+
+These cases are converted with `gmin=1e-12`, because the channel benches keep ngspice's default
+gmin. Its 1 pS across the two junctions of the held node's switches leaks 0.1 pA into that node
+at 1.8 V, so the stored offset ramps by 0.47 uV a clock. Over one period on 200 kOhm this adds
+0.77 count of electrode charge (+0.40%). This is the +0.33% that the phi-weighted electrode charge
+of conv_i shows (196.22 against 195.57), and the model gives 196.29. At 1.7 V the two junctions
+balance and the effect vanishes. The hold bench sets gmin to 1e-18 and sees the real leakage,
+0.0016 mV over 164 ms at tt. The model's own figures below use the real drift.
+
+| figure | tt | ss_cold figures |
+|---|---|---|
+| count error ratio, 40 pA to 60 nA, 64 periods (limit 1) | 3.67 | 3.67 |
+| the same without noise | | 1.04 |
+| magnitude error of the series-parallel load, % (stretch, 2) | 2.23 | 2.23 |
+| noise estimate, 200 kOhm, 64 periods, counts rms | 2.37 | 2.37 |
+| TRIM found at test | 5 | 5 |
+
+The ss_cold column uses the nominal file with the ss_cold runs of the ota_gain, ref and hold
+benches, a .noise run at ss_cold, Cf at the kit's high capacitance, and r_packet and r_input
+scaled by the conv_i step at ss_cold against tt (1.15 against 1.29 mV). It is an estimate until
+the model bench writes its blocks.json at ss_cold.
+
+## Count error
+
+The input current is made by the 200 kOhm electrode with an excitation of current x 200 kOhm, so
+40 pA comes from 8 uV. The sweep takes 61 currents on a log grid from 40 pA to 60 nA and every
+1 pA from 0.1 to 3 nA, where one count is 4.8 pA and the floor of 2 counts binds. Each current is
+converted with all eight sign sets of the trim residual (0.25%, the trim row's limit), the stored
+offset's drift (0.03 mV over 164 ms, the hold row's limit) and the comparator offset (6 mV,
+three sigma of its preamplifier pair). The noise comes from seed 1, and TRIM is found as at test.
+
+The floor binds. The loop decides half a clock ahead of its packet, so the integrator's limit
+cycle spans two packets and the window leaves a residue of up to 1.5 counts, not 1. The end
+weight and the rounding then leave up to 1.48 counts with an ideal loop, and the trim residual,
+the drift and the comparator offset take the floor to 2.08 counts at ss_cold figures without
+noise. The noise estimate alone is 2.37 counts rms over 64 periods.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
+is an estimate. The OTA's input-referred density at SUM comes from .noise in the integrating
+connection. A voltage at SUM drives a current through the electrode, which the channel weights
+by phi like the signal. The estimate is (1/Q) sqrt(integral of S(f) |Y(f)|^2 |PHI(f)|^2 df), with
+PHI the spectrum of the window's phi and Y the electrode's admittance with r_input in series.
+The kT/C of the Cf reset adds its charge to the first clock. The kT/C of Cos is a constant on SUM,
+which whole periods cancel. The sweeps draw samples of the same density from a seeded generator
+(numpy's default generator), shaped up to the Nyquist frequency of the model's sub-step.
+
+At tt the density at SUM is 1.0 uV/rtHz at 390 Hz, mostly 1/f noise, and 0.1 uV/rtHz white. On
+200 kOhm that is 5 pA/rtHz at the excitation frequency, so one window of 64 periods has
+2.37 counts rms (0.36 count over one period). The noise does not depend on the amplitude, so it is
+28% of the reading at 40 pA.
+
+## First window after wake-up
+
+When the excitation follows SYNC, a load with a time constant starts from rest and carries its
+start transient into the first window. The table gives the error of the first real window's
+electrode charge against the ideal count, for 500 kOhm + (10 MOhm || Cp) at 12 mV, with Cp set by
+the time constant.
+
+| time constant, ms | NPER 1 | NPER 4 |
+|---|---|---|
+| 0.1 | -14.8% | -3.6% |
+| 0.3 | -20.5% | -4.8% |
+| 0.952 (2 nF) | -12.7% | -3.3% |
+| 2 | -5.2% | -1.8% |
+| 5 | -1.1% | -0.7% |
+
+For the specification's electrode (2 nF) the review's hand calculation gave -12.9% and -3.5%.
+Use NPER of 4 or more, or discard the first window, or keep the excitation running and release
+PD 14 clocks before its phase 0.
