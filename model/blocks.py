@@ -180,8 +180,10 @@ def parse(data):
     if "conv_i" in data and data["conv_i"] is not None:
         if not isinstance(data["conv_i"], dict):
             raise ValueError("blocks: field conv_i must be an object")
-        values["conv_i"] = {name: number(data["conv_i"], name, "blocks conv_i")
-                            for name in data["conv_i"] if not name.startswith("source")}
+        values["conv_i"] = dict(data["conv_i"])
+        for name in ("real_count", "wake_us", "out_min", "out_max", "charge_counts"):
+            if name in data["conv_i"]:
+                values["conv_i"][name] = number(data["conv_i"], name, "blocks conv_i")
     if "sum_per_out" in data and data["sum_per_out"] is not None:
         if not isinstance(data["sum_per_out"], dict):
             raise ValueError("blocks: field sum_per_out must be an object with keys p0 and p1")

@@ -90,7 +90,8 @@ def adverse_terms(blocks, adverse, lanes):
 
 
 def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitation="sync",
-            seed=None, adverse=None, rvcm=100.0, phase=0.0, substeps=None, trace=False, gmin=0.0):
+            seed=None, adverse=None, rvcm=100.0, phase=0.0, substeps=None, trace=False, gmin=0.0,
+            realization=None):
     """One window of the channel: the published COUNT and what led to it.
 
     The integrator holds the charge q on the Cf plate that FLIP = 0 puts on
@@ -103,6 +104,8 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
     from rest; "steady" has the load in steady state. load and amplitude may be
     sequences, converted side by side. gmin emulates the simulator's
     conductance across every junction, which leaks into the held node.
+    realization picks the noise draw of each lane (one of eight), so that
+    lanes can share one draw.
     """
     logic.check_nper(nper)
     check_range(range_)
@@ -165,9 +168,13 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
     cf_ktc = np.zeros(lanes)
     if seed is not None:
         rng = np.random.default_rng(seed)
-        realizations = min(lanes, NOISE_REALIZATIONS)
-        draws = noise.draw(blocks, (clocks + 1) * substeps, step, rng, realizations)
-        pick = np.arange(lanes) % realizations
+        if realization is None:
+            pick = np.arange(lanes) % min(lanes, NOISE_REALIZATIONS)
+        else:
+            pick = np.broadcast_to(np.asarray(realization, dtype=np.int64), (lanes,))
+            if np.any(pick < 0) or np.any(pick >= NOISE_REALIZATIONS):
+                raise ValueError(f"realization must lie from 0 to {NOISE_REALIZATIONS - 1}")
+        draws = noise.draw(blocks, (clocks + 1) * substeps, step, rng, int(pick.max()) + 1)
         cos_ktc, cf_ktc = noise.ktc_draw(blocks, rng, lanes)
 
     # state at the end of AZ: Cf reset, SUM at VCM, the load at rest or in steady state

@@ -70,8 +70,13 @@ def count_error(blocks, currents=None, resistance=ELECTRODE, trim_residual=TRIM_
     }
     if progress:
         progress(f"count error: {currents.size} currents x {len(signs)} sign sets, TRIM = {trim}")
+
+    # Every sign set of one current sees the same noise draw, so that the worst sign is the
+    # deterministic terms' and not the luckiest draw.
+    realization = np.tile(np.arange(currents.size) % channel.NOISE_REALIZATIONS, len(signs))
     result = channel.convert(blocks, loads.Load.resistor(resistance), lanes_current * resistance,
-                             nper=nper, trim=trim, seed=seed, adverse=adverse, rvcm=rvcm)
+                             nper=nper, trim=trim, seed=seed, adverse=adverse, rvcm=rvcm,
+                             realization=realization)
     ratios = error_ratio(result.count, result.ideal.real).reshape(len(signs), currents.size)
     counts = np.asarray(result.count).reshape(len(signs), currents.size)
     ideals = result.ideal.real[: currents.size]

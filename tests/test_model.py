@@ -235,6 +235,10 @@ def test_seeded_noise_repeats_and_has_its_density():
     one = channel.convert(figures, RESISTOR, 12e-3, rvcm=0.0, seed=3)
     two = channel.convert(figures, RESISTOR, 12e-3, rvcm=0.0, seed=3)
     assert one.charge == two.charge
+    shared = channel.convert(figures, RESISTOR, [12e-3, 12e-3], rvcm=0.0, seed=3, realization=[0, 0])
+    apart = channel.convert(figures, RESISTOR, [12e-3, 12e-3], rvcm=0.0, seed=3, realization=[0, 1])
+    assert shared.charge[0] == pytest.approx(shared.charge[1], abs=1e-3)
+    assert abs(apart.charge[0] - apart.charge[1]) > 1e-2
 
 
 # first window (DR-6)
@@ -302,6 +306,7 @@ def test_unknown_load_form_fails():
 @pytest.mark.parametrize("options", [
     {"nper": 2}, {"nper": 0}, {"mode": 2}, {"range_": 3}, {"trim": 300}, {"excitation": "free"},
     {"adverse": {"gain": 0.01}}, {"rvcm": -1.0}, {"substeps": 3}, {"gmin": -1e-12},
+    {"seed": 1, "realization": 8},
 ])
 def test_bad_conversion_settings_fail(options):
     with pytest.raises(ValueError):

@@ -90,7 +90,7 @@ balance and the effect vanishes. The hold bench sets gmin to 1e-18 and sees the 
 
 | figure | tt | ss_cold figures |
 |---|---|---|
-| count error ratio, 40 pA to 60 nA, 64 periods (limit 1) | 3.67 | 3.67 |
+| count error ratio, 40 pA to 60 nA, 64 periods (limit 1) | 3.62 | 3.62 |
 | the same without noise | | 1.04 |
 | magnitude error of the series-parallel load, % (stretch, 2) | 2.23 | 2.23 |
 | noise estimate, 200 kOhm, 64 periods, counts rms | 2.37 | 2.37 |
