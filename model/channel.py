@@ -107,6 +107,7 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
     realization picks the noise draw of each lane (one of eight), so that
     lanes can share one draw.
     """
+    # check the settings
     logic.check_nper(nper)
     check_range(range_)
     logic.phi(0, mode)

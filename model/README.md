@@ -108,7 +108,7 @@ The input current is made by the 200 kOhm electrode with an excitation of curren
 1 pA from 0.1 to 3 nA, where one count is 4.8 pA and the floor of 2 counts binds. Each current is
 converted with all eight sign sets of the trim residual (0.25%, the trim row's limit), the stored
 offset's drift (0.03 mV over 164 ms, the hold row's limit) and the comparator offset (6 mV,
-three sigma of its preamplifier pair). The noise comes from seed 1, and TRIM is found as at test.
+three sigma of its preamplifier pair). The noise comes from seed 1, with one draw for all sign sets of a current, and TRIM is found as at test.
 
 The floor binds. The loop decides half a clock ahead of its packet, so the integrator's limit
 cycle spans two packets and the window leaves a residue of up to 1.5 counts, not 1. The end
