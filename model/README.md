@@ -82,7 +82,9 @@ half a count up, which gives 197.
 
 These cases are converted with `gmin=1e-12`, because the channel benches keep ngspice's default
 gmin. Its 1 pS across the two junctions of the held node's switches leaks 0.1 pA into that node
-at 1.8 V, so the stored offset ramps by 0.47 uV a clock. Over one period on 200 kOhm this adds
+at 1.8 V, so the stored offset ramps by 0.47 uV a clock. A diagnostic run of the channel from
+power-down at tt (extracted core, IN open, no packets) shows that ramp with the default gmin and
+none with gmin set to 1e-18. Over one period on 200 kOhm this adds
 0.77 count of electrode charge (+0.40%). This is the +0.33% that the phi-weighted electrode charge
 of conv_i shows (196.22 against 195.57), and the model gives 196.29. At 1.7 V the two junctions
 balance and the effect vanishes. The hold bench sets gmin to 1e-18 and sees the real leakage,
