@@ -38,8 +38,10 @@ def phi(phase, mode):
 def publish(counter, end_weight, trim):
     """Published COUNT and OVR from the window's counter, its end weight e and TRIM.
 
-    COUNT = round((2 counter + e) (4096 + TRIM) / 8192), half away from zero,
-    saturated to 16 bits with OVR set. Integer arithmetic, as in the logic.
+    COUNT = round((2 counter + e) (4096 + TRIM) / 8192), where an exact half
+    rounds toward the sign of e, saturated to 16 bits with OVR set. Integer
+    arithmetic, as in the logic: it adds 4096 for e = +1 and 4095 for e = -1
+    before dropping 13 bits.
     """
     counter = np.asarray(counter, dtype=np.int64)
     end_weight = np.asarray(end_weight, dtype=np.int64)
@@ -47,10 +49,9 @@ def publish(counter, end_weight, trim):
         raise ValueError("the end weight must be +1 or -1")
     trim = check_trim(trim).astype(np.int64)
 
-    # scale and round half away from zero
+    # scale, and round a half toward the residue
     numerator = (2 * counter + end_weight) * (TRIM_ONE + trim)
-    magnitude = (np.abs(numerator) + TRIM_ONE) // (2 * TRIM_ONE)
-    count = np.sign(numerator) * magnitude
+    count = (numerator + TRIM_ONE - (end_weight < 0)) // (2 * TRIM_ONE)
 
     # saturate
     saturated = (count < COUNT_MIN) | (count > COUNT_MAX)

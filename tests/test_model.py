@@ -141,21 +141,24 @@ def test_simulator_gmin_drifts_the_held_node():
 
 @pytest.mark.parametrize("counter, end_weight, trim, expected", [
     (100, 1, 0, 101),
-    (100, -1, 0, 100),
+    (100, -1, 0, 99),
     (-100, -1, 0, -101),
-    (-100, 1, 0, -100),
+    (-100, 1, 0, -99),
     (50, 1, 41, 51),
     (50, -1, -41, 49),
     (196, 1, 0, 197),
+    (16384, 1, 255, 17405),
+    (-16384, -1, 255, -17405),
+    (16384, 1, -256, 15360),
 ])
-def test_publish_rounds_half_away_from_zero(counter, end_weight, trim, expected):
+def test_publish_rounds_half_toward_residue(counter, end_weight, trim, expected):
     count, saturated = logic.publish(counter, end_weight, trim)
     assert count == expected
     assert not saturated
 
 
 def test_publish_saturates_with_ovr():
-    assert logic.publish(20000, -1, 0) == (20000, False)
+    assert logic.publish(20000, -1, 0) == (19999, False)
     assert logic.publish(32767, 1, 255) == (32767, True)
     assert logic.publish(-32768, -1, 255) == (-32768, True)
 

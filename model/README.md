@@ -31,9 +31,10 @@ exactly over 20 sub-steps a clock, with the excitation at each sub-step's middle
 excitation following SYNC. With `"steady"` it starts from the steady-state phasor of the bare
 load, as the conv_rc benches do.
 
-The published count follows the logic's planned rule, which lives in `model.logic.publish`:
-COUNT = round((2 counter + e) (4096 + TRIM) / 8192), half away from zero, saturated to 16 bits
-with OVR set.
+The published count follows the logic's rule (rtl/noniq_ctrl.sv), which lives in
+`model.logic.publish`: COUNT = round((2 counter + e) (4096 + TRIM) / 8192), an exact half toward
+the sign of e. The model saturates it to 16 bits with OVR set, which the logic never needs,
+because its largest result is 17405.
 
 ## Using it
 
