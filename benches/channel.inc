@@ -1,5 +1,11 @@
 * channel bench body
 
+* Drop gmin from 1 pS to 1e-18 S
+* The default puts 1 pS across both junctions of the held node pos, whose net 0.1 pA ramps the
+* stored offset by 7.6 mV over 164 ms and reads conv_i 0.4% high at tt. The drawn junctions
+* themselves leak femtoamperes (hold bench).
+.option gmin=1e-18
+
 * timing
 * VALID rises 14 clocks after the window: one quiet clock for the half count, 13 to scale.
 .param tclk = 10u
