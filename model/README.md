@@ -77,19 +77,17 @@ VCM through 100 Ohm. The transistor counts are those of the extracted core at tt
 | conv_c_i, 4.7 kOhm + 47 pF at 0.4 V (ideal 0.08) | 1 | 0 |
 | conv_c_q, same electrode (ideal 150.40) | 149 | 150 |
 
-The logic in rtl/noniq_ctrl.sv still publishes the raw counter, so the conv_i bench reads what
-the model calls the counter. With the planned end weight and TRIM = 0, a positive count is rounded
-half a count up, which gives 197.
-
-These cases are converted with `gmin=1e-12`, because the channel benches keep ngspice's default
-gmin. Its 1 pS across the two junctions of the held node's switches leaks 0.1 pA into that node
-at 1.8 V, so the stored offset ramps by 0.47 uV a clock. A diagnostic run of the channel from
-power-down at tt (extracted core, IN open, no packets) shows that ramp with the default gmin and
-none with gmin set to 1e-18. Over one period on 200 kOhm this adds
-0.77 count of electrode charge (+0.40%). This is the +0.33% that the phi-weighted electrode charge
-of conv_i shows (196.22 against 195.57), and the model gives 196.29. At 1.7 V the two junctions
-balance and the effect vanishes. The hold bench sets gmin to 1e-18 and sees the real leakage,
-0.0016 mV over 164 ms at tt. The model's own figures below use the real drift.
+The transistor figures in this table were simulated before two changes, and are kept as the
+record that found the second one. The logic now publishes the half count, so at TRIM = 0 the conv_i
+bench reads the counter plus e (197 where the counter is 196). The channel benches then ran with
+ngspice's default gmin, whose 1 pS across the two junctions of the held node's switches leaks
+0.1 pA into that node at 1.8 V, so the stored offset ramped by 0.47 uV a clock. A diagnostic run
+of the channel from power-down at tt (extracted core, IN open, no packets) showed that ramp with
+the default gmin and none with gmin set to 1e-18. Over one period on 200 kOhm it added 0.77 count
+of electrode charge (+0.40%), which is the +0.33% that the phi-weighted electrode charge of conv_i
+showed (196.22 against 195.57); the model, given `gmin=1e-12`, gives 196.29. The channel benches
+now set gmin to 1e-18, as the hold bench does, and conv_i at tt then reads 195. The model's own
+figures use the real drift from the hold bench.
 
 | figure | tt | ss_cold figures |
 |---|---|---|
