@@ -1,0 +1,788 @@
+#!/usr/bin/env python3
+# Block figures and the model at one corner
+
+import importlib.util
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+_SPEC = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+trim = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(trim)
+
+IREF = 50e-9
+TCLK = 10e-6
+F_EXC = 1 / (256 * TCLK)
+BOLTZMANN = 1.380649e-23
+FAILED = 1e30
+LIBRARY_CELLS = {"bias", "ota", "integrator", "comparator", "refsrc", "clkgen"}
+COSIM = ROOT / "build" / "cosim" / "noniq_cosim.vvp"
+
+# Largest believable switching charge against a packet; more means a broken transient
+SWITCHING_LIMIT = 0.05
+
+# Packet of the integrate deck, into SUM from a bench source
+PACKET_CURRENT = 50e-9
+UP_START = 110e-6
+DN_START = 140e-6
+
+# Stored-offset window and the leakage bench's pinned offset
+HOLD_TIME = 164e-3
+
+# OUT levels of the gain sweep, 0.2 to 1.5 V
+GAIN_LEVELS = [round(0.2 + 0.1 * k, 2) for k in range(14)]
+
+# Comparator ramp, 16 uV a clock each way
+RAMP_SPAN = 0.4e-3
+RAMP_CLOCKS = 50
+
+NOISE_POINTS = 10
+
+HEAD = """\
+{title}
+.include {header}
+.include {netlist}
+.option num_threads=1
+"""
+
+# Static gates of the integrating connection, p0 on: Cf top plate on SUM, bottom on OUT.
+# The ports are p0 p0b p1 p1b aze azeb az azb in inb.
+INTEGRATING_GATES = "vdd 0 0 vdd 0 vdd 0 vdd vdd 0"
+
+BIAS_AND_SUPPLIES = """\
+* supplies and bench currents
+VDDA vdd 0 {{vdd}}
+VDDB vddb 0 {{vdd}}
+VSS vss 0 0
+VCMS vcms 0 {{vcm}}
+RVCM vcms vcm 100
+IBIAS vddb ibias 1u
+RBIAS vddb ibias 1g
+VPD pd 0 0
+XBIAS ibias icmp ptail nbias ncas pcas pd vdd 0 bias
+"""
+
+CAPS_DECK = HEAD + BIAS_AND_SUPPLIES + """
+* integrator with SUM, OUT and the held node on sources at VCM, comparator as the load
+XI sum out out vcm {gates} pd pd ptail nbias ncas pcas vdd 0 integrator
+XCMP out vcm 0 pd icmp cmp vdd 0 comparator
+VSUMD sum vcm dc 0 ac 0
+VOUTD out vcm dc 0 ac 0
+VPOSD xi.pos vcm dc 0 ac 0
+
+.control
+let w = 2*pi*{freq}
+let ysum = 1e30
+let ytrans = 1e30
+let gtrans = 1e30
+let yout = 1e30
+let ypos = 1e30
+
+* drive SUM
+alter vsumd acmag = 1
+ac lin 1 {freq} {freq}
+let const.ysum = imag(-i(vsumd))/const.w
+let const.gtrans = real(i(voutd))
+destroy all
+
+* drive OUT, and take Cf from the current into SUM
+* Driving SUM instead would add the phase lag of the OTA's Gm to the current into OUT,
+* which reads about 2% of Cf at any frequency.
+alter vsumd acmag = 0
+alter voutd acmag = 1
+ac lin 1 {freq} {freq}
+let const.yout = imag(-i(voutd))/const.w
+let const.ytrans = imag(i(vsumd))/const.w
+destroy all
+
+* drive the held node
+alter voutd acmag = 0
+alter vposd acmag = 1
+ac lin 1 {freq} {freq}
+let const.ypos = imag(-i(vposd))/const.w
+destroy all
+
+echo "cap_sum_total = $&ysum"
+echo "cap_feedback = $&ytrans"
+echo "ota_gm = $&gtrans"
+echo "cap_out_total = $&yout"
+echo "cap_pos_total = $&ypos"
+.endc
+.end
+"""
+
+# The inductors hold the operating point that the switching would set and open above a few hertz.
+LOOP_DECK = HEAD + """\
+* Sparse in place of KLU, because KLU breaks .noise
+.option sparse
+""" + BIAS_AND_SUPPLIES + """
+* integrator integrating, IN open with 0.5 pF of reference switches and pad
+XI sum out out vcm {gates} pd pd ptail nbias ncas pcas vdd 0 integrator
+XCMP out vcm 0 pd icmp cmp vdd 0 comparator
+CSUM sum 0 0.5p
+LDC out sum 1e9
+LPOS vcm xi.pos 1e9
+IIN 0 sum dc 0 ac 1
+
+.control
+let input_re = 1e30
+let input_im = 1e30
+ac lin 1 {fexc} {fexc}
+let const.input_re = real(v(sum) - v(vcm))
+let const.input_im = imag(v(sum) - v(vcm))
+destroy all
+echo "input_re = $&input_re"
+echo "input_im = $&input_im"
+
+noise v(sum, vcm) iin dec {points} 10 10meg
+setplot noise1
+wrdata {noise_file} onoise_spectrum
+.endc
+.end
+"""
+
+INTEGRATE_DECK = HEAD + """\
+.param tclk = {tclk}
+.param taz = {{8*tclk}}
+.param ipk = {ipk}
+
+* supplies
+VDDA vdda 0 {{vdd}}
+VDDB vddb 0 {{vdd}}
+VSS vss 0 0
+VCMS vcms 0 {{vcm}}
+RVCM vcms vcm 100
+IBIAS vddb ibias 1u
+RBIAS vddb ibias 1g
+
+* controls through kit inverters, AZ for 8 clocks, then integrating
+VAZI azin 0 PULSE(0 {{vdd}} {{taz}} 2n 2n 1 2)
+VFLI flin 0 {{vdd}}
+VPDI pdin 0 {{vdd}}
+XIAZ az azin vddb vss model_inv
+XIFL flip flin vddb vss model_inv
+XIPD pd pdin vddb vss model_inv
+
+.subckt model_inv y a vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+C1 y vss 5f
+.ends model_inv
+
+* integrator with its phases, the comparator input as the output load
+XBIAS ibias icmp ptail nbias ncas pcas pd vdda vss bias
+XCLK flip az pd p0 p0b p1 p1b aze azeb azs azsb ins insb vdda vss clkgen
+XI sum out out vcm p0 p0b p1 p1b aze azeb azs azsb ins insb pd pd ptail nbias ncas pcas vdda vss integrator
+XCMP out vcm vss pd icmp cmp vdda vss comparator
+
+* one UP and one DN packet of one clock each, 1 ns edges
+IPK 0 sum PWL(0 0 {up0} 0 {up1} {{ipk}} {up2} {{ipk}} {up3} 0 {dn0} 0 {dn1} {{-ipk}} {dn2} {{-ipk}} {dn3} 0)
+RPK sum 0 1t
+
+.control
+tran 10n {stop} 0 50n
+let dsum = v(sum) - v(vcm)
+{measures}
+.endc
+.end
+"""
+
+HOLD_DECK = HEAD + """\
+* The default gmin puts 1 pS across every junction, about 1 pA here, which
+* would hide the femtoamp leakage this run is for.
+.option gmin=1e-18
+
+* supplies
+VDDA vdda 0 {{vdd}}
+VDDB vddb 0 {{vdd}}
+VSS vss 0 0
+VCMS vcms 0 {{vcm}}
+RVCM vcms vcm 100
+IBIAS vddb ibias 1u
+RBIAS vddb ibias 1g
+
+* controls through kit inverters, integrating with FLIP low
+VAZI azin 0 {{vdd}}
+VFLI flin 0 {{vdd}}
+VPDI pdin 0 {{vdd}}
+XIAZ az azin vddb vss model_inv
+XIFL flip flin vddb vss model_inv
+XIPD pd pdin vddb vss model_inv
+
+.subckt model_inv y a vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+C1 y vss 5f
+.ends model_inv
+
+* integrator, electrode at rest
+XBIAS ibias icmp ptail nbias ncas pcas pd vdda vss bias
+XCLK flip az pd p0 p0b p1 p1b aze azeb azs azsb ins insb vdda vss clkgen
+XI sum out out vcm p0 p0b p1 p1b aze azeb azs azsb ins insb pd pd ptail nbias ncas pcas vdda vss integrator
+XCMP out vcm vss pd icmp cmp vdda vss comparator
+RE sum vcm 200k
+
+* Pin the held node 15 mV below VCM, a 3-sigma stored offset, so that the
+* source carries the current that would move it.
+VHOLD xi.pos vcm -15m
+
+.control
+tran 100n 100u 0 1u
+let ileak = 1e30
+meas tran ileak avg i(vhold) from=50u to=100u
+echo "hold_current = $&ileak"
+.endc
+.end
+"""
+
+GAIN_DECK = HEAD + """\
+* supplies, one for each cell
+Vddb vddb 0 {{vdd}}
+Vddo vddo 0 {{vdd}}
+Vbench vbench 0 {{vdd}}
+Vcm vcm 0 {{vcm}}
+Vpd pd 0 0
+
+* IBIAS from a pfet mirror on the bench supply
+Iref ibref 0 1u
+XMbref ibref ibref vbench vbench sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMbout ibias ibref vbench vbench sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMcmp icmp icmp vbench vbench sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+Xbias ibias icmp ptail nbias ncas pcas pd vddb 0 bias
+Xota inp inn out ncas_r ncas_r pcas_r pcas_r ptail nbias ncas pcas pd vddo 0 ota
+Rinp vcm inp 100
+Cout out 0 0.35p
+
+* Servo OUT to vset at DC, while the capacitor drives inn from the AC probe.
+* The servo is clamped, because an unclamped one can hold inn below ground,
+* where the tail collapses and a false operating point exists.
+Vset vset 0 0.85
+Eservo servo vcm out vset 100
+Bservo fb 0 v = max(0.3, min(1.5, v(servo)))
+Lservo fb inn 1e9
+Cservo inn probe 1e9
+Vprobe probe 0 dc 0 ac 1
+
+.control
+set levels = {levels}
+foreach level $levels
+  alter vset dc = $level
+  let reached = 1e30
+  let gain = 1e30
+  op
+  let const.reached = v(out)
+  destroy all
+  ac lin 1 0.1 0.1
+  let const.gain = mag(v(out)/v(inn))
+  destroy all
+  echo "gain_point $level $&reached $&gain"
+end
+.endc
+.end
+"""
+
+# Tight tolerances, because the default reltol leaves the inputs about 1 mV uncertain
+COMPARATOR_DECK = HEAD + """\
+.option reltol=1e-5 vntol=1e-9 abstol=1e-14
+.param tclk = {tclk}
+.param span = {span}
+
+* supplies and the bias cell
+VDDA vdd 0 {{vdd}}
+VDDB vddb 0 {{vdd}}
+VSS vss 0 0
+IBIAS vddb ibias 1u
+RBIAS vddb ibias 1g
+VPD pd 0 0
+XBIAS ibias icmp ptail nbias ncas pcas pd vdd 0 bias
+
+* inm on VCM and inp on a slow ramp up and back, each through a source impedance
+VCMS vcms 0 {{vcm}}
+RCM vcms inm 100
+VRAMP ramp 0 PWL(0 {{vcm-span}} {{tclk}} {{vcm-span}} {{tclk*(1+{clocks})}} {{vcm+span}} {{tclk*(1+2*{clocks})}} {{vcm-span}})
+RIN ramp inp 1k
+CIN inp 0 1p
+
+* clock rising at 5 us and every clock after, through a kit inverter
+VCKB ckb 0 PULSE({{vdd}} 0 {{tclk/2}} 2n 2n {{tclk/2}} {{tclk}})
+XCKN clk ckb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCKP clk ckb vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+XDUT inp inm clk pd icmp out vdd vss comparator
+COUT out 0 15f
+
+.control
+tran 20n {stop} 0 100n
+let count = {decisions}
+let decisions = vector(count)
+let inputs = vector(count)
+let k = 0
+while k lt count
+  let strobe = {tclk}*(k + 0.5)
+  let sample = strobe + {tclk}/2 - 0.1e-6
+  let before = strobe - 10e-9
+  let vout = 1e30
+  let vin = 1e30
+  meas tran vout find v(out) at=$&sample
+  meas tran vin find v(inp) at=$&before
+  let decisions[k] = vout
+  let inputs[k] = vin
+  echo "decision $&k $&vin $&vout"
+  let k = k + 1
+end
+.endc
+.end
+"""
+
+
+def write_deck(folder, name, template, **fields):
+    deck = folder / f"{name}.sp"
+    deck.write_text(template.format(**fields))
+    return deck
+
+
+def expand(path, root):
+    """Deck text with its includes inlined, $ROOT resolved and the library cells dropped.
+
+    The library cells come from $SIGNOFF_NETLIST, which holds the corner's extraction of
+    the drawn ones.
+    """
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        line = line.replace("$ROOT", str(root))
+        match = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            target = Path(match.group(1))
+            if target.parent.name == "cells" and target.stem in LIBRARY_CELLS:
+                continue
+            lines += expand(target, root).splitlines()
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def conv_i_deck(folder, header, netlist):
+    body = expand(ROOT / "benches" / "conv_i.sp", ROOT).splitlines()
+    title, rest = body[0], body[1:]
+    text = "\n".join([title, f".include {header}", f".include {netlist}"] + rest) + "\n"
+    deck = folder / "conv_i.sp"
+    deck.write_text(text)
+    return deck
+
+
+def start(folder, deck):
+    log = open(folder / f"{deck.stem}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT, text=True)
+    return process, log
+
+
+def finish(folder, deck, process, log):
+    returncode = process.wait()
+    log.close()
+    text = (folder / f"{deck.stem}.log").read_text()
+    errors = [line for line in text.splitlines() if line.strip().lower().startswith("error")]
+    if returncode != 0 or errors:
+        detail = errors[0].strip() if errors else f"exit status {returncode}"
+        raise RuntimeError(f"ngspice failed on {deck.name} ({detail}), see {deck.stem}.log")
+    return text
+
+
+def simulate(folder, deck):
+    return finish(folder, deck, *start(folder, deck))
+
+
+def read_values(text, names):
+    """Values printed as `name = number`, each one present, finite and measured."""
+    values = {}
+    garbled = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+        if not match:
+            continue
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            garbled[match.group(1)] = match.group(2)
+    result = {}
+    for name in names:
+        if name not in values:
+            reason = f"printed {garbled[name]!r}" if name in garbled else "was not printed"
+            raise ValueError(f"{name} {reason}")
+        value = values[name]
+        if not math.isfinite(value) or abs(value) >= FAILED / 10:
+            raise ValueError(f"{name} failed ({value:g})")
+        result[name] = value
+    return result
+
+
+def read_rows(text, tag, width):
+    """Rows printed as `tag v1 v2 ...`, each of `width` finite numbers below the failure mark."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        if len(fields) != width + 1:
+            raise ValueError(f"garbled {tag} line: {line.strip()}")
+        try:
+            row = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise ValueError(f"garbled {tag} line: {line.strip()}") from None
+        if any(not math.isfinite(value) or abs(value) >= FAILED / 10 for value in row):
+            raise ValueError(f"failed measure in {tag} line: {line.strip()}")
+        rows.append(row)
+    return rows
+
+
+# ---- figures from the printed values ----
+
+def packet_charges(values, points):
+    """Charge of one UP and one DN packet per range, at the corner and at the trim point."""
+    corner = trim.last_point(points)
+    charges = {"q_up": {}, "q_dn": {}, "q_up_trim": {}, "q_dn_trim": {}}
+    for range_name in trim.RANGES:
+        nominal = {source: values[f"nom_{corner}_{range_name}_{source}"] for source in trim.SOURCES}
+        switching_up = trim.switching_error(values[f"nom_{range_name}_qup"], nominal["up"], nominal["idle"])
+        switching_dn = trim.switching_error(values[f"nom_{range_name}_qdn"], nominal["dn"], nominal["idle"])
+        if max(abs(switching_up), abs(switching_dn)) > SWITCHING_LIMIT:
+            raise ValueError(f"the {range_name} nA range's transient charge is {100 * switching_up:.3g}% (UP) and "
+                             f"{100 * switching_dn:.3g}% (DN) off its DC current")
+        for suffix, point in (("", corner), ("_trim", "trim")):
+            currents = {source: values[f"mm_{point}_{range_name}_{source}"] for source in trim.SOURCES}
+            up = (currents["up"] - currents["idle"]) * trim.PACKET * (1 + switching_up)
+            dn = (currents["idle"] - currents["dn"]) * trim.PACKET * (1 + switching_dn)
+            if up <= 0 or dn <= 0:
+                raise ValueError(f"a packet of the {range_name} nA range has the wrong sign")
+            charges["q_up" + suffix][range_name] = up
+            charges["q_dn" + suffix][range_name] = dn
+    return charges
+
+
+def integrate_figures(values, current):
+    """Feedback capacitance from OUT's step, and the mean packet step on SUM per ampere."""
+    charge = current * TCLK
+    drop_up = values["out_before_up"] - values["out_after_up"]
+    rise_dn = values["out_after_dn"] - values["out_after_up"]
+    if drop_up <= 0 or rise_dn <= 0:
+        raise ValueError("OUT moved the wrong way for a packet")
+    step_up = values["sum_up"] - values["sum_before_up"]
+    step_dn = values["sum_before_dn"] - values["sum_dn"]
+    if step_up <= 0 or step_dn <= 0:
+        raise ValueError("SUM moved the wrong way for a packet")
+    return {
+        "cf_step": charge / ((drop_up + rise_dn) / 2),
+        "r_packet": (step_up + step_dn) / (2 * current),
+        "vos_residual": values["offset_integrating"],
+    }
+
+
+def capacitances(values):
+    cf = values["cap_feedback"]
+    if cf <= 0:
+        raise ValueError(f"feedback capacitance is not positive ({cf:g} F)")
+    c_sum = values["cap_sum_total"] - cf
+    c_out = values["cap_out_total"] - cf
+    c_pos = values["cap_pos_total"]
+    if min(c_sum, c_out, c_pos) <= 0:
+        raise ValueError("a node capacitance is not positive")
+    gm = abs(values["ota_gm"])
+    if gm <= 0:
+        raise ValueError("OTA transconductance is zero")
+    return {"cf": cf, "c_sum": c_sum, "c_out": c_out, "c_pos": c_pos, "gm": gm}
+
+
+def noise_spectrum(path):
+    """Frequencies and densities written by wrdata, two columns, every one finite."""
+    frequencies = []
+    densities = []
+    if not Path(path).exists():
+        raise ValueError("the noise run wrote no spectrum")
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) < 2:
+            raise ValueError(f"garbled noise line: {line.strip()}")
+        try:
+            frequency, density = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise ValueError(f"garbled noise line: {line.strip()}") from None
+        if not (math.isfinite(density) and density > 0):
+            raise ValueError(f"noise density {fields[1]} at {fields[0]} Hz")
+        frequencies.append(frequency)
+        densities.append(density)
+    if len(frequencies) < 2:
+        raise ValueError("the noise spectrum is empty")
+    return {"f": frequencies, "vn": densities}
+
+
+def gain_curve(rows, levels):
+    if len(rows) != len(levels):
+        raise ValueError(f"gain printed at {len(rows)} of {len(levels)} levels")
+    for (level, reached, gain), expected in zip(rows, levels):
+        if abs(level - expected) > 1e-6:
+            raise ValueError(f"gain printed at {level} V where {expected} V was due")
+        if gain <= 0:
+            raise ValueError(f"gain at {level} V is not positive")
+    return {"out": [row[1] for row in rows], "gain": [row[2] for row in rows]}
+
+
+def comparator_offset(rows, clocks, vcm, vdd):
+    """Mean of the input levels at which the decision flips on the rising and the falling ramp.
+
+    Each row is (strobe index, input at the strobe, output after it); strobe 0 precedes the
+    ramps. The threshold on each ramp lies halfway between the last strobe of the old
+    decision and the first of the new. Also returns the rising less the falling threshold.
+    """
+    if len(rows) != 2 * clocks + 1:
+        raise ValueError(f"{len(rows)} decisions where {2 * clocks + 1} were due")
+    inputs = [row[1] for row in rows]
+    high = [row[2] > vdd / 2 for row in rows]
+    thresholds = []
+    for first, last, rising in ((1, clocks, True), (clocks + 1, 2 * clocks, False)):
+        flip = next((k for k in range(first, last + 1) if high[k] == rising and high[k - 1] != rising), None)
+        if flip is None:
+            ramp = "rising" if rising else "falling"
+            raise ValueError(f"the decision never flipped on the {ramp} ramp")
+        thresholds.append((inputs[flip] + inputs[flip - 1]) / 2)
+    return (thresholds[0] + thresholds[1]) / 2 - vcm, thresholds[0] - thresholds[1]
+
+
+def conv_i_figures(text, vdd):
+    names = ["real_count", "count", "valid", "ovr", "wake_us", "align_ns", "out_min", "out_max"]
+    names += [f"b{bit}" for bit in range(16)]
+    values = read_values(text, names)
+    if abs(values["valid"] - 1) > 0.1:
+        raise ValueError("VALID was low at the read-out")
+    for bit in range(16):
+        if 0.1 < values[f"b{bit}"] / vdd < 0.9:
+            raise ValueError(f"COUNT bit {bit} sat between the rails at the read-out")
+    return values
+
+
+def ktc(temp_c, capacitance):
+    return math.sqrt(BOLTZMANN * (temp_c + 273.15) / capacitance)
+
+
+def generated_by(corner):
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "outside a git checkout"
+    return f"signoff sim signoff/noniq.toml model --corner {corner} (benches/model.py), commit {commit}"
+
+
+# ---- the run ----
+
+class Bench:
+    def __init__(self):
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vcm = float(os.environ.get("SIGNOFF_VCM", "0.85"))
+        self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+        self.process = os.environ.get("SIGNOFF_PROCESS", "?")
+        self.started = time.monotonic()
+
+    def say(self, text):
+        elapsed = time.monotonic() - self.started
+        print(f"model at {self.corner}, {elapsed:5.0f} s: {text}", flush=True)
+
+    def head(self, title):
+        return {"title": title, "header": self.header, "netlist": self.netlist}
+
+    def refsrc(self):
+        points = trim.conditions(self.temp, self.vdd)
+        deck = trim.write_deck(self.folder, self.header, self.netlist, points)
+        deck = deck.rename(self.folder / "refsrc.sp")
+        text = simulate(self.folder, deck)
+        return packet_charges(trim.read_values(text, trim.expected_names(points)), points)
+
+    def integrate(self):
+        edge = 1e-9
+        up = [UP_START, UP_START + edge, UP_START + TCLK, UP_START + TCLK + edge]
+        dn = [DN_START, DN_START + edge, DN_START + TCLK, DN_START + TCLK + edge]
+        windows = {
+            "offset_integrating": (80.2e-6, 110e-6, "dsum"),
+            "sum_before_up": (UP_START - 10e-6, UP_START, "dsum"),
+            "sum_up": (UP_START, UP_START + TCLK, "dsum"),
+            "out_before_up": (UP_START - 5e-6, UP_START, "v(out)"),
+            "out_after_up": (UP_START + 15e-6, DN_START, "v(out)"),
+            "sum_before_dn": (DN_START - 10e-6, DN_START, "dsum"),
+            "sum_dn": (DN_START, DN_START + TCLK, "dsum"),
+            "out_after_dn": (DN_START + 15e-6, DN_START + 30e-6, "v(out)"),
+        }
+        measures = []
+        for name, (begin, end, expression) in windows.items():
+            measures += [
+                f"let {name} = {FAILED:g}",
+                f"meas tran {name} avg {expression} from={begin:g} to={end:g}",
+                f'echo "{name} = $&{name}"',
+            ]
+        deck = write_deck(
+            self.folder, "integrate", INTEGRATE_DECK, **self.head("integrate: stored offset, packet step and Cf"),
+            tclk=f"{TCLK:g}", ipk=f"{PACKET_CURRENT:g}",
+            up0=f"{up[0]:g}", up1=f"{up[1]:g}", up2=f"{up[2]:g}", up3=f"{up[3]:g}",
+            dn0=f"{dn[0]:g}", dn1=f"{dn[1]:g}", dn2=f"{dn[2]:g}", dn3=f"{dn[3]:g}",
+            stop=f"{DN_START + 30e-6:g}", measures="\n".join(measures),
+        )
+        values = read_values(simulate(self.folder, deck), list(windows))
+        return integrate_figures(values, PACKET_CURRENT)
+
+    def caps(self):
+        deck = write_deck(self.folder, "caps", CAPS_DECK, **self.head("caps: node capacitances and Gm of the integrator"),
+                          gates=INTEGRATING_GATES, freq="10k")
+        names = ["cap_sum_total", "cap_feedback", "ota_gm", "cap_out_total", "cap_pos_total"]
+        return capacitances(read_values(simulate(self.folder, deck), names))
+
+    def loop(self):
+        noise_file = self.folder / "noise.txt"
+        if noise_file.exists():
+            noise_file.unlink()
+        deck = write_deck(self.folder, "loop", LOOP_DECK, **self.head("loop: input impedance and noise while integrating"),
+                          gates=INTEGRATING_GATES, fexc=f"{F_EXC:.6f}", points=NOISE_POINTS,
+                          noise_file=noise_file.name)
+        values = read_values(simulate(self.folder, deck), ["input_re", "input_im"])
+        r_input = math.hypot(values["input_re"], values["input_im"])
+        if r_input <= 0:
+            raise ValueError("SUM did not move for an input current")
+        return {"r_input": r_input,
+                "r_input_phase_deg": math.degrees(math.atan2(values["input_im"], values["input_re"])),
+                "noise": noise_spectrum(noise_file)}
+
+    def hold(self, c_pos):
+        deck = write_deck(self.folder, "hold", HOLD_DECK, **self.head("hold: leakage of the held node"))
+        current = read_values(simulate(self.folder, deck), ["hold_current"])["hold_current"]
+        return {"drift": current * HOLD_TIME / c_pos, "hold_current": current}
+
+    def gain(self):
+        levels = "( " + " ".join(f"{level:g}" for level in GAIN_LEVELS) + " )"
+        deck = write_deck(self.folder, "gain", GAIN_DECK, **self.head("gain: OTA DC gain against OUT"), levels=levels)
+        rows = read_rows(simulate(self.folder, deck), "gain_point", 3)
+        return gain_curve(rows, GAIN_LEVELS)
+
+    def comparator(self):
+        clocks = RAMP_CLOCKS
+        deck = write_deck(
+            self.folder, "comparator", COMPARATOR_DECK, **self.head("comparator: input offset on a slow ramp"),
+            tclk=f"{TCLK:g}", span=f"{RAMP_SPAN:g}", clocks=clocks, decisions=2 * clocks + 1,
+            stop=f"{TCLK * (2 * clocks + 2):g}",
+        )
+        rows = read_rows(simulate(self.folder, deck), "decision", 3)
+        offset, hysteresis = comparator_offset(rows, clocks, self.vcm, self.vdd)
+        return {"cmp_offset": offset, "cmp_hysteresis": hysteresis}
+
+
+def run(bench):
+    if not COSIM.exists():
+        raise RuntimeError(f"{COSIM} is missing; run make cosim")
+
+    # Start conv_i in the background
+    conv_deck = conv_i_deck(bench.folder, bench.header, bench.netlist)
+    conv = start(bench.folder, conv_deck)
+    bench.say("conv_i transient started in the background (10 to 20 minutes on the extracted core)")
+
+    # Simulate the blocks one after another
+    blocks = {
+        "corner": bench.corner, "process": bench.process, "temp": bench.temp, "vdd": bench.vdd,
+        "vcm": bench.vcm, "generated_by": generated_by(bench.corner), "iref": IREF, "tclk": TCLK,
+    }
+    blocks.update(bench.refsrc())
+    bench.say("packets {}".format(", ".join(
+        f"{name}[{key}] {1e15 * value:.2f} fC" for name in ("q_up", "q_dn") for key, value in blocks[name].items())))
+    caps = bench.caps()
+    blocks.update({key: caps[key] for key in ("cf", "c_sum", "c_out", "gm")})
+    bench.say(f"Cf {1e12 * caps['cf']:.3f} pF, SUM {1e12 * caps['c_sum']:.3f} pF, OUT {1e12 * caps['c_out']:.3f} pF, "
+              f"held node {1e12 * caps['c_pos']:.3f} pF, Gm {1e6 * caps['gm']:.2f} uS")
+    integrated = bench.integrate()
+    blocks.update({"r_packet": integrated["r_packet"], "vos_residual": integrated["vos_residual"],
+                   "cf_step": integrated["cf_step"]})
+    bench.say(f"packet step {1e-3 * integrated['r_packet']:.2f} kOhm, stored offset left "
+              f"{1e3 * integrated['vos_residual']:.4f} mV, Cf from the step {1e12 * integrated['cf_step']:.3f} pF")
+    looped = bench.loop()
+    blocks.update(looped)
+    bench.say(f"input {1e-3 * looped['r_input']:.3f} kOhm at {F_EXC:.1f} Hz, noise at "
+              f"{looped['noise']['f'][0]:g} Hz {1e9 * looped['noise']['vn'][0]:.1f} nV/rtHz")
+    held = bench.hold(caps["c_pos"])
+    blocks.update({"drift": held["drift"], "c_pos": caps["c_pos"]})
+    bench.say(f"held node leaks {1e15 * held['hold_current']:.3f} fA, {1e3 * held['drift']:.5f} mV over 164 ms")
+    blocks["gain_out"] = bench.gain()
+    bench.say("gain {:.1f} to {:.1f} dB over OUT {:.2f} to {:.2f} V".format(
+        20 * math.log10(min(blocks["gain_out"]["gain"])), 20 * math.log10(max(blocks["gain_out"]["gain"])),
+        min(blocks["gain_out"]["out"]), max(blocks["gain_out"]["out"])))
+    compared = bench.comparator()
+    blocks.update(compared)
+    bench.say(f"comparator offset {1e6 * compared['cmp_offset']:.1f} uV, hysteresis {1e6 * compared['cmp_hysteresis']:.1f} uV")
+    blocks["ktc"] = {"cos": ktc(bench.temp, caps["c_pos"]), "cf_reset": ktc(bench.temp, caps["cf"])}
+
+    # Collect conv_i
+    bench.say("block simulations done, waiting for conv_i")
+    conv_values = conv_i_figures(finish(bench.folder, conv_deck, *conv), bench.vdd)
+    blocks["conv_i"] = {"real_count": conv_values["real_count"], "wake_us": conv_values["wake_us"],
+                        "out_min": conv_values["out_min"], "out_max": conv_values["out_max"]}
+    bench.say(f"conv_i real count {conv_values['real_count']:.0f}, wake-up {conv_values['wake_us']:.1f} us")
+    (bench.folder / "blocks.json").write_text(json.dumps(blocks, indent=1) + "\n")
+    bench.say("wrote blocks.json")
+    return blocks
+
+
+def model_figures(bench, path):
+    from model import blocks as model_blocks, channel, loads, sweep
+
+    figures = model_blocks.load(path)
+    bench.say("model: real count of the conv_i load")
+    converted = channel.convert(figures, loads.resistor(200e3), 12e-3, nper=1, mode=0, range_=0, trim=0,
+                                excitation="sync")
+    bench.say("model: count-error sweep, 40 pA to 60 nA over 64 periods")
+    ratio, worst_current, _ = sweep.count_error(figures)
+    bench.say(f"model: worst count error at {1e9 * worst_current:.4g} nA")
+    bench.say("model: magnitude of the series-parallel load")
+    magnitude = sweep.rc_magnitude_error(figures)
+    return converted.count, ratio, magnitude
+
+
+def main():
+    try:
+        bench = Bench()
+    except (KeyError, ValueError) as error:
+        print(f"error: signoff environment incomplete ({error})", file=sys.stderr)
+        return 1
+
+    try:
+        blocks = run(bench)
+        model_count, ratio, magnitude = model_figures(bench, bench.folder / "blocks.json")
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    transistor_count = blocks["conv_i"]["real_count"]
+    for name, value in (("ratio", ratio), ("model count", model_count), ("magnitude error", magnitude)):
+        if not math.isfinite(value):
+            print(f"error: the model's {name} is not a number", file=sys.stderr)
+            return 1
+    print(f"transistor_real_count = {transistor_count:.0f}")
+    print(f"model_real_count = {model_count:.0f}")
+    print(f"agree_counts = {abs(model_count - transistor_count):.4g}")
+    print(f"count_error_ratio = {ratio:.4g}")
+    print(f"rc_mag_err_pct = {abs(magnitude):.4g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench.say(f"ngspice took {usage.ru_utime + usage.ru_stime:.0f} s of CPU")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
