@@ -10,7 +10,7 @@ RTL = rtl/noniq_ctrl.sv
 
 PYTHON ?= python3
 
-.PHONY: all setup test convert signoff sweeps logic cosim layout plots clean
+.PHONY: all setup test convert agreement model-blocks signoff sweeps logic cosim layout plots clean
 
 all: cosim
 
@@ -70,9 +70,21 @@ test: setup cosim
 	$(PYTHON) -m pytest -q tests
 	@$(MAKE) -s logic
 
-# Convert at the typical corner and print the counts against ideal
-convert: setup cosim layout
-	$(PYTHON) tools/convert.py
+# Convert a load from the model and print the counts against ideal (ARGS="--help" lists the options)
+convert: setup $(if $(findstring --transistors,$(ARGS)),cosim layout)
+	$(PYTHON) tools/convert.py $(ARGS)
+
+# Compare the model with the transistors on several loads at tt, two runs at a time
+agreement: setup cosim layout
+	$(PYTHON) tools/agreement.py $(ARGS)
+
+# Run the model bench at tt and keep its block figures as the model's defaults
+MODEL_BLOCKS_RUN = build/model-blocks
+model-blocks: setup cosim layout
+	signoff sim signoff/noniq.toml model --corner tt --out $(MODEL_BLOCKS_RUN) | tee $(MODEL_BLOCKS_RUN).log
+	@grep -Eq '^model tt:.*agree_counts=' $(MODEL_BLOCKS_RUN).log || { echo "the model bench failed"; exit 1; }
+	cp $(MODEL_BLOCKS_RUN)/spec/model/tt/blocks.json model/blocks/tt.json
+	@echo "wrote model/blocks/tt.json"
 
 signoff: setup cosim layout
 	signoff run signoff/integrator.toml

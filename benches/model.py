@@ -398,6 +398,11 @@ def finish(folder, deck, process, log):
     return text
 
 
+def finish_quietly(process, log):
+    process.wait()
+    log.close()
+
+
 def simulate(folder, deck):
     return finish(folder, deck, *start(folder, deck))
 
@@ -684,7 +689,58 @@ class Bench:
         )
         rows = read_rows(simulate(self.folder, deck), "decision", 3)
         offset, hysteresis = comparator_offset(rows, clocks, self.vcm, self.vdd)
-        return {"cmp_offset": offset, "cmp_hysteresis": hysteresis}
+        return {"cmp_offset": offset, "cmp_hysteresis": hysteresis, "cmp_offset_step": 2 * RAMP_SPAN / clocks}
+
+
+def simulate_blocks(bench):
+    blocks = {
+        "corner": bench.corner, "process": bench.process, "temp": bench.temp, "vdd": bench.vdd,
+        "vcm": bench.vcm, "generated_by": generated_by(bench.corner), "iref": IREF, "tclk": TCLK,
+    }
+
+    # Measure the packets
+    blocks.update(bench.refsrc())
+    bench.say("packets {}".format(", ".join(
+        f"{name}[{key}] {1e15 * value:.2f} fC" for name in ("q_up", "q_dn") for key, value in blocks[name].items())))
+
+    # Take the node capacitances and Gm
+    caps = bench.caps()
+    blocks.update({key: caps[key] for key in ("cf", "c_sum", "c_out", "gm")})
+    bench.say(f"Cf {1e12 * caps['cf']:.3f} pF, SUM {1e12 * caps['c_sum']:.3f} pF, OUT {1e12 * caps['c_out']:.3f} pF, "
+              f"held node {1e12 * caps['c_pos']:.3f} pF, Gm {1e6 * caps['gm']:.2f} uS")
+
+    # Step packets into the integrator
+    integrated = bench.integrate()
+    blocks.update({"r_packet": integrated["r_packet"], "vos_residual": integrated["vos_residual"],
+                   "cf_step": integrated["cf_step"]})
+    bench.say(f"packet step {1e-3 * integrated['r_packet']:.2f} kOhm, stored offset left "
+              f"{1e3 * integrated['vos_residual']:.4f} mV, Cf from the step {1e12 * integrated['cf_step']:.3f} pF")
+
+    # Drive the integrating loop slowly, then take its noise
+    looped = bench.loop()
+    blocks.update(looped)
+    bench.say(f"input {1e-3 * looped['r_input']:.3f} kOhm at {F_EXC:.1f} Hz, noise at "
+              f"{looped['noise']['f'][0]:g} Hz {1e9 * looped['noise']['vn'][0]:.1f} nV/rtHz")
+
+    # Measure the held node's leakage
+    held = bench.hold(caps["c_pos"])
+    blocks.update({"drift": held["drift"], "c_pos": caps["c_pos"]})
+    bench.say(f"held node leaks {1e15 * held['hold_current']:.3f} fA, {1e3 * held['drift']:.5f} mV over 164 ms")
+
+    # Sweep the OTA gain against OUT
+    blocks["gain_out"] = bench.gain()
+    bench.say("gain {:.1f} to {:.1f} dB over OUT {:.2f} to {:.2f} V".format(
+        20 * math.log10(min(blocks["gain_out"]["gain"])), 20 * math.log10(max(blocks["gain_out"]["gain"])),
+        min(blocks["gain_out"]["out"]), max(blocks["gain_out"]["out"])))
+
+    # Ramp the comparator input
+    compared = bench.comparator()
+    blocks.update(compared)
+    bench.say(f"comparator offset {1e6 * compared['cmp_offset']:.1f} uV and hysteresis "
+              f"{1e6 * compared['cmp_hysteresis']:.1f} uV, read in steps of {1e6 * compared['cmp_offset_step']:.0f} uV")
+
+    blocks["ktc"] = {"cos": ktc(bench.temp, caps["c_pos"]), "cf_reset": ktc(bench.temp, caps["cf"])}
+    return blocks
 
 
 def run(bench):
@@ -697,37 +753,13 @@ def run(bench):
     bench.say("conv_i transient started in the background (10 to 20 minutes on the extracted core)")
 
     # Simulate the blocks one after another
-    blocks = {
-        "corner": bench.corner, "process": bench.process, "temp": bench.temp, "vdd": bench.vdd,
-        "vcm": bench.vcm, "generated_by": generated_by(bench.corner), "iref": IREF, "tclk": TCLK,
-    }
-    blocks.update(bench.refsrc())
-    bench.say("packets {}".format(", ".join(
-        f"{name}[{key}] {1e15 * value:.2f} fC" for name in ("q_up", "q_dn") for key, value in blocks[name].items())))
-    caps = bench.caps()
-    blocks.update({key: caps[key] for key in ("cf", "c_sum", "c_out", "gm")})
-    bench.say(f"Cf {1e12 * caps['cf']:.3f} pF, SUM {1e12 * caps['c_sum']:.3f} pF, OUT {1e12 * caps['c_out']:.3f} pF, "
-              f"held node {1e12 * caps['c_pos']:.3f} pF, Gm {1e6 * caps['gm']:.2f} uS")
-    integrated = bench.integrate()
-    blocks.update({"r_packet": integrated["r_packet"], "vos_residual": integrated["vos_residual"],
-                   "cf_step": integrated["cf_step"]})
-    bench.say(f"packet step {1e-3 * integrated['r_packet']:.2f} kOhm, stored offset left "
-              f"{1e3 * integrated['vos_residual']:.4f} mV, Cf from the step {1e12 * integrated['cf_step']:.3f} pF")
-    looped = bench.loop()
-    blocks.update(looped)
-    bench.say(f"input {1e-3 * looped['r_input']:.3f} kOhm at {F_EXC:.1f} Hz, noise at "
-              f"{looped['noise']['f'][0]:g} Hz {1e9 * looped['noise']['vn'][0]:.1f} nV/rtHz")
-    held = bench.hold(caps["c_pos"])
-    blocks.update({"drift": held["drift"], "c_pos": caps["c_pos"]})
-    bench.say(f"held node leaks {1e15 * held['hold_current']:.3f} fA, {1e3 * held['drift']:.5f} mV over 164 ms")
-    blocks["gain_out"] = bench.gain()
-    bench.say("gain {:.1f} to {:.1f} dB over OUT {:.2f} to {:.2f} V".format(
-        20 * math.log10(min(blocks["gain_out"]["gain"])), 20 * math.log10(max(blocks["gain_out"]["gain"])),
-        min(blocks["gain_out"]["out"]), max(blocks["gain_out"]["out"])))
-    compared = bench.comparator()
-    blocks.update(compared)
-    bench.say(f"comparator offset {1e6 * compared['cmp_offset']:.1f} uV, hysteresis {1e6 * compared['cmp_hysteresis']:.1f} uV")
-    blocks["ktc"] = {"cos": ktc(bench.temp, caps["c_pos"]), "cf_reset": ktc(bench.temp, caps["cf"])}
+    # A failed block stops conv_i too, so that no orphan run is left behind.
+    try:
+        blocks = simulate_blocks(bench)
+    except BaseException:
+        conv[0].terminate()
+        finish_quietly(*conv)
+        raise
 
     # Collect conv_i
     bench.say("block simulations done, waiting for conv_i")
@@ -745,7 +777,7 @@ def model_figures(bench, path):
 
     figures = model_blocks.load(path)
     bench.say("model: real count of the conv_i load")
-    converted = channel.convert(figures, loads.resistor(200e3), 12e-3, nper=1, mode=0, range_=0, trim=0,
+    converted = channel.convert(figures, loads.Load.resistor(200e3), 12e-3, nper=1, mode=0, range_=0, trim=0,
                                 excitation="sync")
     bench.say("model: count-error sweep, 40 pA to 60 nA over 64 periods")
     ratio, worst_current, _ = sweep.count_error(figures)

@@ -184,7 +184,11 @@ def publish(counter, trim):
 
 def model_load(load):
     from model import loads
-    return loads.Load(rs=load.rs, rp=load.rp, cp=load.cp)
+    if load.cp == 0:
+        return loads.Load.resistor(load.rs + load.rp)
+    if math.isinf(load.rp):
+        return loads.Load.capacitor(load.cp, rs=load.rs)
+    return loads.Load.series_parallel(load.rs, load.rp, load.cp)
 
 
 def model_blocks(path=None):
