@@ -750,7 +750,7 @@ def run(bench):
     # Start conv_i in the background
     conv_deck = conv_i_deck(bench.folder, bench.header, bench.netlist)
     conv = start(bench.folder, conv_deck)
-    bench.say("conv_i transient started in the background (10 to 20 minutes on the extracted core)")
+    bench.say("conv_i transient started in the background (5 to 20 minutes on the extracted core)")
 
     # Simulate the blocks one after another
     # A failed block stops conv_i too, so that no orphan run is left behind.
