@@ -61,14 +61,15 @@ def main(argv=None):
     # Run one case alone
     if args.case is not None:
         case = CASES[args.case]
-        print(f"simulating {case_name(case)} at {CORNER}, about 20 minutes", flush=True)
+        print(f"simulating {case_name(case)} at {CORNER}, 5 to 20 minutes", flush=True)
+        started_at = commit()
         try:
             run = simulate(case)
         except (RuntimeError, ValueError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
         recorded = json.loads(RESULTS.read_text()) if RESULTS.exists() else {"corner": CORNER, "cases": {}}
-        recorded["cases"][case_name(case)] = dict(run, commit=commit())
+        recorded["cases"][case_name(case)] = dict(run, commit=started_at)
         RESULTS.parent.mkdir(parents=True, exist_ok=True)
         RESULTS.write_text(json.dumps(recorded, indent=1) + "\n")
         return 0
@@ -85,15 +86,16 @@ def main(argv=None):
             print(f"error: no recorded run of {', '.join(missing)}", file=sys.stderr)
             return 1
     else:
-        print(f"simulating {len(CASES)} loads at {CORNER}, {args.jobs} at a time, about 20 minutes each",
+        print(f"simulating {len(CASES)} loads at {CORNER}, {args.jobs} at a time, 5 to 20 minutes each",
               flush=True)
+        started_at = commit()
         try:
             with ThreadPoolExecutor(max_workers=args.jobs) as pool:
                 runs = list(pool.map(simulate, CASES))
         except (RuntimeError, ValueError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
-        transistors = {case_name(case): dict(run, commit=commit()) for case, run in zip(CASES, runs)}
+        transistors = {case_name(case): dict(run, commit=started_at) for case, run in zip(CASES, runs)}
         RESULTS.parent.mkdir(parents=True, exist_ok=True)
         RESULTS.write_text(json.dumps({"corner": CORNER, "cases": transistors}, indent=1) + "\n")
 

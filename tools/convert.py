@@ -306,8 +306,8 @@ def convert(args):
 
     if args.transistors:
         # Simulate both modes at once, one ngspice run each
-        print(f"simulating {len(modes)} window(s) on the extracted core, about 20 minutes each "
-              f"for one period", flush=True)
+        print(f"simulating {len(modes)} window(s) on the extracted core, 5 to 20 minutes for each "
+              f"period of a window", flush=True)
         with ThreadPoolExecutor(max_workers=2) as pool:
             runs = list(pool.map(lambda mode: transistor_count(
                 args.load, args.amplitude, args.nper, mode, args.range_, args.corner, args.steady), modes))
