@@ -114,8 +114,10 @@ def main(argv=None):
         target = expected.imag if mode else expected.real
         measured = transistors[case_name(case)]["count"]
         worst = max(worst, abs(model - measured))
-        print(f"| {load.describe()} at {1e3 * amplitude:g} mV, {excitation} | {convert.MODE_NAMES[mode]} | "
-              f"{convert.RANGE_NAMES[range_]} | {target:.2f} | {measured:.0f} | {model:.0f} | {model - measured:+.0f} |")
+        difference = "0" if model == measured else f"{model - measured:+.0f}"
+        name = load.describe().replace("|", "\\|")
+        print(f"| {name} at {1e3 * amplitude:g} mV, {excitation} | {convert.MODE_NAMES[mode]} | "
+              f"{convert.RANGE_NAMES[range_]} | {target:.2f} | {measured:.0f} | {model:.0f} | {difference} |")
     print(f"\nlargest difference {worst:.0f} counts")
     return 0
 
