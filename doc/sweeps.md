@@ -113,3 +113,47 @@ conv_c_i and conv_c_q at trtol 7 read 0 and 150, as in the CI run of 81134f4 at 
 reported step on SUM is an average of a waveform full of switching spikes over eight clocks,
 and it moves by 0.1 mV (7%) with the step control, so read it to about 10%. The 20-clock
 trial runs showed KLU alone about 17% faster than Sparse with the same results.
+
+## Model against transistors
+
+`make agreement` (tools/agreement.py) converts five loads on the transistors and in the model,
+one window of one period each at tt, and prints the table below. The transistor side is the
+conv_load bench of sweeps/convert.toml, which is the conv_i deck with the load, the
+amplitude, MODE, RANGE, NPER and the excitation as parameters: the whole channel from
+power-down, with the integrator core extracted and the logic co-simulated. With "sync" the
+excitation starts with the first window, and with "steady" it runs in steady state from the
+start. The model side is model.channel.convert with the block figures in model/blocks/tt.json,
+which `make model-blocks` wrote from the model bench at tt on commit ad72ce1.
+
+The transistor runs were made by `tools/agreement.py --case N`, one or two at a time, on
+commits d52bec4 (the 1 MOhm load) and 95de8d1 (the others). Those commits differ only in the
+agreement script's list of loads, and every run used the conversion include with the step
+control at trtol 7. The model column comes from the model package as it stood on its own
+branch before it was merged here, so rerun `make agreement ARGS=--reuse` after a change to the
+model. It reads the transistor counts back from build/agreement/transistors.json and converts
+the loads again in the model, in seconds.
+
+| load | mode | range | ideal | transistors | model | difference |
+|---|---|---|---|---|---|---|
+| 400 kOhm at 12 mV, sync | real | 50 nA | 97.78 | 98 | 98 | 0 |
+| 1 MOhm at 12 mV, sync | real | 12.5 nA | 156.46 | 158 | 157 | -1 |
+| 500 kOhm + (10 MOhm \|\| 2 nF) at 12 mV, steady | imaginary | 50 nA | 26.94 | 28 | 28 | 0 |
+| 22 pF at 200 mV, steady | imaginary | 12.5 nA | 140.80 | 140 | 141 | +1 |
+| 500 kOhm + (10 MOhm \|\| 2 nF) at 12 mV, sync | real | 50 nA | 66.70 | 60 | 59 | -1 |
+
+No difference exceeds 2 counts. The last row is the first window of the reactive load with the
+excitation following SYNC, which reads about 11% low on both sides because the load starts
+from rest (DR-6).
+
+The model bench compares the model with its own conv_i run (200 kOhm at 12 mV, one real
+period) at each corner that it runs. With the same model package it gave (tt on commit ad72ce1,
+ss_cold on d52bec4 and ff_hot on 95de8d1, which differ in no circuit or bench):
+
+| corner | transistors | model | difference |
+|---|---|---|---|
+| tt | 196 | 196 | 0 |
+| ss_cold | 194 | 195 | 1 |
+| ff_hot | 198 | 196 | 2 |
+
+With the step control at trtol 7, conv_i reads 194 at ss_cold and 198 at ff_hot, where the CI
+run of 81134f4 at trtol 1 read 196 at both; the change of step control was compared at tt only.
