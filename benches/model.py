@@ -27,7 +27,7 @@ FAILED = 1e30
 LIBRARY_CELLS = {"bias", "ota", "integrator", "comparator", "refsrc", "clkgen"}
 COSIM = ROOT / "build" / "cosim" / "noniq_cosim.vvp"
 
-# Largest believable switching charge against a packet; more means a broken transient
+# Largest believable switching charge against a packet, beyond which the transient is broken
 SWITCHING_LIMIT = 0.05
 
 # Packet of the integrate deck, into SUM from a bench source
@@ -35,7 +35,7 @@ PACKET_CURRENT = 50e-9
 UP_START = 110e-6
 DN_START = 140e-6
 
-# Stored-offset window and the leakage bench's pinned offset
+# Window over which the stored offset drifts
 HOLD_TIME = 164e-3
 
 # OUT levels of the gain sweep, 0.2 to 1.5 V
@@ -546,8 +546,8 @@ def gain_curve(rows, levels):
 def comparator_offset(rows, clocks, vcm, vdd):
     """Mean of the input levels at which the decision flips on the rising and the falling ramp.
 
-    Each row is (strobe index, input at the strobe, output after it); strobe 0 precedes the
-    ramps. The threshold on each ramp lies halfway between the last strobe of the old
+    Each row is (strobe index, input at the strobe, output after it), and strobe 0 precedes
+    the ramps. The threshold on each ramp lies halfway between the last strobe of the old
     decision and the first of the new. Also returns the rising less the falling threshold.
     """
     if len(rows) != 2 * clocks + 1:

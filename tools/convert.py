@@ -43,7 +43,7 @@ VALUE = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkMG]?)(ohm
 
 @dataclass(frozen=True)
 class Load:
-    """rs in series with (rp || cp); rp = inf leaves cp alone, cp = 0 leaves rp alone."""
+    """rs in series with (rp || cp), where rp = inf leaves cp alone and cp = 0 leaves rp alone."""
     rs: float
     rp: float = 0.0
     cp: float = 0.0
