@@ -35,8 +35,8 @@ CP xe in {max(cp, 1e-18)}
 * window of 1, 4, 16 or 64 periods
 .param periods = {pow(4, nper)}
 .param twin = {256*tclk*periods}
-.param tread = {t0 + twin + tclk/2}
-.param tstop = {t0 + twin + tclk}
+.param tread = {t0 + twin + tvalid + tclk/2}
+.param tstop = {tread + tclk/2}
 
 .include $ROOT/benches/conv.inc
 
