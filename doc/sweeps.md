@@ -123,37 +123,43 @@ amplitude, MODE, RANGE, NPER and the excitation as parameters: the whole channel
 power-down, with the integrator core extracted and the logic co-simulated. With "sync" the
 excitation starts with the first window, and with "steady" it runs in steady state from the
 start. The model side is model.channel.convert with the block figures in model/blocks/tt.json,
-which `make model-blocks` wrote from the model bench at tt on commit ad72ce1.
+which `make model-blocks` wrote from the model bench at tt on commit ee5cc4d.
 
-The transistor runs were made by `tools/agreement.py --case N`, one or two at a time, on
-commits d52bec4 (the 1 MOhm load) and 95de8d1 (the others). Those commits differ only in the
-agreement script's list of loads, and every run used the conversion include with the step
-control at trtol 7. The model column comes from the model package as it stood on its own
-branch before it was merged here, so rerun `make agreement ARGS=--reuse` after a change to the
-model. It reads the transistor counts back from build/agreement/transistors.json and converts
-the loads again in the model, in seconds.
+The transistor runs were made by `tools/agreement.py --case N`, two at a time, on commits
+ee5cc4d and a284e31, which differ only in model/blocks/tt.json. The logic on both publishes the
+half count of the window's end. The model column comes from the model package as it stood on
+its own branch (commit 73cac4e) before it was merged here, so rerun
+`make agreement ARGS=--reuse` after a change to the model. It reads the transistor counts
+back from build/agreement/transistors.json and converts the loads again in the model, in
+seconds.
 
 | load | mode | range | ideal | transistors | model | difference |
 |---|---|---|---|---|---|---|
-| 400 kOhm at 12 mV, sync | real | 50 nA | 97.78 | 98 | 98 | 0 |
-| 1 MOhm at 12 mV, sync | real | 12.5 nA | 156.46 | 158 | 157 | -1 |
-| 500 kOhm + (10 MOhm \|\| 2 nF) at 12 mV, steady | imaginary | 50 nA | 26.94 | 28 | 28 | 0 |
-| 22 pF at 200 mV, steady | imaginary | 12.5 nA | 140.80 | 140 | 141 | +1 |
-| 500 kOhm + (10 MOhm \|\| 2 nF) at 12 mV, sync | real | 50 nA | 66.70 | 60 | 59 | -1 |
+| 400 kOhm at 12 mV, sync | real | 50 nA | 97.78 | 99 | 98 | -1 |
+| 1 MOhm at 12 mV, sync | real | 12.5 nA | 156.46 | 157 | 157 | 0 |
+| 500 kOhm + (10 MOhm \|\| 2 nF) at 12 mV, steady | imaginary | 50 nA | 26.94 | 27 | 28 | +1 |
+| 22 pF at 200 mV, steady | imaginary | 12.5 nA | 140.80 | 141 | 141 | 0 |
+| 500 kOhm + (10 MOhm \|\| 2 nF) at 12 mV, sync | real | 50 nA | 66.70 | 59 | 59 | 0 |
 
 No difference exceeds 2 counts. The last row is the first window of the reactive load with the
 excitation following SYNC, which reads about 11% low on both sides because the load starts
 from rest (DR-6).
 
 The model bench compares the model with its own conv_i run (200 kOhm at 12 mV, one real
-period) at each corner that it runs. With the same model package it gave (tt on commit ad72ce1,
-ss_cold on d52bec4 and ff_hot on 95de8d1, which differ in no circuit or bench):
+period) at each corner that it runs. The tt run below is from commit ee5cc4d, with the half
+count. The ss_cold and ff_hot runs are from commits d52bec4 and 95de8d1, before the logic
+published the half count, and their model is the model branch's package of that time.
 
 | corner | transistors | model | difference |
 |---|---|---|---|
-| tt | 196 | 196 | 0 |
-| ss_cold | 194 | 195 | 1 |
-| ff_hot | 198 | 196 | 2 |
+| tt | 197 | 195 | 2 |
+| ss_cold, before the half count | 194 | 195 | 1 |
+| ff_hot, before the half count | 198 | 196 | 2 |
 
-With the step control at trtol 7, conv_i reads 194 at ss_cold and 198 at ff_hot, where the CI
-run of 81134f4 at trtol 1 read 196 at both; the change of step control was compared at tt only.
+At tt the model rounds an exact half count away from zero, while the logic now rounds it
+toward the residue, so the two can differ by one count there. The rest is the window residue.
+
+With the step control at trtol 7, conv_i reads 194 at ss_cold and 198 at ff_hot before the half
+count, where the CI run of 81134f4 at trtol 1 read 196 at both. `signoff sim` of conv_i at
+ff_hot on commit 95de8d1 reads 198 as well, so the change of step control, which was compared
+at tt only, moves those two corners by one step of 2.
