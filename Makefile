@@ -10,7 +10,7 @@ RTL = rtl/noniq_ctrl.sv
 
 PYTHON ?= python3
 
-.PHONY: all setup test convert agreement model-blocks signoff sweeps logic cosim layout plots flow clean
+.PHONY: all setup test convert agreement model-blocks signoff sweeps logic cosim layout plots datasheet-plots flow clean
 
 all: cosim
 
@@ -56,10 +56,18 @@ build/gds/integrator.gds: layout/integrator.py layout/devices.tcl | setup
 	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl > $(DEVICE_DIR)/magic.log 2>&1 || { tail -20 $(DEVICE_DIR)/magic.log; exit 1; }
 	$(PYTHON) layout/integrator.py
 
-plots: doc/plots/integrator_layout.png
+plots: doc/plots/integrator_layout.png datasheet-plots
 
 doc/plots/integrator_layout.png: build/gds/integrator.gds layout/plot.py
 	$(PYTHON) layout/plot.py build/gds/integrator.gds $@
+
+# Draw the datasheet's curves from the last sign-off run's model benches and one conv_wave run
+PLOT_BLOCKS ?= $(wildcard build/signoff/noniq/spec/model/*/blocks.json)
+WAVE_RUN = build/plots/conv_wave
+datasheet-plots: setup cosim layout
+	@test -n "$(PLOT_BLOCKS)" || { echo "no model bench results; run signoff on signoff/noniq.toml first"; exit 1; }
+	signoff sim sweeps/convert.toml conv_wave --corner tt --out $(WAVE_RUN)
+	$(PYTHON) tools/plots.py --blocks $(PLOT_BLOCKS) --wave-log $(WAVE_RUN)/spec/conv_wave/tt/run.log
 
 setup: build/.setup
 

@@ -55,12 +55,23 @@ C1 y vss 5f
 .ends bench_inv
 
 * conversion logic, co-simulated
-* TRIM is a fuse word that never changes in a run, so its nine bits enter the logic as a
-* logic-level 0 (TRIM = 0) rather than through inverters.
+* TRIM is a fuse word that never changes in a run, so its nine bits enter the logic as
+* logic levels rather than through inverters. The transistor benches keep it at 0.
+.param trim = 0
+.param trimword = {trim - 512*floor(trim/512)}
+VTR8 tr8 0 {vdd*(floor(trimword/256) - 2*floor(trimword/512))}
+VTR7 tr7 0 {vdd*(floor(trimword/128) - 2*floor(trimword/256))}
+VTR6 tr6 0 {vdd*(floor(trimword/64) - 2*floor(trimword/128))}
+VTR5 tr5 0 {vdd*(floor(trimword/32) - 2*floor(trimword/64))}
+VTR4 tr4 0 {vdd*(floor(trimword/16) - 2*floor(trimword/32))}
+VTR3 tr3 0 {vdd*(floor(trimword/8) - 2*floor(trimword/16))}
+VTR2 tr2 0 {vdd*(floor(trimword/4) - 2*floor(trimword/8))}
+VTR1 tr1 0 {vdd*(floor(trimword/2) - 2*floor(trimword/4))}
+VTR0 tr0 0 {vdd*(trimword - 2*floor(trimword/2))}
 AIN [clk rst_n pd range mode_in nper1 nper0 cmp] [dclk drst dpd drng dmod dnp1 dnp0 dcmp] adcb
-ATRIM [vss] [dzero] adcb
+ATRIM [tr8 tr7 tr6 tr5 tr4 tr3 tr2 tr1 tr0] [dtr8 dtr7 dtr6 dtr5 dtr4 dtr3 dtr2 dtr1 dtr0] adcb
 .model adcb adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p
-ALOGIC [dclk drst dpd drng dmod dnp1 dnp0 dzero dzero dzero dzero dzero dzero dzero dzero dzero dcmp]
+ALOGIC [dclk drst dpd drng dmod dnp1 dnp0 dtr8 dtr7 dtr6 dtr5 dtr4 dtr3 dtr2 dtr1 dtr0 dcmp]
 + [dpda daz dflip dup ddn drngl dvalid dready dovr dsync
 + dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/noniq_cosim.vvp"]

@@ -118,25 +118,16 @@ def test_ideal_counts_and_the_impedance_they_give():
         convert.impedance_from_counts(0, 0, 12e-3, 1, 0)
 
 
-def test_publish_rounds_half_away_from_zero():
-    print("checking the trim scaling")
-    assert convert.publish(196, 0) == 196
-    assert convert.publish(196, 41) == 198
-    assert convert.publish(-196, 41) == -198
-    assert convert.publish(2048, 1) == 2049
-    assert convert.publish(-2048, 1) == -2049
-    assert convert.publish(100, -256) == 94
-
-
 def test_deck_parameters_of_each_form():
     print("checking the deck parameters")
     resistor = convert.deck_parameters(convert.Load(400e3), 12e-3, 1, 0, 0, False)
     assert resistor == {"rs": 400e3, "rp": convert.DECK_SHORT, "cp": 0.0, "amp": 12e-3, "nper": 0, "mode": 0,
-                        "range": 0, "steady": 0}
-    capacitor = convert.deck_parameters(convert.Load(0.0, math.inf, 22e-12), 0.2, 4, 1, 1, True)
+                        "range": 0, "steady": 0, "trim": 0}
+    capacitor = convert.deck_parameters(convert.Load(0.0, math.inf, 22e-12), 0.2, 4, 1, 1, True, -37)
     assert capacitor["rs"] == convert.DECK_SHORT and capacitor["rp"] == convert.DECK_OPEN
     assert (capacitor["cp"], capacitor["nper"], capacitor["mode"], capacitor["range"], capacitor["steady"]) == \
         (22e-12, 1, 1, 1, 1)
+    assert capacitor["trim"] == -37
     command = convert.signoff_command(resistor, "tt", Path("/tmp/run"))
     assert command[:8] == ["signoff", "sim", "sweeps/convert.toml", "conv_load", "--corner", "tt", "--out", "/tmp/run"]
     assert "rs=400000" in command and "steady=0" in command

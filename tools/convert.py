@@ -30,7 +30,6 @@ MODE_NAMES = {0: "real", 1: "imaginary"}
 PERIODS = (1, 4, 16, 64)
 TRIM_MIN = -256
 TRIM_MAX = 255
-TRIM_STEPS = 4096
 
 # Stand-ins for an open or a short in the deck, which takes no zero or infinite element
 DECK_OPEN = 1e15
@@ -174,12 +173,6 @@ def impedance_from_counts(real, imaginary, amplitude, nper, range_):
     return amplitude / current
 
 
-def publish(counter, trim):
-    """Count scaled by the trim, half away from zero."""
-    scaled = counter * (TRIM_STEPS + trim) / TRIM_STEPS
-    return math.copysign(math.floor(abs(scaled) + 0.5), scaled)
-
-
 # ---- model ----
 
 def model_load(load):
@@ -207,7 +200,7 @@ def model_count(figures, load, amplitude, nper, mode, range_, trim, excitation):
 
 # ---- transistors ----
 
-def deck_parameters(load, amplitude, nper, mode, range_, steady):
+def deck_parameters(load, amplitude, nper, mode, range_, steady, trim=0):
     rp = load.rp
     if load.cp == 0:
         rp = max(rp, DECK_SHORT)
@@ -215,7 +208,7 @@ def deck_parameters(load, amplitude, nper, mode, range_, steady):
         rp = DECK_OPEN
     return {
         "rs": max(load.rs, DECK_SHORT), "rp": rp, "cp": load.cp, "amp": amplitude,
-        "nper": PERIODS.index(nper), "mode": mode, "range": range_, "steady": int(steady),
+        "nper": PERIODS.index(nper), "mode": mode, "range": range_, "steady": int(steady), "trim": trim,
     }
 
 
@@ -236,11 +229,11 @@ def read_figure(output, corner, name):
     raise ValueError(f"{BENCH} at {corner} printed no {name}")
 
 
-def transistor_count(load, amplitude, nper, mode, range_, corner, steady, label=None):
+def transistor_count(load, amplitude, nper, mode, range_, corner, steady, label=None, trim=0):
     """COUNT of one transistor run, its OVR, and the run's folder."""
     RUNS.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{BENCH}_{corner}_mode{mode}_", dir=RUNS))
-    parameters = deck_parameters(load, amplitude, nper, mode, range_, steady)
+    parameters = deck_parameters(load, amplitude, nper, mode, range_, steady, trim)
     label = label or f"{MODE_NAMES[mode]} window at {corner}"
     process = subprocess.Popen(signoff_command(parameters, corner, folder), cwd=ROOT, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True)
@@ -310,10 +303,9 @@ def convert(args):
               f"period of a window", flush=True)
         with ThreadPoolExecutor(max_workers=2) as pool:
             runs = list(pool.map(lambda mode: transistor_count(
-                args.load, args.amplitude, args.nper, mode, args.range_, args.corner, args.steady), modes))
-        results = {mode: (publish(count, args.trim), ovr) for mode, (count, ovr, _) in zip(modes, runs)}
-        if args.trim:
-            print("note: the bench's logic has no trim input, so TRIM was applied to its count here")
+                args.load, args.amplitude, args.nper, mode, args.range_, args.corner, args.steady,
+                trim=args.trim), modes))
+        results = {mode: (count, ovr) for mode, (count, ovr, _) in zip(modes, runs)}
     else:
         figures = model_blocks(args.blocks)
         results = {mode: model_count(figures, args.load, args.amplitude, args.nper, mode, args.range_,

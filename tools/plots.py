@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Datasheet plots"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import blocks as model_blocks  # noqa: E402
+from model import sweep  # noqa: E402
+
+SIZE = (6.4, 3.6)
+DPI = 110
+TCLK = 10e-6
+
+
+def say(text):
+    print(f"plots: {text}", flush=True)
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    say(f"wrote {path}")
+
+
+def count_error_plot(blocks, path):
+    """Count error against input amplitude, 64 periods, 50 nA range, every adverse sign."""
+    ratio, worst_current, table = sweep.count_error(blocks, progress=say)
+    currents = np.array([row["current"] for row in table])
+    errors = np.array([row["count"] - row["ideal"] for row in table])
+    ideals = np.array([row["ideal"] for row in table])
+    allowed = np.maximum(2.0, 0.01 * np.abs(ideals))
+
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.semilogx(currents * 1e9, errors, ".", markersize=2, label="model, worst sign set")
+    axis.semilogx(currents * 1e9, allowed, "k--", linewidth=1, label="limit")
+    axis.semilogx(currents * 1e9, -allowed, "k--", linewidth=1)
+    axis.set_xlabel("input amplitude, nA")
+    axis.set_ylabel("count - ideal, counts")
+    axis.set_title(f"Count error, 64 periods, {blocks.corner} (model), worst ratio {ratio:.2f}")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(loc="upper left", fontsize=8)
+    save(figure, path)
+    return ratio, worst_current
+
+
+def gain_plot(blocks_by_corner, path):
+    """OTA DC gain against OUT from the model bench's own OTA runs."""
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner, blocks in blocks_by_corner.items():
+        out = np.asarray(blocks.gain_out["out"], dtype=float)
+        gain = np.asarray(blocks.gain_out["gain"], dtype=float)
+        axis.plot(out, 20 * np.log10(gain), ".-", label=corner)
+    axis.axhline(80, color="k", linestyle="--", linewidth=1)
+    axis.axhline(70, color="k", linestyle=":", linewidth=1)
+    axis.axvspan(0.3, 1.4, color="0.9", zorder=0)
+    axis.set_xlabel("OUT, V")
+    axis.set_ylabel("gain, dB")
+    axis.set_title("OTA gain against OUT (schematic OTA, model bench)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    save(figure, path)
+
+
+def read_print_table(log):
+    """Rows of an ngspice batch .print table: time, OUT, IN - VCM, FLIP."""
+    rows = []
+    for line in log.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 5 and re.fullmatch(r"\d+", fields[0]):
+            rows.append([float(value) for value in fields[1:]])
+    if len(rows) < 1000:
+        raise RuntimeError(f"{log} holds {len(rows)} rows of the printed table, too few")
+    return np.array(rows)
+
+
+def conversion_plot(log, path):
+    """OUT and SUM of the conv_wave run over its window."""
+    table = read_print_table(log)
+    text = log.read_text()
+    match = re.search(r"^t_ready\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+    if not match:
+        raise RuntimeError(f"{log} has no t_ready")
+    start = float(match.group(1))
+    time, out, sum_less_vcm, flip = table.T
+    window = (time >= start) & (time <= start + 256 * TCLK)
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.4), sharex=True)
+    top.plot((time[window] - start) * 1e3, out[window], linewidth=0.6)
+    top.set_ylabel("OUT, V")
+    top.set_title("200 kOhm at 12 mV, one real window, tt (extracted core)")
+    top.grid(True, linewidth=0.3)
+    bottom.plot((time[window] - start) * 1e3, sum_less_vcm[window] * 1e3, linewidth=0.4)
+    bottom.set_ylabel("SUM - VCM, mV")
+    bottom.set_xlabel("time from the window's start, ms")
+    bottom.set_ylim(-6, 6)
+    bottom.grid(True, linewidth=0.3)
+    save(figure, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="draw the datasheet's plots")
+    parser.add_argument("--blocks", nargs="+", required=True,
+                        help="block figures (blocks.json) of the model bench, one per corner")
+    parser.add_argument("--error-corner", default="ss_cold",
+                        help="corner of the count-error plot, one of the blocks' corners")
+    parser.add_argument("--wave-log", type=Path, required=True,
+                        help="run.log of the conv_wave bench")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
+    args = parser.parse_args(argv)
+
+    by_corner = {}
+    for path in args.blocks:
+        blocks = model_blocks.load(path)
+        by_corner[blocks.corner] = blocks
+        say(f"read {path} ({blocks.corner})")
+    if args.error_corner not in by_corner:
+        parser.error(f"no blocks at {args.error_corner}; have {', '.join(by_corner)}")
+
+    args.out.mkdir(parents=True, exist_ok=True)
+    gain_plot(by_corner, args.out / "ota_gain.png")
+    ratio, current = count_error_plot(by_corner[args.error_corner], args.out / "count_error.png")
+    say(f"count error ratio {ratio:.3f} at {current * 1e9:.3g} nA")
+    conversion_plot(args.wave_log, args.out / "conversion.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

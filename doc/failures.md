@@ -128,3 +128,70 @@ Adding the tester's 0.05% with each sample's own sign split the spread into two 
 3-sigma statistic failed at ff_hot (-0.31 to +0.25%) although |mean| + 3 sigma + 0.05% was
 inside the limit. The trim bench now prints the residual with +0.05% and with -0.05%, and each
 has its own row.
+
+## Half-count bound claimed too tight
+The first bound for the published count with the half count was 0.5 + 0.5K counts, on the
+assumption that a window ends within one count of the counter. All three residue sweeps of the
+logic bench failed it (1.382 counts at TRIM = 0 on 11.85 nA). Each decision is strobed half a
+clock before its packet, so the loop settles into an UP UP DN DN cycle that spans two packets and
+the integrator can end a window 1.5 counts from the counter. The bound is now 0.5 + K, with that
+reasoning beside it in the bench.
+
+## Half count of no use at TRIM = 0
+With the half count rounded away from zero, every result at TRIM = 0 is an exact half, and the
+rounding threw e away whenever it pointed toward zero: the largest error over the bench's
+in-phase sweep stayed 1.382 counts and the mean rose from 0.577 to 0.608. An exact half now
+rounds toward the sign of e (the scaler's carries add 4096 for e = +1 and 4095 for e = -1), so
+at TRIM = 0 COUNT is the counter plus e, and the same sweep gives 0.969 largest and 0.522 mean.
+
+## Abort cases waited for the wrong clock
+The power-down and reset cases in the middle of the scaling first waited 284 clocks, which is
+where VALID now rises, and missed it. The wait includes the 14 clocks from the window's end to
+VALID.
+
+## Logic leakage read 100 times high
+With the slow, fast and typical Liberty loaded in one OpenROAD session, `report_power -corner`
+gave 386 nW for the typical corner, 384 nW of it in the flip-flops. With the typical Liberty
+alone it gives 3.4 nW, in line with that Liberty's 0.014 nW a flip-flop. The flow's report step
+now loads one Liberty a session.
+
+## Conversions 2.6 times slower than the circuit needs
+ngspice cuts trtol from 7 to 1 for the whole circuit as soon as an XSPICE device is present, and
+`.option trtol` cannot undo it. With the extracted core this made each conversion bench take
+13 minutes alone at tt, and CI 53 minutes. The conversion include sets `xtrtol` back to 7 and
+selects KLU: 5 minutes, with the same counts, power and swing (doc/sweeps.md). The wake and
+power-down benches, which judge fast peaks, keep trtol at 1.
+
+## Simulator leakage into the held node
+The channel benches ran with ngspice's default gmin, which puts 1 pS across every junction. On
+the held node pos, one junction sees 0.95 V to VDD and the other 0.85 V to ground, so 0.1 pA
+flowed in and ramped the stored offset by 7.6 mV over 164 ms. conv_i at tt read 196 where the
+circuit gives 195, and the electrode's phi-weighted charge was 0.33% high. The drawn junctions
+leak femtoamperes (hold bench). The channel benches now set gmin to 1e-18, as the hold bench
+does; conv_i at tt reads 195.
+
+## OTA flicker noise over the count-error floor
+The model's noise estimate takes the OTA's input-referred density at SUM from .noise in the
+integrating connection: 1.0 uV/rtHz at 390.6 Hz at every corner, most of it flicker noise of the
+folding current sinks, whose gm is about four times the split input pair's 36 uS. On a 200 kOhm
+electrode this is 5 pA/rtHz, and over 64 periods about 2.4 counts rms, so the count error fails
+its 2-count floor at currents below about 3 nA on that electrode. The review had taken the noise
+to be well inside 2 counts. It is not mended; the row stays in signoff/pending with its attempts.
+
+## Comparator offset read at random
+The model bench's comparator deck first ran at the default reltol, and its decisions within
+0.6 mV of the threshold came out at random. It now uses the comparator bench's tolerances
+(reltol 1e-5, vntol 1e-9, abstol 1e-14) and reads the offset within 8 uV.
+
+## Feedback capacitance read 2.3% high
+Driving SUM and reading the current into OUT gave Cf 2.3% high, because the OTA's Gm adds a
+lagging current into OUT at any frequency. The model bench now drives OUT and reads the current
+into SUM, which gives 8.430 pF at tt, equal to the value from OUT's step after a packet.
+
+## Planted model fault on a row that already fails
+The first planted fault for the model (one UP mirror unit's gate on the wrong net) moved
+count_error from 3.6 to 10.7 at ss_cold, but count_error fails without it too, on the OTA's
+noise, and a fault must fail a check that passes without it. The model moves with that fault
+(the model bench reads the faulted reference as well), so model_agreement did not catch it. The
+planted fault now pulls the reference mirrors' gates to ground in power-down, a slip the model's
+own block runs never see, and model_agreement catches it.
