@@ -51,14 +51,15 @@ First review
        1.5% of a 1% limit.
      - Blocks ``count_error``
      - Packet within 0.3% of IREF at every corner and range, finite gain 0.3%, injection 0.1%.
-     - ``ref`` bench at every corner. The model's ``count_error_ratio`` is not built yet.
+     - ``ref`` bench at every corner; the model bench's ``count_error_ratio`` at ss_cold, with
+       the trim residual at its row's limit. The row is still missed, on the OTA's noise (R-6).
    * - DR-6
      - An excitation that starts with SYNC carries a reactive load's start transient into the
        first window (-12.9% on the series-parallel load).
      - Function on reactive loads
      - Two ways of use are documented; the ``conv_rc`` benches use a running excitation.
-     - ``conv_rc_i`` and ``conv_rc_q`` at tt. The first-window error against the time constant
-       belongs to the model, not built yet.
+     - ``conv_rc_i`` and ``conv_rc_q`` at tt. The model's first-window error against the time
+       constant (``model.sweep.first_window_error``) is in the datasheet.
    * - DR-7
      - RANGE went straight to the reference, so a change mid-window mixed units.
      - Function
@@ -133,8 +134,8 @@ Gain trim and the first circuit
 
 The plan was changed after the first circuit landed: a gain trim at test for the reference's
 mismatch, IN tied to VCM in power-down, the loop kept running through the idle period, and the
-drawn core. A review of the changed plan found five cases (DR-10 to DR-14), and a review of the
-first circuit found the repairs below them.
+drawn core. A review of the changed plan found five cases (DR-10 to DR-14). A review of the first
+circuit found R-1 to R-5, and building the model and speeding up CI found R-6 to R-8.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +154,8 @@ first circuit found the repairs below them.
        164 ms), the rest 0.3. Half a count may be taken from the integrator's sign at the
        window end.
      - ``hold`` row ``hold_droop`` at +-0.03 mV, every corner (extracted core). The model's
-       dense sweep from 0.1 to 3 nA comes with the model, in the next issue.
+       sweep, every 1 pA from 0.1 to 3 nA with each term at both signs. The logic takes half a
+       count from the decision after the window (logic bench cases ``residue_trim_*``).
    * - DR-11
      - A 2.0% untrimmed mismatch scaled by 1/T leaves 0.26% after trim at ff_hot, and the
        12.5 nA range, one unit, has 1.6 to 2 times the mismatch.
@@ -180,7 +182,8 @@ first circuit found the repairs below them.
        disturbs a reactive load's 2 nF node before the next window.
      - Function after a range change
      - The idle loop follows the RANGE and MODE pins; the window uses the latched values.
-     - The logic case comes with the trimmed logic, in the next issue.
+     - Logic bench case ``dr14_range_after_overrange``: an overrange window on 12.5 nA, RANGE
+       back to 50 nA in the idle period, and the next window reads 72 against 71.71.
    * - R-1
      - The OTA's two gain-boost amplifiers are feedback loops with no stability bench.
      - Stability
@@ -212,3 +215,24 @@ first circuit found the repairs below them.
      - Function
      - CLK must run whenever PD is low, a condition of use in the README.
      - None; no clock-loss detector is built.
+   * - R-6
+     - The OTA's input-referred noise at SUM is 1.0 uV/rtHz at 390.6 Hz, most of it flicker
+       noise of the folding sinks. On 200 kOhm over 64 periods that is about 2.4 counts rms,
+       over the 2-count floor of the count error. The plan had taken the noise to be well
+       inside 2 counts.
+     - Blocks ``count_error`` at low currents on a low-impedance electrode
+     - Not mended. Three attempts are recorded in signoff/pending and doc/noise_attempts.md.
+     - The model bench's noise estimate and ``count_error_ratio`` at ss_cold.
+   * - R-7
+     - The channel benches ran with ngspice's default gmin, whose 1 pS on the held node's
+       junctions ramped the stored offset by 7.6 mV over 164 ms and read conv_i 0.4% high.
+     - Transistor figures wrong
+     - gmin is 1e-18 in every channel bench, as in the hold bench.
+     - ``conv_i`` at tt reads 195 (196 before); the model agrees without a gmin term.
+   * - R-8
+     - The co-simulated logic makes ngspice cut trtol to 1 for the whole circuit, which made CI
+       53 minutes.
+     - CI time
+     - The conversion include restores trtol 7 and uses KLU; the wake and power-down benches
+       keep trtol 1.
+     - doc/sweeps.md compares the conversions at both settings at tt, ss_cold and ff_hot.

@@ -95,27 +95,38 @@ and between -58 and +53 on the 12.5 nA range.
 
 ## Getting started
 
-You need the tools of this machine kind: ngspice 45 with d_cosim, Icarus Verilog 13, the
-SKY130 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off
-command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
-everything that failed is listed in `signoff/pending`.
+You need the tools of this machine kind: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys,
+OpenROAD with ORFS under `$FLOW_HOME`, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT`,
+Python 3 with pip, and `signoff`, the project's sign-off command. Only a run whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
 
-Run one conversion at the typical corner, on the extracted core, and print the counts against
-ideal (about twenty minutes of one core):
+Convert 200 kOhm at 12 mV at the typical corner and print the counts against ideal and the
+impedance they give (from the model, in seconds):
 
     make convert
 
-Run the tests (measurement code and the logic benches):
+Run the tests (measurement code, the model and the logic benches):
 
     make test
 
-Both commands install the Python packages (pinned in requirements.txt) and build the
-co-simulated logic first, and `make convert` draws the core too. CI runs `make test` and then
-`signoff run`, whole, on every configuration in signoff/ (`.ci/run`): signoff/integrator.toml
-for the drawn core and signoff/noniq.toml for the channel. Runs too long for CI (two windows on
-the reactive load, VCM through 1 kOhm, the range crossings, the offset with mismatch at the
-crossings) are `make sweeps`, with their last results and each bench's run time in
-doc/sweeps.md.
+Both commands install the Python packages (pinned in requirements.txt) first, and `make test`
+builds the co-simulated logic. `make convert ARGS="--help"` lists the options: the load (`200k`,
+`47p`, `4.7k+47p` or `500k+10M||2n`), the amplitude, NPER, MODE, RANGE, TRIM and a steady
+excitation. With `ARGS="--transistors --corner tt"` the same conversion runs on the extracted
+core through `signoff sim sweeps/convert.toml conv_load`, which takes 5 to 10 minutes a period
+and prints its progress each minute. An unknown load form, a value that is negative or zero, an
+NPER other than 1, 4, 16 or 64, a TRIM out of range or a current beyond the range stops with an
+error and prints no result.
+
+CI runs `make test` and then `signoff run`, whole, on every configuration in signoff/
+(`.ci/run`): signoff/integrator.toml for the drawn core and signoff/noniq.toml for the channel,
+side by side. The channel's configuration holds the transistor benches, the model bench
+(`benches/model.py`), the logic bench and the logic's flow (`make flow`, the stock ORFS
+sky130hd flow at its slow and fast corners). Runs too long for CI (two windows on the reactive
+load, VCM through 1 kOhm, the range crossings, the offset with mismatch at the crossings) are
+`make sweeps`, and the model against the transistors on five more loads is `make agreement`;
+their last results and each bench's run time are in doc/sweeps.md.
 
 The integrator core, its OTA included, is drawn by a gdstk script (`layout/integrator.py`)
 from devices that the PDK's own Magic generators draw (`layout/devices.tcl`). Build it before
@@ -124,7 +135,8 @@ netlist:
 
     make layout
 
-`make plots` draws doc/plots/integrator_layout.png from the GDS.
+`make plots` draws doc/plots/integrator_layout.png from the GDS, and the datasheet's curves from
+the last sign-off run's model benches and one `conv_wave` transistor run.
 
 ![integrator layout](doc/plots/integrator_layout.png)
 
@@ -143,6 +155,7 @@ netlist:
 | RANGE | input | 0 for 50 nA packets, 1 for 12.5 nA; latched at the start of AZ |
 | MODE | input | 0 real, 1 imaginary; latched at the start of AZ |
 | NPER[1:0] | input | 1, 4, 16 or 64 periods a window; latched at the start of AZ |
+| TRIM[8:0] | input | gain trim of the selected range, two's complement from -256 to +255 (1/4096 a step), from the chip's fuses; latched at the start of AZ |
 | COUNT[15:0] | output | two's complement result of the last window |
 | VALID | output | high for one clock when COUNT is updated |
 | READY | output | high from the first window on |
@@ -150,8 +163,14 @@ netlist:
 | SYNC | output | high on phases 0 to 127, the excitation's in-phase square wave |
 
 A count is (2/pi) x 256 x N x Re{I} / Iref for a window of N periods (Im{I} in mode 1). It is
-positive for a current in phase with SYNC, or leading it. Because every clock carries a packet,
-counts of a window are always even.
+positive for a current in phase with SYNC, or leading it. The logic publishes
+COUNT = round((2 x counter + e) x (4096 + TRIM) / 8192), with an exact half rounded toward the sign
+of e. The counter sums the window's packets. e (+1 or -1) is the weight of the packet that the
+comparator asks for in the clock after the window, in which no packet flows, so it tells on which
+side of the counter the residue lies. At TRIM = 0 COUNT is the counter plus e. COUNT never exceeds
+17405 in magnitude, reached at NPER = 64 with every packet of one weight and TRIM = +255, so it
+never saturates. doc/datasheet.md is the user guide, with the timing, the trim procedure at test
+and the characteristics at each corner.
 
 ## Operation
 
@@ -172,8 +191,12 @@ wake up empty. The ties on IN and OUT are released on the first CLK rise after P
 the amplifier has started. From PD falling to the first window, IN stays within 20 mV of VCM
 with 60 nA flowing, and the largest excursion lasts well under 1 us (row `wake_in_excursion`).
 
-Power-down or reset in a window drops that window: COUNT goes to 0 and VALID stays low. A
-change of RANGE, MODE or NPER takes effect at the next offset sampling.
+VALID rises 14 clocks after the end of a window's last clock and stays high for one clock. The
+first of those clocks carries no packet, and the other 13 scale the count by the trim. Power-down
+or reset in a window or in those clocks drops the window: COUNT goes to 0 and VALID stays low. A
+change of RANGE, MODE, NPER or TRIM takes effect at the next offset sampling. Between windows the
+loop runs on the RANGE and MODE pins as they are, so a range that you change after an overrange
+takes effect in the idle loop at once.
 
 IREF must keep flowing in power-down. It holds the reference mirrors' gates at their
 operating point, so the packet sources are within 0.1% of IREF about 100 us after PD falls,
@@ -192,8 +215,9 @@ count of that window is then wrong without a flag. Assert PD before you stop the
 | rtl/ | the conversion logic and its Icarus benches |
 | benches/ | ngspice decks, one per row or block figure, the trim bench and the d_cosim wrapper |
 | layout/ | the Magic device script and the gdstk script that draw the integrator core, and its plot |
-| model/ | ideal counts, phasors and the benches' initial conditions |
-| tools/ | gm/ID tables, the conversion command |
+| model/ | the channel model in numpy: block figures, loads, the clock-by-clock conversion, the sweeps and the noise estimate |
+| tools/ | the conversion command, the agreement runs, the datasheet plots, gm/ID tables |
+| flow/ | the stock ORFS sky130hd flow of the logic, its constraints and its report script |
 | signoff/ | the channel's and the drawn core's sign-off configurations, the locked limits and the pending list |
 | sweeps/ | the configuration of the runs outside CI |
 | tests/ | pytest for the measurement and trim code, planted faults |

@@ -163,3 +163,16 @@ With the step control at trtol 7, conv_i reads 194 at ss_cold and 198 at ff_hot 
 count, where the CI run of 81134f4 at trtol 1 read 196 at both. `signoff sim` of conv_i at
 ff_hot on commit 95de8d1 reads 198 as well, so the change of step control, which was compared
 at tt only, moves those two corners by one step of 2.
+
+The corners were compared again on commit 34a7f8c's conversion bench (half count, gmin 1e-18),
+conv_i at trtol 1 and at trtol 7, both with KLU, four runs side by side on the shared machine:
+
+| figure | ss_cold, trtol 1 | ss_cold, trtol 7 | ff_hot, trtol 1 | ff_hot, trtol 7 |
+|---|---|---|---|---|
+| real_count | 195 | 195 | 195 | 195 |
+| out_min, V | 0.53777 | 0.5377 | 0.36824 | 0.36414 |
+| out_max, V | 1.1349 | 1.1349 | 1.3083 | 1.3101 |
+| active_uw | 71.714 | 71.714 | 83.145 | 83.492 |
+| align_ns | 2.74 | 2.75 | 2.64 | 2.73 |
+| step_mv | 1.1513 | 1.1513 | 1.3713 | 1.3713 |
+| ngspice time, s | 877 | 444 | 814 | 412 |
