@@ -1,4 +1,4 @@
-* ota: folded cascode with boosted output cascodes
+* ota, noise attempt 1: larger folding sinks and top mirror
 
 .subckt ota inp inn out nboost ncas_r pboost pcas_r ptail nbias ncas pcas pd vdd vss
 
@@ -15,16 +15,16 @@ XMdumpp vss inp tail tail sky130_fd_pr__pfet_01v8_lvt W=42 L=1 ad=12.18 as=12.18
 XMdumpn vss inn tail tail sky130_fd_pr__pfet_01v8_lvt W=42 L=1 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ matched to XMdumpp
 
 * folding sinks
-XMsinkl fold_l nbias vss vss sky130_fd_pr__nfet_01v8 W=50.4 L=4 ad=14.62 as=14.62 pd=101.4 ps=101.4 $ 7.3 uA, three times the area of the first cut for less flicker noise; at L=4 the replica current needs only 5.25x its width
-XMsinkr fold_r nbias vss vss sky130_fd_pr__nfet_01v8 W=50.4 L=4 ad=14.62 as=14.62 pd=101.4 ps=101.4 $ matched to XMsinkl
+XMsinkl fold_l nbias vss vss sky130_fd_pr__nfet_01v8 W=50.4 L=4 ad=14.616 as=14.616 pd=101.38 ps=101.38 $ 7.3 uA at three times the area of the first cut, for less flicker noise: at L=4 a square carries 1.4 times the current of the L=2 replica
+XMsinkr fold_r nbias vss vss sky130_fd_pr__nfet_01v8 W=50.4 L=4 ad=14.616 as=14.616 pd=101.38 ps=101.38 $ matched to XMsinkl
 
 * nmos cascodes, the output one boosted
 XMcasnl mirror ncas fold_l vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4.9 uA, gm/Id 21.4 from the nfet_01v8 L=1 table: Vdsat 0.06 V
 XMcasnr out ncas_r fold_r vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XMcasnl
 
 * top mirror and pmos cascodes, the output one boosted
-XMmirl top_l mirror vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=2 ad=20.88 as=20.88 pd=144.6 ps=144.6 $ 4.9 uA at the W/L of the first cut, four times its area for a quarter of the flicker noise
-XMmirr top_r mirror vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=2 ad=20.88 as=20.88 pd=144.6 ps=144.6 $ matched to XMmirl
+XMmirl top_l mirror vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=2 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 4.9 uA at the W/L of the first cut and four times its area, for a quarter of its flicker noise
+XMmirr top_r mirror vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=2 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ matched to XMmirl
 XMcaspl mirror pcas top_l vdd sky130_fd_pr__pfet_01v8 W=36 L=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 4.9 uA, gm/Id 16.5 from the pfet_01v8 L=1 table: gm*ro 470
 XMcaspr out pcas_r top_r vdd sky130_fd_pr__pfet_01v8 W=36 L=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matched to XMcaspl
 

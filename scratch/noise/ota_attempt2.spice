@@ -1,4 +1,4 @@
-* ota: folded cascode with boosted output cascodes
+* ota, noise attempt 2: larger sinks and mirror, doubled Gm
 
 .subckt ota inp inn out nboost ncas_r pboost pcas_r ptail nbias ncas pcas pd vdd vss
 
@@ -6,23 +6,23 @@
 XMtail tail ptail vdd vdd sky130_fd_pr__pfet_01v8 W=152 L=1 ad=44.08 as=44.08 pd=304.6 ps=304.6 $ 20 uA, gm/Id 16.5 from the pfet_01v8 L=1 table: Vdsat 0.08 V inside the 0.23 V left at ss_cold
 
 * Each input device is split. Half of its width feeds the fold node and the
-* rest is dumped to vss, which keeps the tail at 20 uA while Gm is near 70 uS.
+* rest is dumped to vss, which keeps the tail at 20 uA and doubles Gm to 72 uS.
 XMinp fold_l inp tail tail sky130_fd_pr__pfet_01v8_lvt W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 5 uA, gm/Id 14.4 from the pfet_01v8_lvt L=1 table: 72 uS
 XMinn fold_r inn tail tail sky130_fd_pr__pfet_01v8_lvt W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ matched to XMinp
 XMdumpp vss inp tail tail sky130_fd_pr__pfet_01v8_lvt W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 5 uA at the density of XMinp
 XMdumpn vss inn tail tail sky130_fd_pr__pfet_01v8_lvt W=28 L=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ matched to XMdumpp
 
 * folding sinks
-XMsinkl fold_l nbias vss vss sky130_fd_pr__nfet_01v8 W=68.4 L=4 ad=19.84 as=19.84 pd=137.4 ps=137.4 $ 9.9 uA, the input 5 uA and the cascode 4.9 uA; at L=4 the replica current needs 7.1x its width
-XMsinkr fold_r nbias vss vss sky130_fd_pr__nfet_01v8 W=68.4 L=4 ad=19.84 as=19.84 pd=137.4 ps=137.4 $ matched to XMsinkl
+XMsinkl fold_l nbias vss vss sky130_fd_pr__nfet_01v8 W=68.4 L=4 ad=19.836 as=19.836 pd=137.38 ps=137.38 $ 9.9 uA for the 5 uA input and the 4.9 uA cascode: at L=4 a square carries 1.4 times the current of the L=2 replica
+XMsinkr fold_r nbias vss vss sky130_fd_pr__nfet_01v8 W=68.4 L=4 ad=19.836 as=19.836 pd=137.38 ps=137.38 $ matched to XMsinkl
 
 * nmos cascodes, the output one boosted
 XMcasnl mirror ncas fold_l vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4.9 uA, gm/Id 21.4 from the nfet_01v8 L=1 table: Vdsat 0.06 V
 XMcasnr out ncas_r fold_r vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XMcasnl
 
 * top mirror and pmos cascodes, the output one boosted
-XMmirl top_l mirror vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=2 ad=20.88 as=20.88 pd=144.6 ps=144.6 $ 4.9 uA at the W/L of the first cut, four times its area for a quarter of the flicker noise
-XMmirr top_r mirror vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=2 ad=20.88 as=20.88 pd=144.6 ps=144.6 $ matched to XMmirl
+XMmirl top_l mirror vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=2 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 4.9 uA at the W/L of the first cut and four times its area, for a quarter of its flicker noise
+XMmirr top_r mirror vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=2 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ matched to XMmirl
 XMcaspl mirror pcas top_l vdd sky130_fd_pr__pfet_01v8 W=36 L=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 4.9 uA, gm/Id 16.5 from the pfet_01v8 L=1 table: gm*ro 470
 XMcaspr out pcas_r top_r vdd sky130_fd_pr__pfet_01v8 W=36 L=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matched to XMcaspl
 

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from model import blocks as block_figures  # noqa: E402
-from model import noise  # noqa: E402
+from model import noise, sweep  # noqa: E402
 from model.loads import Load  # noqa: E402
 
 F_EXC = 390.625
@@ -181,19 +181,17 @@ def spectrum(path):
     return {"f": frequencies, "vn": densities}
 
 
-def count_noise(table):
-    """Model count noise on 200 kOhm over 64 periods, with the nominal figures but this density."""
-    data = json.loads((ROOT / "model/blocks/nominal.json").read_text())
-    data = copy.deepcopy(data)
+def nominal_with(table):
+    """The model's nominal figures with this density at SUM."""
+    data = copy.deepcopy(json.loads((ROOT / "model/blocks/nominal.json").read_text()))
     data["noise"] = table
     with tempfile.NamedTemporaryFile("w", suffix=".json", delete=False) as handle:
         json.dump(data, handle)
         name = handle.name
     try:
-        figures = block_figures.load(name)
+        return block_figures.load(name)
     finally:
         os.unlink(name)
-    return noise.estimate(figures, Load.resistor(200e3), nper=64)
 
 
 def main(argv=None):
@@ -202,6 +200,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--top", type=int, default=8, help="contributors to list")
     parser.add_argument("--json", help="write the figures here")
+    parser.add_argument("--sweep", action="store_true", help="also the model's count-error sweep, about a minute")
     args = parser.parse_args(argv)
     ota = Path(args.ota).resolve()
     if not ota.exists():
@@ -238,13 +237,18 @@ def main(argv=None):
 
     # the model's count noise
     print("progress: model count noise")
-    estimate = count_noise(table)
+    figures_model = nominal_with(table)
+    estimate = noise.estimate(figures_model, Load.resistor(200e3), nper=64)
 
     figures = {"corner": args.corner, "ota": ota.name,
                "vn_390_uv": total[0] ** 0.5 * 1e6, "vn_1172_uv": total[1] ** 0.5 * 1e6,
                "gm_us": gm * 1e6, "step_mv": 50e-9 / gm * 1e3,
                "count_noise_rms": estimate["total"], "count_noise_ota": estimate["ota"],
                "parts_390": {}}
+    if args.sweep:
+        print("progress: model count-error sweep")
+        figures["count_error_ratio"], figures["count_error_at"], _ = sweep.count_error(figures_model)
+
     ranked = sorted(parts, key=lambda name: parts[name][0], reverse=True)
     for name in ranked[:args.top]:
         figures["parts_390"][name] = parts[name][0] / total[0]
@@ -255,6 +259,9 @@ def main(argv=None):
     print(f"gm_us = {figures['gm_us']:.2f}")
     print(f"step_mv = {figures['step_mv']:.3f}")
     print(f"count_noise_rms = {figures['count_noise_rms']:.3f}")
+    if args.sweep:
+        print(f"count_error_ratio = {figures['count_error_ratio']:.3f} "
+              f"(worst at {figures['count_error_at'] * 1e9:.3f} nA)")
     for name, share in figures["parts_390"].items():
         print(f"part {name}: {100 * share:.1f}% of the power at 390.6 Hz")
     if args.json:
