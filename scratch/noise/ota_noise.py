@@ -75,9 +75,7 @@ setplot noise1
 wrdata {spectrum} onoise_spectrum
 destroy all
 
-* Gm from SUM to OUT, both held at VCM
-op
-echo "op_ok = 1"
+echo "noise_done = 1"
 .endc
 .end
 """
@@ -215,7 +213,7 @@ def main(argv=None):
         # run the noise deck
         print(f"progress: noise of {ota.name} at {args.corner}")
         output = simulate(folder, "noise", NOISE_DECK.format(**fill))
-        if "op_ok = 1" not in output:
+        if "noise_done = 1" not in output:
             raise SystemExit("error: the noise deck did not finish")
         vectors = read_ascii_raw(folder / "parts.raw")
         table = spectrum(folder / "spectrum.txt")
