@@ -82,6 +82,10 @@ The step is 50 nA / Gm from the schematic Gm at tt, and the `conv_i` bench's ste
 | 3c | 0.410 | 0.259 | 0.96 | 2.05 | 52.8 | 0.95 | |
 | 3d | 0.443 | 0.277 | 1.04 | 2.12 | 52.8 | 0.95 | |
 
+The count_error row is judged at ss_cold. There the schematic density at 390.6 Hz is 1.10 uV/rtHz
+for the first cut and 0.55 uV/rtHz for attempt 3b, and the model's count noise with otherwise
+nominal figures is 2.57 and 1.30 counts rms.
+
 ### Other rows of the OTA
 
 Schematic, worst of tt, ss_cold and ff_hot, with the corner of a miss. The limits are 80 dB
