@@ -40,10 +40,10 @@ shifters the rest. Every large share is flicker noise.
 
 | device | first cut, share of power | first cut, uV^2/Hz | attempt 3b, share of power | attempt 3b, uV^2/Hz |
 |---|---|---|---|---|
-| folding sinks | 80.1% | 0.969 | 56.1% | 0.153 |
-| top mirror | 10.4% | 0.126 | 20.4% | 0.056 |
-| input devices | 3.6% | 0.044 | 10.5% | 0.029 |
-| pmos booster loads | 2.2% | 0.027 | 4.5% | 0.012 |
+| folding sinks (XMsinkl, XMsinkr) | 80.1% | 0.969 | 56.1% | 0.153 |
+| top mirror (XMmirl, XMmirr) | 10.4% | 0.126 | 20.4% | 0.056 |
+| input devices (XMinp, XMinn) | 3.6% | 0.044 | 10.5% | 0.029 |
+| pmos-booster loads (XMpbo, XMpbd) | 2.2% | 0.027 | 4.5% | 0.012 |
 | total | | 1.210 | | 0.273 |
 
 ## Attempts
