@@ -1,6 +1,6 @@
 #!/bin/sh
 # OTA benches for one attempt
-# Usage: scratch/noise/benches.sh OTA_FILE TAG [CORNERS]
+# Usage: sweeps/noise/benches.sh OTA_FILE TAG [CORNERS]
 # The attempt is copied over cells/ota.spice in a worktree on branch
 # noise-scratch, so the clone's own cells/ never changes.
 set -eu

@@ -8,23 +8,23 @@ refer their flicker noise to SUM with a gain of about (gm_sink / Gm)^2, or 18 in
 
 This note records three attempts to lower the density on the schematic OTA, with the figures of
 every attempt and the change that the next OTA revision should carry. The committed cell
-(cells/ota.spice) is unchanged. Every attempt is a copy of it under scratch/noise/.
+(cells/ota.spice) is unchanged. Every attempt is a copy of it under sweeps/noise/.
 
 ## Running the figures
 
 You run every figure with one script from the root of the clone:
 
 ```
-scratch/noise/run_all.sh            # first cut and every attempt, about 15 minutes
-scratch/noise/run_all.sh 3b         # one attempt
+sweeps/noise/run_all.sh            # first cut and every attempt, about 15 minutes
+sweeps/noise/run_all.sh 3b         # one attempt
 ```
 
 For each attempt it calls two scripts:
 
 | script | what it runs | prints |
 |---|---|---|
-| scratch/noise/ota_noise.py | .noise at tt in the integrating connection of the model bench (p0 on, IN open with 0.5 pF, DC feedback through 1 GH), then Gm from SUM to OUT at 390.625 Hz with SUM, OUT and the held node on sources | density at 390.6 Hz and 1.17 kHz, each device's share of the power, Gm, 50 nA / Gm, and the model's count noise and count-error ratio with that density |
-| scratch/noise/benches.sh | ota_gain, loop and boost through `signoff sim ... --schematic` at tt, ss_cold and ff_hot, with the attempt copied over cells/ota.spice in a worktree on the branch noise-scratch | gain from 0.3 to 1.4 V and from 0.27 to 1.43 V, OTA current, loop and booster phase margins |
+| sweeps/noise/ota_noise.py | .noise at tt in the integrating connection of the model bench (p0 on, IN open with 0.5 pF, DC feedback through 1 GH), then Gm from SUM to OUT at 390.625 Hz with SUM, OUT and the held node on sources | density at 390.6 Hz and 1.17 kHz, each device's share of the power, Gm, 50 nA / Gm, and the model's count noise and count-error ratio with that density |
+| sweeps/noise/benches.sh | ota_gain, loop and boost through `signoff sim ... --schematic` at tt, ss_cold and ff_hot, with the attempt copied over cells/ota.spice in a worktree on the branch noise-scratch | gain from 0.3 to 1.4 V and from 0.27 to 1.43 V, OTA current, loop and booster phase margins |
 
 The noise deck uses ngspice's default sparse solver, because KLU breaks .noise. The model
 figures take the nominal block figures and replace only the density table, so they are model
