@@ -191,7 +191,11 @@ into SUM, which gives 8.430 pF at tt, equal to the value from OUT's step after a
 ## Planted model fault on a row that already fails
 The first planted fault for the model (one UP mirror unit's gate on the wrong net) moved
 count_error from 3.6 to 10.7 at ss_cold, but count_error fails without it too, on the OTA's
-noise, and a fault must fail a check that passes without it. The model moves with that fault
-(the model bench reads the faulted reference as well), so model_agreement did not catch it. The
-planted fault now pulls the reference mirrors' gates to ground in power-down, a slip the model's
-own block runs never see, and model_agreement catches it.
+noise, and a fault must fail a check that passes without it. The model moves with that fault,
+because the model bench reads the faulted reference as well (conv_i 210, model 211), so
+model_agreement did not catch it. Two more candidates were run through the model bench at tt and
+not caught either: the power-down bypass of the reference diode tied to ground (conv_i 195,
+model 195), and the flip input of the two phase gates exchanged (conv_i 195, model 195), which
+matters little because the loop keeps Cf near empty at the flips. The planted fault is now the
+p1 gate's power-down input on pdb, so that p1 never turns on: the model's block runs drive the
+phases from the bench and miss it, and model_agreement reads 38 counts at tt (conv_i 157).

@@ -63,44 +63,20 @@ refuses a file with a field missing or garbled. `model.blocks.nominal()` reads
 `model/blocks/tt.json` when `make model-blocks` has written it, and `model/blocks/nominal.json`
 otherwise. The nominal file names the source of every figure in its `sources` object.
 
-## Results with the nominal figures
+## Results
 
-The figures below come from `python3 -m model.report` on `model/blocks/nominal.json` (tt), with
-VCM through 100 Ohm. The transistor counts are those of the extracted core at tt.
+The model bench (`benches/model.py`) simulates the block figures at its corner, writes them to
+blocks.json, runs its own conv_i transient and prints the model's rows: count_error_ratio,
+agree_counts and rc_mag_err_pct. Its figures at each corner, and the model's first-window and
+noise tables, are in doc/datasheet.md with the run that made them; `make agreement` compares
+the model with the transistors on five more loads (doc/sweeps.md).
 
-| case | model | transistors |
-|---|---|---|
-| conv_i, 200 kOhm at 12 mV, real (ideal 195.57) | counter 196, COUNT 197 | 196 |
-| conv_q, same input, imaginary | -1 | 0 |
-| conv_rc_i, 500 kOhm + (10 MOhm \|\| 2 nF), steady (ideal 66.70) | 68 | 68 |
-| conv_rc_q, same load (ideal 26.94) | 27 | 28 |
-| conv_c_i, 4.7 kOhm + 47 pF at 0.4 V (ideal 0.08) | 1 | 0 |
-| conv_c_q, same electrode (ideal 150.40) | 149 | 150 |
-
-The transistor figures in this table were simulated before two changes, and are kept as the
-record that found the second one. The logic now publishes the half count, so at TRIM = 0 the conv_i
-bench reads the counter plus e (197 where the counter is 196). The channel benches then ran with
-ngspice's default gmin, whose 1 pS across the two junctions of the held node's switches leaks
-0.1 pA into that node at 1.8 V, so the stored offset ramped by 0.47 uV a clock. A diagnostic run
-of the channel from power-down at tt (extracted core, IN open, no packets) showed that ramp with
-the default gmin and none with gmin set to 1e-18. Over one period on 200 kOhm it added 0.77 count
-of electrode charge (+0.40%), which is the +0.33% that the phi-weighted electrode charge of conv_i
-showed (196.22 against 195.57); the model, given `gmin=1e-12`, gives 196.29. The channel benches
-now set gmin to 1e-18, as the hold bench does, and conv_i at tt then reads 195. The model's own
-figures use the real drift from the hold bench.
-
-| figure | tt | ss_cold figures |
-|---|---|---|
-| count error ratio, 40 pA to 60 nA, 64 periods (limit 1) | 3.62 | 3.62 |
-| the same without noise | | 1.04 |
-| magnitude error of the series-parallel load, % (stretch, 2) | 2.23 | 2.23 |
-| noise estimate, 200 kOhm, 64 periods, counts rms | 2.37 | 2.37 |
-| TRIM found at test | 5 | 5 |
-
-The ss_cold column uses the nominal file with the ss_cold runs of the ota_gain, ref and hold
-benches, a .noise run at ss_cold, Cf at the kit's high capacitance, and r_packet and r_input
-scaled by the conv_i step at ss_cold against tt (1.15 against 1.29 mV). It is an estimate until
-the model bench writes its blocks.json at ss_cold.
+The channel benches once ran with ngspice's default gmin, whose 1 pS across the two junctions of
+the held node's switches leaked 0.1 pA into that node at 1.8 V and ramped the stored offset by
+0.47 uV a clock. Over one period on 200 kOhm that added 0.77 count of electrode charge (+0.40%),
+which was the +0.33% that the phi-weighted electrode charge of conv_i showed (196.22 against
+195.57); the model, given `gmin=1e-12`, gives 196.29. The channel benches now set gmin to 1e-18,
+as the hold bench does, and `convert` keeps the `gmin` argument only to reproduce that record.
 
 ## Count error
 
