@@ -175,7 +175,7 @@ The model's noise estimate takes the OTA's input-referred density at SUM from .n
 integrating connection: 1.0 uV/rtHz at 390.6 Hz at every corner, most of it flicker noise of the
 folding current sinks, whose gm is about four times the split input pair's 36 uS. On a 200 kOhm
 electrode this is 5 pA/rtHz, and over 64 periods about 2.4 counts rms, so the count error fails
-its 2-count floor at currents below about 3 nA on that electrode. The review had taken the noise
+its 2-count floor, which binds below about 1 nA, on that electrode. The review had taken the noise
 to be well inside 2 counts. It is not mended; the row stays in signoff/pending with its attempts.
 
 ## Comparator offset read at random
@@ -193,9 +193,11 @@ The first planted fault for the model (one UP mirror unit's gate on the wrong ne
 count_error from 3.6 to 10.7 at ss_cold, but count_error fails without it too, on the OTA's
 noise, and a fault must fail a check that passes without it. The model moves with that fault,
 because the model bench reads the faulted reference as well (conv_i 210, model 211), so
-model_agreement did not catch it. Two more candidates were run through the model bench at tt and
-not caught either: the power-down bypass of the reference diode tied to ground (conv_i 195,
-model 195), and the flip input of the two phase gates exchanged (conv_i 195, model 195), which
-matters little because the loop keeps Cf near empty at the flips. The planted fault is now the
-p1 gate's power-down input on pdb, so that p1 never turns on: the model's block runs drive the
-phases from the bench and miss it, and model_agreement reads 38 counts at tt (conv_i 157).
+model_agreement did not catch it. Three more candidates went through the model bench. The
+power-down bypass of the reference diode tied to ground, and the flip input of the clock
+generator's two phase gates exchanged, both left conv_i at 195 with the model, because the
+loop keeps Cf near empty at the flips. The p1 gate's power-down input on pdb (p1 never on) gave
+157 against 195 at tt and ff_hot, but at ss_cold the faulted clock generator had no operating
+point, and a run without a figure does not count as caught (CI run of 0af1be6). The planted
+fault is now the reference's dump port tied to IN in the top cell, which the model's own
+reference run cannot see: 253 against 195 at tt, 249 against 195 at ff_hot.

@@ -114,6 +114,25 @@ reported step on SUM is an average of a waveform full of switching spikes over e
 and it moves by 0.1 mV (7%) with the step control, so read it to about 10%. The 20-clock
 trial runs showed KLU alone about 17% faster than Sparse with the same results.
 
+The corners were compared again on commit 121a9a9's conversion bench (half count, gmin 1e-18),
+conv_i at trtol 1 and at trtol 7, both with KLU, four runs side by side on the shared machine:
+
+| figure | ss_cold, trtol 1 | ss_cold, trtol 7 | ff_hot, trtol 1 | ff_hot, trtol 7 |
+|---|---|---|---|---|
+| real_count | 195 | 195 | 195 | 195 |
+| out_min, V | 0.53777 | 0.5377 | 0.36824 | 0.36414 |
+| out_max, V | 1.1349 | 1.1349 | 1.3083 | 1.3101 |
+| active_uw | 71.714 | 71.714 | 83.145 | 83.492 |
+| align_ns | 2.74 | 2.75 | 2.64 | 2.73 |
+| step_mv | 1.1513 | 1.1513 | 1.3713 | 1.3713 |
+| ngspice time, s | 877 | 444 | 814 | 412 |
+
+Before the half count and the gmin fix, the model bench's own conv_i runs at trtol 7 had read
+194 at ss_cold and 198 at ff_hot, where the CI run of 81134f4 at trtol 1 read 196 at both. The
+runs above show no difference between the step controls at either corner, so those two moves most
+likely came from the default gmin (its leak grows with VDD, +0.8% at 1.9 V) and from the counter
+landing one step of 2 apart near its residue boundary, which the half count now splits.
+
 ## Model against transistors
 
 `make agreement` (tools/agreement.py) converts five loads on the transistors and in the model,
@@ -158,21 +177,3 @@ published the half count, and their model is the model branch's package of that 
 
 At tt the model rounds an exact half count away from zero, while the logic now rounds it
 toward the residue, so the two can differ by one count there. The rest is the window residue.
-
-With the step control at trtol 7, conv_i reads 194 at ss_cold and 198 at ff_hot before the half
-count, where the CI run of 81134f4 at trtol 1 read 196 at both. `signoff sim` of conv_i at
-ff_hot on commit 95de8d1 reads 198 as well, so the change of step control, which was compared
-at tt only, moves those two corners by one step of 2.
-
-The corners were compared again on commit 34a7f8c's conversion bench (half count, gmin 1e-18),
-conv_i at trtol 1 and at trtol 7, both with KLU, four runs side by side on the shared machine:
-
-| figure | ss_cold, trtol 1 | ss_cold, trtol 7 | ff_hot, trtol 1 | ff_hot, trtol 7 |
-|---|---|---|---|---|
-| real_count | 195 | 195 | 195 | 195 |
-| out_min, V | 0.53777 | 0.5377 | 0.36824 | 0.36414 |
-| out_max, V | 1.1349 | 1.1349 | 1.3083 | 1.3101 |
-| active_uw | 71.714 | 71.714 | 83.145 | 83.492 |
-| align_ns | 2.74 | 2.75 | 2.64 | 2.73 |
-| step_mv | 1.1513 | 1.1513 | 1.3713 | 1.3713 |
-| ngspice time, s | 877 | 444 | 814 | 412 |
