@@ -154,8 +154,9 @@ def check_settings(load, amplitude, nper, range_, trim):
         raise ValueError("the amplitude must be positive")
     current = amplitude / abs(load.impedance())
     if current > FULL_SCALE[range_] * (1 + 1e-9):
+        advice = "lower the amplitude" + (" or use RANGE 0" if range_ else "")
         raise ValueError(f"{1e9 * current:.3g} nA is beyond the {RANGE_NAMES[range_]} range "
-                         f"({1e9 * FULL_SCALE[range_]:g} nA at most); lower the amplitude or use RANGE 0")
+                         f"({1e9 * FULL_SCALE[range_]:g} nA at most); {advice}")
     return current
 
 

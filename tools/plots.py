@@ -37,20 +37,20 @@ def save(figure, path):
 def count_error_plot(blocks, path):
     """Count error against input amplitude, 64 periods, 50 nA range, every adverse sign."""
     ratio, worst_current, table = sweep.count_error(blocks, progress=say)
+    quiet, _, quiet_table = sweep.count_error(blocks, seed=None, progress=say)
     currents = np.array([row["current"] for row in table])
-    errors = np.array([row["count"] - row["ideal"] for row in table])
-    ideals = np.array([row["ideal"] for row in table])
-    allowed = np.maximum(2.0, 0.01 * np.abs(ideals))
 
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.semilogx(currents * 1e9, errors, ".", markersize=2, label="model, worst sign set")
-    axis.semilogx(currents * 1e9, allowed, "k--", linewidth=1, label="limit")
-    axis.semilogx(currents * 1e9, -allowed, "k--", linewidth=1)
-    axis.set_xlabel("input amplitude, nA")
-    axis.set_ylabel("count - ideal, counts")
-    axis.set_title(f"Count error, 64 periods, {blocks.corner} (model), worst ratio {ratio:.2f}")
+    axis.semilogx(currents * 1e9, [row["ratio"] for row in table], ".", markersize=2,
+                  label="with the noise estimate (seed 1)")
+    axis.semilogx(currents * 1e9, [row["ratio"] for row in quiet_table], ".", markersize=2,
+                  label="without noise")
+    axis.axhline(1, color="k", linestyle="--", linewidth=1, label="limit")
+    axis.set_xlabel("input amplitude on 200 kOhm, nA")
+    axis.set_ylabel("|count - ideal| / max(2, 1% of ideal)")
+    axis.set_title(f"Count error, 64 periods, {blocks.corner} (model): {ratio:.2f}, {quiet:.2f} without noise")
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(loc="upper left", fontsize=8)
+    axis.legend(loc="upper right", fontsize=8)
     save(figure, path)
     return ratio, worst_current
 

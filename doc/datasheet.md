@@ -24,8 +24,10 @@ by a gain trim found at test, and publishes it.
 
 Every figure below names its source: the model, the schematic, or the extracted core (the
 integrator with its OTA simulated from the Magic extraction of its layout, capacitance only,
-with the other blocks schematic and their estimated wire loads). Figures marked CI come from
-@RUN.
+with the other blocks schematic and their estimated wire loads). Unless a row says otherwise, the
+figures come from the CI run of commit 0af1be6 (`.ci/run` on a clean clone: `signoff run` on
+signoff/noniq.toml and signoff/integrator.toml), which the README's table of results also
+names.
 
 ## Pins
 
@@ -101,7 +103,7 @@ saturates. OVR flags a gross overrange, such as a shorted electrode; at 60 nA, 2
 
 | event | clocks | time at 100 kHz |
 |---|---|---|
-| PD falls to the first window (READY rises) | 14, plus up to 1 to meet an edge | 143 us (CI, every corner) |
+| PD falls to the first window (READY rises) | 14, plus up to 1 to meet an edge | 143 us at every corner (extracted core) |
 | offset sampling (AZ) before each window | 8 | 80 us |
 | idle period between windows, AZ included | 256 | 2.56 ms |
 | end of a window to VALID | 14 | 140 us |
@@ -126,9 +128,18 @@ then starts from rest and carries its start transient into the first window. Oth
 excitation running and release PD 14 clocks before its phase 0, which gives a reactive load its
 steady state from the first window. The table gives the model's error of the first real window
 when the excitation follows SYNC, for 500 kOhm + (10 MOhm || Cp) at 12 mV with Cp set by the time
-constant (@DR6SOURCE).
+constant (model, block figures of the CI run's model bench at tt).
 
-@DR6TABLE
+| time constant, ms | Cp, nF | NPER 1 | NPER 4 |
+|---|---|---|---|
+| 0.1 | 0.21 | -14.8% | -3.6% |
+| 0.3 | 0.63 | -20.5% | -4.9% |
+| 0.952 | 2.0 | -12.7% (59 against 66.69) | -3.3% (257 against 266.78) |
+| 2 | 4.2 | -5.2% | -1.8% |
+| 5 | 10.5 | -1.1% | -0.7% |
+
+The percentages are the error of the electrode's weighted charge, which is the start transient
+alone; the counts in parentheses add the window's residue.
 
 For the specification's electrode (2 nF, 0.95 ms) use NPER of 4 or more, discard the first
 window, or keep the excitation running.
@@ -147,11 +158,56 @@ The chip presents the code of the range that it selects. The LSB is 0.024% and t
 -6.25% to +6.2%. Budget 0.05% for the tester. What the trim leaves is the drift of the mismatch
 away from 27 C and 1.8 V, checked over 40 mismatch samples at ss_cold and ff_hot:
 
-@TRIMTABLE
+| figure, mean +- 3 sigma of 40 samples | ss_cold | ff_hot | source |
+|---|---|---|---|
+| count error after trim, 50 nA range, tester +0.05% | -0.04 to 0.17% | -0.12 to 0.18% | schematic, `trim` |
+| the same, tester -0.05% | -0.14 to 0.07% | -0.22 to 0.08% | schematic, `trim` |
+| count error after trim, 12.5 nA range, tester +0.05% | -0.06 to 0.19% | -0.14 to 0.21% | schematic, `trim` |
+| the same, tester -0.05% | -0.16 to 0.09% | -0.24 to 0.11% | schematic, `trim` |
+| count error before trim, 50 nA range | -1.49 to 1.59% | -1.27 to 1.32% | schematic, `trim` |
+| count error before trim, 12.5 nA range | -1.79 to 1.83% | -1.53 to 1.53% | schematic, `trim` |
+
+The limits are 0.25% after trim on the 50 nA range and 0.5% on the 12.5 nA range, which runs on
+one reference unit.
 
 ## Electrical characteristics
 
-@CHARTABLE
+Counts are for one period on the 50 nA range at TRIM = 0, with the excitation following SYNC
+unless the load is marked steady. Where the limit column is empty the figure is reported only.
+
+| characteristic | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| real count, 200 kOhm at 12 mV (ideal 195.57) | 187.8 to 203.3 | 195 | 195 | 195 | extracted core |
+| the same, model from the corner's block figures | | 195 | 195 | 195 | model |
+| the same, on the schematic core | | 195 | | | schematic, design run of 34a7f8c |
+| imaginary count, same input (ideal 0) | -3 to 3 | -1 | -1 | 1 | extracted core |
+| real count, 500 kOhm + (10 MOhm \|\| 2 nF), steady (ideal 66.70) | 64.1 to 69.3 | 67 | | | extracted core |
+| imaginary count, same load (ideal 26.94) | 24.0 to 29.9 | 27 | | | extracted core |
+| magnitude error of that load | 2% (stretch) | 2.23% | 2.23% | 2.23% | model |
+| real count, 4.7 kOhm + 47 pF at 0.4 V (ideal 0.08) | -1.92 to 2.08 | 1 | | | extracted core |
+| imaginary count, same electrode (ideal 150.40) | 148.40 to 152.40 | 151 | | | extracted core |
+| offset after correction, 40 samples, mV | -0.5 to 0.5 | -0.30 to 0.20 | -0.27 to 0.19 | | extracted core |
+| offset before correction, 40 samples, mV | | -17.0 to 18.6 | -17.8 to 18.7 | | extracted core |
+| offset after correction, nominal devices, mV | -0.5 to 0.5 | -0.060 | -0.046 | -0.070 | extracted core alone (signoff/integrator.toml) |
+| stored-offset drift over 164 ms, mV | -0.03 to 0.03 | 0.0016 | 0.0012 | 0.0010 | extracted core |
+| step on SUM per packet, mV | | 1.19 | 1.15 | 1.37 | extracted core |
+| OTA gain, OUT from 0.3 to 1.4 V, dB | 80 or more | 91.8 | 88.4 | 88.3 | schematic |
+| OTA gain, OUT from 0.27 to 1.43 V, dB | 70 or more | 87.2 | 84.8 | 82.3 | schematic |
+| offset-sampling loop phase margin, deg | 60 or more | 85.9 | 74.2 | 87.3 | extracted core |
+| the same on the schematic core, deg | | 87.5 | 78.7 | 88.7 | schematic, design run of 34a7f8c |
+| booster loop margins, nmos and pmos, deg | 60 or more | 81.9, 78.0 | 82.3, 77.5 | 81.3, 78.6 | schematic |
+| UP and DN packets against IREF, worst of both ranges | -0.3 to 0.3% | 0.078% | 0.091% | 0.075% | schematic |
+| range settling after a RANGE change, us | 80 or less | 10 | 10 | 10 | schematic |
+| IN less VCM in power-down, 60 nA flowing, mV | 0.5 or less | 0.014 | 0.084 | 0.007 | extracted core |
+| IN less VCM from PD release to the first window, mV | 25 or less | 8.2 | 19.3 | 7.7 | extracted core |
+| comparator wrong decisions (+-1 mV, +-0.5 V, 0.27 and 1.43 V) | 0 | 0 | 0 | 0 | schematic |
+| least gap between flip and AZ phases, ns | 0.5 or more | 4.35 | 5.71 | 3.53 | schematic |
+| first window against the excitation's phase 0, ns | -1000 to 1000 | 2.7 | 2.7 | 2.7 | extracted core |
+
+The logic's own checks: the self-checking bench and the reset test pass with no failure and no
+unknown output (Icarus), and the stock ORFS sky130hd flow routes it with no violation, with
+0.569 ns of slack at ss_100C_1v60 and 0.173 ns at ff_n40C_1v95 (hold binds; setup has about
+2990 ns), with a 5% derate.
 
 ## Count error and noise
 
@@ -160,7 +216,22 @@ converts clock by clock: the integrator state, the flip, the comparator as a sig
 the UP and DN packets with their own charges, the OTA's gain against OUT, the steps that packets
 and input leave on SUM, the stored offset and its drift, the trim with its rounding, and noise.
 
-@COUNTERROR
+The count error is judged at ss_cold as the worst of |count - ideal| / max(2 counts, 1% of
+ideal) over 40 pA to 60 nA, 64 periods, on the 50 nA range. The model makes every current with
+the 200 kOhm electrode and a smaller amplitude (40 pA from 8 uV), samples every 1 pA from 0.1 to
+3 nA, puts the trim residual (0.25%), the stored offset's drift (0.03 mV over 164 ms) and the
+comparator offset (6 mV) at both signs, and finds TRIM as at test (6 at every corner).
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| count error ratio, limit 1 | 3.62 | 3.65 | 3.70 | model |
+| the same without the noise estimate | 1.02 | 1.04 | 0.99 | model, same block figures |
+
+The ratio misses its limit. Without noise the floor of 2 counts is reached at about 0.8 to
+0.9 nA: the loop decides half a clock ahead of its packet, so a window can end 1.5 counts from
+the counter, and the half count, the rounding, the trim residual, the drift and the comparator
+offset take that to about 2.07 counts at ss_cold. With the noise estimate the worst point is a
+noise draw of about 3 sigma.
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
 is an estimate. The OTA's input-referred density at SUM comes from .noise in the integrating
@@ -169,13 +240,31 @@ by the square wave like the signal, so the count noise is the density weighted b
 admittance and the window's spectrum. The kT/C of the Cf reset adds a start charge, and that of
 Cos is a constant that whole periods cancel.
 
-@NOISE
+| figure, 64 periods | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| OTA input-referred density at SUM at 390.6 Hz, uV/rtHz | 1.0 | 1.0 | 1.0 | extracted core, `.noise` in the model bench |
+| count noise on 200 kOhm, counts rms | 2.37 | 2.35 | 2.40 | model estimate |
+| count noise on 2 MOhm, counts rms | | 0.26 | | model estimate |
+| count noise on 20 MOhm, counts rms | | 0.027 | | model estimate |
+
+Most of the density is flicker noise of the OTA's folding current sinks. A voltage at SUM drives
+a current through the electrode, so the count noise scales with the electrode's admittance: over
+one period on 200 kOhm it is 0.36 counts rms, and at 12 mV on an electrode of 20 MOhm or more it
+is well below a count. If you measure small currents on a low-impedance electrode by lowering the
+excitation, average over several windows or expect about 2.4 counts rms over 64 periods.
+doc/noise_attempts.md records three attempts at the OTA that halve the density.
 
 ## Power
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-@POWER
+| active power, 50 nA range, uW | 77.4 | 71.7 | 83.5 | extracted core, `conv_i` (tt is the row; ss_cold and ff_hot from design runs of 121a9a9) |
+| active power on the schematic core, uW | 75.4 | | | schematic, design run of 34a7f8c |
+| power-down current, analog blocks, nA | | | 3.8 | extracted core, `pd` |
+| logic leakage, nW | 3.4 | | | flow, typical Liberty tt_025C_1v80 |
+
+The limits are 200 uW of active power at tt and 100 nA in power-down at ff_hot. IREF and IBIAS
+are not included; IREF keeps flowing in power-down.
 
 ## Layout
 
@@ -183,7 +272,11 @@ The integrator core, its OTA included, is drawn: the input pair in common centro
 BAAB with dummies), the mirrors interdigitated, the four Cf units and Cos in a 7 x 3 MIM array
 with dummies, and the clock phases in their own channel away from SUM and the held node.
 
-@LAYOUT
+| figure | value | source |
+|---|---|---|
+| area | 53,624 um2 (347 x 155 um) | layout |
+| DRC, Magic and KLayout | no error (antenna rules not run) | layout |
+| LVS, netgen | 63 devices and 22 ports match | layout |
 
 ![integrator layout](plots/integrator_layout.png)
 

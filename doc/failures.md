@@ -200,4 +200,14 @@ loop keeps Cf near empty at the flips. The p1 gate's power-down input on pdb (p1
 157 against 195 at tt and ff_hot, but at ss_cold the faulted clock generator had no operating
 point, and a run without a figure does not count as caught (CI run of 0af1be6). The planted
 fault is now the reference's dump port tied to IN in the top cell, which the model's own
-reference run cannot see: 253 against 195 at tt, 249 against 195 at ff_hot.
+reference run cannot see: 253 against 195 at tt and ss_cold, 249 against 195 at ff_hot.
+
+## OTA noise attempts short of the count-error floor
+Three resizes of the schematic OTA (doc/noise_attempts.md) halved the flicker density at most
+while keeping its rows. Longer sinks first carried 9.7 uA instead of 7.3, because the sink bias
+comes from an L = 2 replica, so their widths are now set from the operating point. Twice the
+folded Gm took the integrating loop to 46 deg at ss_cold, a 1 pF load on OUT brought that back
+but left the AZ loop at 48 deg, and L = 6 sinks loaded the fold node until the nmos booster fell
+to 41 deg at ff_hot. The best, half again the folded Gm with L = 4 sinks, gives 0.52 uV/rtHz and
+a ratio of 2.38. With no flicker at all the model still gives 1.28, so the sinks and mirror must
+be chopped rather than resized; that change waits for a redrawn core.

@@ -54,6 +54,33 @@ core (the bench allows 90).
 
 ## Run time of the CI benches
 
+With the conversion benches back at trtol 7 and the two configurations side by side, the CI run
+of commit 0af1be6 on a clean clone with an empty HOME took 2458 s (41 minutes), with a
+transistor run of the conversion plot and two model sweeps sharing the machine for a few
+minutes. The channel's spec check took 1602 s and its planted faults 725 s, of which the model
+fault's three model-bench runs were most. Wall time of each run, from the run folders:
+
+| bench | runs | each, s | total, min |
+|---|---|---|---|
+| conv_i | 3 | 484 to 526 | 25.2 |
+| conv_q | 3 | 499 to 530 | 25.5 |
+| conv_rc_i | 1 | 565 | 9.4 |
+| conv_rc_q | 1 | 563 | 9.4 |
+| conv_c_i | 1 | 453 | 7.5 |
+| conv_c_q | 1 | 448 | 7.5 |
+| model | 3 | 564 to 599 | 29.2 |
+| offset | 80 | 12 to 39 | 26.5 |
+| wake | 3 | 91 to 248 | 7.3 |
+| pd | 3 | 48 to 69 | 3.1 |
+| hold | 3 | 7 to 10 | 0.5 |
+
+The CI run of commit 1e4ef25, alone on the machine but for a model sweep in its first minutes,
+took 2632 s (44 minutes): the channel's spec check as above, and 958 s of planted faults,
+where the model fault's three model-bench runs (about 10 minutes each, side by side) ran beside
+the offset fault's 80 runs. The flow bench ran inside the spec check and took about 7 minutes.
+
+The tables below are from the runs before that change.
+
 Wall time of each ngspice run in the CI run of commit 81134f4, from the run folders. That run
 shared the 8 cores with the `make sweeps` above, about 16 simulations at once, so each run
 took roughly twice its time alone. The whole CI took 57 minutes that way. A second CI run, of
