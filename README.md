@@ -235,6 +235,6 @@ count of that window is then wrong without a flag. Assert PD before you stop the
 | tools/ | the conversion command, the agreement runs, the datasheet plots, gm/ID tables |
 | flow/ | the stock ORFS sky130hd flow of the logic, its constraints and its report script |
 | signoff/ | the channel's and the drawn core's sign-off configurations, the locked limits and the pending list |
-| sweeps/ | the configuration of the runs outside CI |
+| sweeps/ | the configurations of the runs outside CI (crossings, convert and agreement runs) and the OTA noise attempts |
 | tests/ | pytest for the measurement and trim code, planted faults |
 | doc/ | design review, design failures, runs outside CI, plots |

@@ -169,38 +169,30 @@ amplitude, MODE, RANGE, NPER and the excitation as parameters: the whole channel
 power-down, with the integrator core extracted and the logic co-simulated. With "sync" the
 excitation starts with the first window, and with "steady" it runs in steady state from the
 start. The model side is model.channel.convert with the block figures in model/blocks/tt.json,
-which `make model-blocks` wrote from the model bench at tt on commit ee5cc4d.
+the model bench's own figures at tt.
 
-The transistor runs were made by `tools/agreement.py --case N`, two at a time, on commits
-ee5cc4d and a284e31, which differ only in model/blocks/tt.json. The logic on both publishes the
-half count of the window's end. The model column comes from the model package as it stood on
-its own branch (commit 73cac4e) before it was merged here, so rerun
-`make agreement ARGS=--reuse` after a change to the model. It reads the transistor counts
-back from build/agreement/transistors.json and converts the loads again in the model, in
-seconds.
+The table is from `make agreement` on a clean clone of commit 1e4ef25 (the code of the last CI
+run), two transistor runs at a time, with the model at the same commit and the block figures
+of model/blocks/tt.json as of ee5cc4d. `make agreement ARGS=--reuse` on the final commit, with
+the tt block figures of the 0af1be6 CI run, gives the same model column. It redoes the model
+column in seconds from the stored transistor counts (build/agreement/transistors.json).
 
 | load | mode | range | ideal | transistors | model | difference |
 |---|---|---|---|---|---|---|
-| 400 kOhm at 12 mV, sync | real | 50 nA | 97.78 | 99 | 98 | -1 |
+| 400 kOhm at 12 mV, sync | real | 50 nA | 97.78 | 97 | 97 | 0 |
 | 1 MOhm at 12 mV, sync | real | 12.5 nA | 156.46 | 157 | 157 | 0 |
-| 500 kOhm + (10 MOhm \|\| 2 nF) at 12 mV, steady | imaginary | 50 nA | 26.94 | 27 | 28 | +1 |
+| 500 kOhm + (10 MOhm \|\| 2 nF) at 12 mV, steady | imaginary | 50 nA | 26.94 | 27 | 27 | 0 |
 | 22 pF at 200 mV, steady | imaginary | 12.5 nA | 140.80 | 141 | 141 | 0 |
 | 500 kOhm + (10 MOhm \|\| 2 nF) at 12 mV, sync | real | 50 nA | 66.70 | 59 | 59 | 0 |
+
+An earlier run of the same five loads (commits ee5cc4d and a284e31, before the channel benches'
+gmin went to 1e-18, with the model rounding a half count away from zero) read 99, 157, 27, 141
+and 59 on the transistors and differed by at most 1 count.
 
 No difference exceeds 2 counts. The last row is the first window of the reactive load with the
 excitation following SYNC, which reads about 11% low on both sides because the load starts
 from rest (DR-6).
 
 The model bench compares the model with its own conv_i run (200 kOhm at 12 mV, one real
-period) at each corner that it runs. The tt run below is from commit ee5cc4d, with the half
-count. The ss_cold and ff_hot runs are from commits d52bec4 and 95de8d1, before the logic
-published the half count, and their model is the model branch's package of that time.
-
-| corner | transistors | model | difference |
-|---|---|---|---|
-| tt | 197 | 195 | 2 |
-| ss_cold, before the half count | 194 | 195 | 1 |
-| ff_hot, before the half count | 198 | 196 | 2 |
-
-At tt the model rounds an exact half count away from zero, while the logic now rounds it
-toward the residue, so the two can differ by one count there. The rest is the window residue.
+period) at each corner. In the CI runs of 0af1be6 and 1e4ef25 both read 195 at tt, ss_cold and
+ff_hot, a difference of 0.
