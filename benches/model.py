@@ -150,11 +150,8 @@ wrdata {noise_file} onoise_spectrum
 .end
 """
 
-INTEGRATE_DECK = HEAD + """\
-.param tclk = {tclk}
-.param taz = {{8*tclk}}
-.param ipk = {ipk}
-
+# Supplies, control inverters and blocks of the decks that run the integrator from its clock generator
+PHASED_SUPPLIES = """\
 * supplies
 VDDA vdda 0 {{vdd}}
 VDDB vddb 0 {{vdd}}
@@ -163,11 +160,9 @@ VCMS vcms 0 {{vcm}}
 RVCM vcms vcm 100
 IBIAS vddb ibias 1u
 RBIAS vddb ibias 1g
+"""
 
-* controls through kit inverters, AZ for 8 clocks, then integrating
-VAZI azin 0 PULSE(0 {{vdd}} {{taz}} 2n 2n 1 2)
-VFLI flin 0 {{vdd}}
-VPDI pdin 0 {{vdd}}
+PHASED_CONTROLS = """\
 XIAZ az azin vddb vss model_inv
 XIFL flip flin vddb vss model_inv
 XIPD pd pdin vddb vss model_inv
@@ -177,13 +172,28 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 C1 y vss 5f
 .ends model_inv
+"""
 
-* integrator with its phases, the comparator input as the output load
+PHASED_CHANNEL = """\
 XBIAS ibias icmp ptail nbias ncas pcas pd vdda vss bias
 XCLK flip az pd p0 p0b p1 p1b aze azeb azs azsb ins insb vdda vss clkgen
 XI sum out out vcm p0 p0b p1 p1b aze azeb azs azsb ins insb pd pd ptail nbias ncas pcas vdda vss integrator
 XCMP out vcm vss pd icmp cmp vdda vss comparator
+"""
 
+INTEGRATE_DECK = HEAD + """\
+.param tclk = {tclk}
+.param taz = {{8*tclk}}
+.param ipk = {ipk}
+
+""" + PHASED_SUPPLIES + """
+* controls through kit inverters, AZ for 8 clocks, then integrating
+VAZI azin 0 PULSE(0 {{vdd}} {{taz}} 2n 2n 1 2)
+VFLI flin 0 {{vdd}}
+VPDI pdin 0 {{vdd}}
+""" + PHASED_CONTROLS + """
+* integrator with its phases, the comparator input as the output load
+""" + PHASED_CHANNEL + """
 * one UP and one DN packet of one clock each, 1 ns edges
 IPK 0 sum PWL(0 0 {up0} 0 {up1} {{ipk}} {up2} {{ipk}} {up3} 0 {dn0} 0 {dn1} {{-ipk}} {dn2} {{-ipk}} {dn3} 0)
 RPK sum 0 1t
@@ -201,35 +211,14 @@ HOLD_DECK = HEAD + """\
 * would hide the femtoamp leakage this run is for.
 .option gmin=1e-18
 
-* supplies
-VDDA vdda 0 {{vdd}}
-VDDB vddb 0 {{vdd}}
-VSS vss 0 0
-VCMS vcms 0 {{vcm}}
-RVCM vcms vcm 100
-IBIAS vddb ibias 1u
-RBIAS vddb ibias 1g
-
+""" + PHASED_SUPPLIES + """
 * controls through kit inverters, integrating with FLIP low
 VAZI azin 0 {{vdd}}
 VFLI flin 0 {{vdd}}
 VPDI pdin 0 {{vdd}}
-XIAZ az azin vddb vss model_inv
-XIFL flip flin vddb vss model_inv
-XIPD pd pdin vddb vss model_inv
-
-.subckt model_inv y a vdd vss
-XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-C1 y vss 5f
-.ends model_inv
-
+""" + PHASED_CONTROLS + """
 * integrator, electrode at rest
-XBIAS ibias icmp ptail nbias ncas pcas pd vdda vss bias
-XCLK flip az pd p0 p0b p1 p1b aze azeb azs azsb ins insb vdda vss clkgen
-XI sum out out vcm p0 p0b p1 p1b aze azeb azs azsb ins insb pd pd ptail nbias ncas pcas vdda vss integrator
-XCMP out vcm vss pd icmp cmp vdda vss comparator
-RE sum vcm 200k
+""" + PHASED_CHANNEL + """RE sum vcm 200k
 
 * Pin the held node 15 mV below VCM, a 3-sigma stored offset, so that the
 * source carries the current that would move it.
