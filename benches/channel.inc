@@ -7,12 +7,12 @@
 .option gmin=1e-18
 
 * timing
-* VALID rises 14 clocks after the window: one quiet clock for the half count, 13 to scale.
+* VALID rises 23 clocks after the window, at the end of the residue extension.
 .param tclk = 10u
 .param tfirst = {tpd + 3u}
 .param t0 = {tfirst + 14*tclk}
 .param twin = {256*tclk}
-.param tvalid = {14*tclk}
+.param tvalid = {23*tclk}
 .param tread = {t0 + twin + tvalid + tclk/2}
 .param tstop = {tread + tclk/2}
 
