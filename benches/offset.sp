@@ -39,6 +39,8 @@ XCMP out vcm vss pd icmp cmp vdda vss comparator
 .meas tran uncorrected_mv param='os_az*1e3'
 .meas tran corrected_mv param='os_int*1e3'
 
-.tran 10n {taz+3*tclk} 0 50n
+* Steps of at most 250 ns read the corrected offset 7 uV less negative than the 10 ns limit
+* at tt (doc/sweeps.md), and make each of the 80 mismatch runs three times faster.
+.tran 10n {taz+3*tclk} 0 250n
 .save v(sum) v(vcm) v(out)
 .end
