@@ -89,15 +89,31 @@ load). 200 kOhm at 12 mV gives 60 nA and an ideal 195.57 in one period on the 50
 impedance follows from a real and an imaginary window: Z = amplitude / I.
 
 The logic sums the window's packets in a counter, +phi for a DN packet and -phi for an UP packet.
-The clock after the window carries no packet, and the decision at its end gives e, +1 or -1, the
-side of the counter on which the integrator's residue lies. The published count is
+The window then leaves a residue of up to 1.5 counts on the integrator, which the logic measures
+before it publishes the count. After one quiet clock, the flip alternates at every clock, so
+that the electrode's own charge cancels pairwise, and packets steered toward zero residue
+alternate with quiet clocks: first full packets, until the residue changes sign or five have
+flowed, then, after one quiet clock for the range switch, 12.5 nA packets (a quarter count on
+the 50 nA range) up to the 23rd clock. The decision in the middle of the last packet tells
+whether half of it has crossed the residue, which places the residue within a sixteenth of a
+count. With V the window's value in sixteenths of a count (the counter, the full and quarter
+packets and that last half), the published count is
 
-    COUNT = round((2 x counter + e) x (4096 + TRIM) / 8192)
+    COUNT = floor((V x (4096 + TRIM) + 32768) / 65536)
 
-with an exact half rounded toward the sign of e. At TRIM = 0 this is the counter plus e. COUNT
-never exceeds 17405 in magnitude (NPER = 64, every packet of one weight, TRIM = +255), so it never
-saturates. OVR flags a gross overrange, such as a shorted electrode; at 60 nA, 20% over the
-50 nA range, it stays low.
+which rounds to the nearest count. At TRIM = 0 no value falls on an exact half. On the 12.5 nA
+range there is no smaller unit, so every extension packet is one count and V carries quarters.
+COUNT never exceeds 17405 in magnitude (NPER = 64, every packet of one weight, TRIM = +255), so
+it never saturates. OVR flags a gross overrange, such as a shorted electrode, or a residue that
+the extension could not reach (more than about 6 counts); at 60 nA, 20% over the 50 nA range,
+it stays low.
+
+What the extension leaves is small on a resistor. Each strobe of the extension sees half a
+clock of the electrode current at the window's end (I x 5 us), which is zero on a resistor,
+whose current crosses zero at phase 0, and 0.6 count for 60 nA on a pure capacitor. Each flip
+sends part of the residue through the electrode while SUM recovers, a few percent a flip on
+200 kOhm and nothing on a high-impedance electrode. The comparator's offset moves the result by
+up to 0.1 count. The model carries all three.
 
 ## Timing
 
@@ -106,17 +122,17 @@ saturates. OVR flags a gross overrange, such as a shorted electrode; at 60 nA, 2
 | PD falls to the first window (READY rises) | 14, plus up to 1 to meet an edge | 143 us at every corner (extracted core) |
 | offset sampling (AZ) before each window | 8 | 80 us |
 | idle period between windows, AZ included | 256 | 2.56 ms |
-| end of a window to VALID | 14 | 140 us |
+| end of a window to VALID | 23 | 230 us |
 | VALID high | 1 | 10 us |
 
 From PD falling, the logic takes 2 clocks to synchronise, holds the integrator in reset for 4
 clocks and samples the offset for 8. The first window starts at phase 0, 14 clocks after the
 first falling CLK edge that sees PD low. Windows then repeat, each followed by an idle period
 whose last 8 clocks sample the offset again, and the loop keeps running, uncounted, through the
-idle period so that SUM never leaves VCM. Of the 14 clocks to VALID, the first carries no packet
-(for e) and the other 13 scale the count by TRIM.
+idle period so that SUM never leaves VCM. The 23 clocks to VALID are the residue extension,
+which takes the first 23 clocks of the idle period.
 
-Power-down or reset in a window, or in the 14 clocks after it, drops that window: COUNT goes to 0
+Power-down or reset in a window, or in the 23 clocks after it, drops that window: COUNT goes to 0
 and VALID stays low. In power-down and reset IN and OUT are tied to VCM, so a reactive electrode
 keeps its operating point while the channel sleeps, and the ties are released on the first CLK
 rise after PD falls.
@@ -262,9 +278,14 @@ doc/noise_attempts.md records three attempts at the OTA that halve the density.
 | active power on the schematic core, uW | 75.4 | | | schematic, design run of 34a7f8c |
 | power-down current, analog blocks, nA | | | 3.8 | extracted core, `pd` |
 | logic leakage, nW | 3.4 | | | flow, typical Liberty tt_025C_1v80 |
+| IREF into the macro in power-down, nA | 50 | 50 | 50 | condition of use |
+| IREF's cost at the supply in power-down, nW | 90 | 85 | 95 | 50 nA x VDD |
 
-The limits are 200 uW of active power at tt and 100 nA in power-down at ff_hot. IREF and IBIAS
-are not included; IREF keeps flowing in power-down.
+The limits are 200 uW of active power at tt and 100 nA in power-down at ff_hot, and the rows
+above them are the macro's own. IREF and IBIAS are not included. IREF must keep flowing in
+power-down, so the chip keeps its reference on between measurements: 50 nA drawn from the
+supply (90 nW at 1.8 V) plus whatever the chip's reference generator needs to make it, which is
+more than ten times the macro's own 3.8 nA (7 nW at 1.9 V).
 
 ## Layout
 
