@@ -175,17 +175,22 @@ the last sign-off run's model benches and one `conv_wave` transistor run.
 | COUNT[15:0] | output | two's complement result of the last window |
 | VALID | output | high for one clock when COUNT is updated |
 | READY | output | high from the first window on |
-| OVR | output | with VALID: one decision repeated for 112 clocks, gross overrange |
+| OVR | output | with VALID: one decision repeated for 112 clocks (gross overrange), or a residue beyond the extension's reach |
 | SYNC | output | high on phases 0 to 127, the excitation's in-phase square wave |
 
 A count is (2/pi) x 256 x N x Re{I} / Iref for a window of N periods (Im{I} in mode 1). It is
-positive for a current in phase with SYNC, or leading it. The logic publishes
-COUNT = round((2 x counter + e) x (4096 + TRIM) / 8192), with an exact half rounded toward the sign
-of e. The counter sums the window's packets. e (+1 or -1) is the weight of the packet that the
-comparator asks for in the clock after the window, in which no packet flows, so it tells on which
-side of the counter the residue lies. At TRIM = 0 COUNT is the counter plus e. COUNT never exceeds
-17405 in magnitude, reached at NPER = 64 with every packet of one weight and TRIM = +255, so it
-never saturates. doc/datasheet.md is the user guide, with the timing, the trim procedure at test
+positive for a current in phase with SYNC, or leading it. The counter sums the window's packets,
+and the residue that the window leaves on the integrator (up to 1.5 counts on a resistor) is
+measured before the count is published. In the 23 clocks after the window the flip alternates
+every clock, so that the electrode's own charge cancels pairwise, and packets steered toward
+zero residue alternate with quiet clocks: full packets first, then, after one clock for the
+range switch, 12.5 nA packets (a quarter count on the 50 nA range). The decision in the middle of
+the last packet halves its step once more. With V the window's value in sixteenths of a count,
+the logic publishes COUNT = floor((V x (4096 + TRIM) + 32768) / 65536), the nearest count. At
+TRIM = 0 no value falls on an exact half, and a resistor's imaginary count lands on 0. COUNT never
+exceeds 17405 in magnitude, reached at NPER = 64 with every packet of one weight and TRIM = +255,
+so it never saturates. OVR also rises when the residue is beyond the extension's reach (more than
+about 6 counts). doc/datasheet.md is the user guide, with the timing, the trim procedure at test
 and the characteristics at each corner.
 
 ## Operation
@@ -207,9 +212,9 @@ wake up empty. The ties on IN and OUT are released on the first CLK rise after P
 the amplifier has started. From PD falling to the first window, IN stays within 20 mV of VCM
 with 60 nA flowing, and the largest excursion lasts well under 1 us (row `wake_in_excursion`).
 
-VALID rises 14 clocks after the end of a window's last clock and stays high for one clock. The
-first of those clocks carries no packet, and the other 13 scale the count by the trim. Power-down
-or reset in a window or in those clocks drops the window: COUNT goes to 0 and VALID stays low. A
+VALID rises 23 clocks after the end of a window's last clock, at the end of the residue
+extension, and stays high for one clock. Power-down or reset in a window or in those clocks drops
+the window: COUNT goes to 0 and VALID stays low. A
 change of RANGE, MODE, NPER or TRIM takes effect at the next offset sampling. Between windows the
 loop runs on the RANGE and MODE pins as they are, so a range that you change after an overrange
 takes effect in the idle loop at once.
