@@ -26,7 +26,13 @@ module noniq_ctrl (
 
   localparam logic [7:0] AZ_FIRST_PHASE = 8'd248;
   localparam logic [6:0] OVR_RUN = 7'd112;
-  localparam logic [3:0] LAST_STEP = 4'd12;
+  localparam logic [7:0] LAST_FULL_DECISION = 8'd10;
+  localparam logic [7:0] LAST_EXTENSION_PHASE = 8'd22;
+
+  // Extension stages
+  localparam logic [1:0] STAGE_FULL = 2'd0;
+  localparam logic [1:0] STAGE_SWITCH = 2'd1;
+  localparam logic [1:0] STAGE_SMALL = 2'd2;
 
   // Clear every register at once on reset or power-down, also with a stopped clock
   logic clear;
@@ -72,8 +78,6 @@ module noniq_ctrl (
   logic [7:0] phase;
   logic       in_window;
   logic [5:0] period;
-
-  logic       tail;
 
   logic       settling_next;
   logic       running_next;
@@ -128,29 +132,88 @@ module noniq_ctrl (
   assign idle_next = loop_next && !in_window_next;
   assign mode_next = idle_next ? mode_i : mode;
 
+  // Find the extension, idle phases 0 to 22 after every window
+  logic extension;
+  logic extension_next;
+  logic extension_last;
+
+  assign extension      = running && !in_window && phase <= LAST_EXTENSION_PHASE;
+  assign extension_next = running_next && !in_window_next && phase_next <= LAST_EXTENSION_PHASE;
+  assign extension_last = extension && phase == LAST_EXTENSION_PHASE;
+
+  // Schedule the extension from the decision of the clock that is ending
+  // After the quiet tail, full packets alternate with quiet clocks until a decision changes sign
+  // or five have flowed. A quiet switch clock then moves the source to 12.5 nA, and small packets
+  // alternate with quiet clocks up to phase 22. Every extension packet starts on a flip edge,
+  // which mirrors OUT about VCM, so it is steered by the decision inverted (dn = cmp).
+  logic       residue_negative;
+  logic [1:0] stage;
+  logic [1:0] stage_next;
+  logic       tail_negative;
+  logic       steer_negative;
+  logic       signs_equal;
+  logic       packet_next;
+  logic       phase_odd;
+
+  assign residue_negative = cmp ^ flip_q;
+  assign phase_odd = phase[0];
+
+  always_comb begin
+    stage_next  = stage;
+    packet_next = 1'b0;
+    if (window_end) begin
+      stage_next = STAGE_FULL;
+    end else if (extension && !extension_last) begin
+      case (stage)
+        STAGE_FULL:
+          if (phase == 8'd0)
+            packet_next = 1'b1;
+          else if (!phase_odd) begin
+            if (residue_negative != tail_negative || phase == LAST_FULL_DECISION)
+              stage_next = STAGE_SWITCH;
+            else
+              packet_next = 1'b1;
+          end
+        STAGE_SWITCH: begin
+          stage_next  = STAGE_SMALL;
+          packet_next = 1'b1;
+        end
+        default:
+          packet_next = phase_odd;
+      endcase
+    end
+  end
+
   // Flip where the selected wave is -1: phi_I in mode 0, phi_Q in mode 1
-  assign flip_next = loop_next && (mode_next ? phase_next[7] ^ phase_next[6] : phase_next[7]);
+  // The tail keeps the flip of the window's last clock, and the extension flips on every edge
+  // after it, so that the electrode's charge cancels pairwise.
+  assign flip_next = window_end     ? flip_q :
+                     extension_next ? !flip_q :
+                     loop_next && (mode_next ? phase_next[7] ^ phase_next[6] : phase_next[7]);
 
   always_ff @(negedge clk or posedge clear) begin
     if (clear) begin
-      pda_q        <= 1'b1;
-      settling     <= 1'b0;
-      settle_count <= 2'd0;
-      running      <= 1'b0;
-      phase        <= 8'd0;
-      in_window    <= 1'b0;
-      period       <= 6'd0;
-      mode         <= 1'b0;
-      range_w      <= 1'b0;
-      nper         <= 2'd0;
-      trim         <= 9'd0;
-      rng_q        <= 1'b0;
-      tail         <= 1'b0;
-      az_q         <= 1'b0;
-      flip_q       <= 1'b0;
-      up_q         <= 1'b0;
-      dn_q         <= 1'b0;
-      ready_q      <= 1'b0;
+      pda_q          <= 1'b1;
+      settling       <= 1'b0;
+      settle_count   <= 2'd0;
+      running        <= 1'b0;
+      phase          <= 8'd0;
+      in_window      <= 1'b0;
+      period         <= 6'd0;
+      mode           <= 1'b0;
+      range_w        <= 1'b0;
+      nper           <= 2'd0;
+      trim           <= 9'd0;
+      rng_q          <= 1'b0;
+      stage          <= STAGE_FULL;
+      tail_negative  <= 1'b0;
+      steer_negative <= 1'b0;
+      signs_equal    <= 1'b0;
+      az_q           <= 1'b0;
+      flip_q         <= 1'b0;
+      up_q           <= 1'b0;
+      dn_q           <= 1'b0;
+      ready_q        <= 1'b0;
     end else begin
       if (awake)
         pda_q <= 1'b0;
@@ -173,31 +236,40 @@ module noniq_ctrl (
         nper    <= nper_i;
         trim    <= trim_i;
       end
-      rng_q <= (idle_next || az_start) ? range_i : range_w;
+
+      // Switch to the 12.5 nA unit one clock ahead of the first small packet
+      if (extension_next)
+        rng_q <= range_w || stage_next != STAGE_FULL;
+      else
+        rng_q <= (idle_next || az_start) ? range_i : range_w;
+
+      // Keep the signs that end the full phase and mark an unresolved residue
+      stage <= stage_next;
+      if (extension && stage == STAGE_FULL && phase == 8'd0)
+        tail_negative <= residue_negative;
+      if (extension && stage == STAGE_SWITCH) begin
+        steer_negative <= residue_negative;
+        signs_equal    <= 1'b1;
+      end else if (extension && stage == STAGE_SMALL && phase_odd) begin
+        steer_negative <= residue_negative;
+        signs_equal    <= signs_equal && residue_negative == steer_negative;
+      end
 
       // Register the decision as the packet of the next clock
-      // The clock after a window carries no packet, so that the decision at its end sees the
-      // residue that the window left on the integrator.
-      tail   <= window_end;
       az_q   <= az_next;
       flip_q <= flip_next;
-      up_q   <= loop_next && !window_end && cmp;
-      dn_q   <= loop_next && !window_end && !cmp;
+      if (extension_next) begin
+        up_q <= packet_next && !cmp;
+        dn_q <= packet_next && cmp;
+      end else begin
+        up_q <= loop_next && cmp;
+        dn_q <= loop_next && !cmp;
+      end
 
       if (window_start)
         ready_q <= 1'b1;
     end
   end
-
-  // Weigh the packet of the clock that just ended by its own flip phase
-  logic               packet_in_window;
-  logic signed [15:0] weight;
-  logic signed [15:0] counter;
-  logic signed [15:0] counter_next;
-
-  assign packet_in_window = in_window && (up_q || dn_q);
-  assign weight = (dn_q ^ flip_q) ? 16'sd1 : -16'sd1;
-  assign counter_next = packet_in_window ? counter + weight : counter;
 
   // Track the run of equal decisions inside the window
   logic [6:0] run_length;
@@ -215,70 +287,72 @@ module noniq_ctrl (
     overrange_next = (overrange && !window_start) || run_length_next == OVR_RUN;
   end
 
-  // Scale by 4096 + TRIM, one bit a clock, with 2 x counter + e as the multiplicand
-  // The carries in add 4096 for e = +1 and 4095 for e = -1 before the last shift drops 13 bits,
-  // so a result that falls exactly on a half count rounds toward the residue. At TRIM = 0 every
-  // result is such a half, and the count then lands on counter + e.
-  logic               residue_negative;
-  logic               end_negative;
-  logic               scaling;
-  logic [3:0]         step;
+  // Weigh each packet by its own flip phase, in sixteenths of a count times 4096 + TRIM
+  // The last small packet is added at half its weight as it starts, because the final strobe
+  // sees it half flowed, and the final decision adds a quarter of it. Together they make the
+  // end correction (m - 2 s) u / 4 with one shifted gain per clock.
+  logic               packet_positive;
   logic [12:0]        gain;
-  logic signed [16:0] multiplicand;
-  logic               carry_in;
-  logic signed [17:0] product;
-  logic signed [17:0] partial_sum;
-  logic signed [17:0] product_next;
+  logic               term_add;
+  logic               term_negative;
+  logic [2:0]         term_shift;
+  logic signed [31:0] term;
+  logic signed [31:0] accumulator;
+  logic signed [31:0] accumulator_next;
 
-  assign residue_negative = cmp ^ flip_q;
+  assign packet_positive = dn_q ^ flip_q;
   assign gain = 13'd4096 + {{4{trim[8]}}, trim};
-  assign multiplicand = {counter, 1'b1};
-  assign carry_in = (step == LAST_STEP) ^ end_negative;
-  assign partial_sum = product + (gain[step] ? 18'(multiplicand) : 18'sd0) + 18'(carry_in);
-  assign product_next = partial_sum >>> 1;
+
+  always_comb begin
+    term_add      = 1'b0;
+    term_negative = 1'b0;
+    term_shift    = 3'd4;
+    if (in_window && (up_q || dn_q)) begin
+      term_add      = 1'b1;
+      term_negative = !packet_positive;
+    end else if (extension && phase == LAST_EXTENSION_PHASE - 8'd1) begin
+      term_add      = 1'b1;
+      term_negative = residue_negative;
+      term_shift    = range_w ? 3'd3 : 3'd1;
+    end else if (extension_last) begin
+      term_add      = 1'b1;
+      term_negative = residue_negative;
+      term_shift    = range_w ? 3'd2 : 3'd0;
+    end else if (extension && (up_q || dn_q)) begin
+      term_add      = 1'b1;
+      term_negative = !packet_positive;
+      term_shift    = (stage == STAGE_FULL || range_w) ? 3'd4 : 3'd2;
+    end
+  end
+
+  assign term = 32'(gain) << term_shift;
+  assign accumulator_next = !term_add ? accumulator : term_negative ? accumulator - term : accumulator + term;
 
   always_ff @(negedge clk or posedge clear) begin
     if (clear) begin
-      counter    <= 16'sd0;
-      run_length <= 7'd0;
-      overrange  <= 1'b0;
-      scaling    <= 1'b0;
-      end_negative <= 1'b0;
-      step       <= 4'd0;
-      product    <= 18'sd0;
-      count_q    <= 16'd0;
-      valid_q    <= 1'b0;
-      ovr_q      <= 1'b0;
+      accumulator <= 32'sd0;
+      run_length  <= 7'd0;
+      overrange   <= 1'b0;
+      count_q     <= 16'd0;
+      valid_q     <= 1'b0;
+      ovr_q       <= 1'b0;
     end else begin
-      // Take one off for a negative residue, so that {counter, 1} is 2 x counter + e
+      // Start at half a count, so that the top bits round half up
       if (window_start)
-        counter <= 16'sd0;
-      else if (tail && residue_negative)
-        counter <= counter - 16'sd1;
+        accumulator <= 32'sd32768;
       else
-        counter <= counter_next;
+        accumulator <= accumulator_next;
 
       if (in_window_next) begin
         run_length <= run_length_next;
         overrange  <= overrange_next;
       end
 
-      if (tail) begin
-        end_negative <= residue_negative;
-        scaling <= 1'b1;
-        step    <= 4'd0;
-        product <= 18'sd0;
-      end else if (scaling) begin
-        scaling <= step != LAST_STEP;
-        step    <= step + 4'd1;
-        product <= product_next;
-      end
-
-      // Publish the result with the last step
-      valid_q <= scaling && step == LAST_STEP;
-      if (scaling && step == LAST_STEP) begin
-        count_q <= product_next[15:0];
-        ovr_q   <= overrange;
+      // Publish with the last extension clock
+      valid_q <= extension_last;
+      if (extension_last) begin
+        count_q <= accumulator_next[31:16];
+        ovr_q   <= overrange || signs_equal;
       end
     end
   end
