@@ -103,8 +103,8 @@ packets and that last half), the published count is
 
 which rounds to the nearest count. At TRIM = 0 no value falls on an exact half. On the 12.5 nA
 range there is no smaller unit, so every extension packet is one count and V carries quarters.
-COUNT never exceeds 17405 in magnitude (NPER = 64, every packet of one weight, TRIM = +255), so
-it never saturates. OVR flags a gross overrange, such as a shorted electrode, or a residue that
+COUNT never exceeds 17415 in magnitude (NPER = 64, every decision of one sign, TRIM = +255, from
+the logic bench), so it never saturates. OVR flags a gross overrange, such as a shorted electrode, or a residue that
 the extension could not reach (more than about 6 counts); at 60 nA, 20% over the 50 nA range,
 it stays low.
 
