@@ -236,3 +236,102 @@ circuit found R-1 to R-5, and building the model and speeding up CI found R-6 to
      - The conversion include restores trtol 7 and uses KLU; the wake and power-down benches
        keep trtol 1.
      - doc/sweeps.md compares the conversions at both settings at tt, ss_cold and ff_hot.
+
+The landed channel
+------------------
+
+A third review read the landed channel (netlists, benches, a conversion's waveforms and the
+model) and found DR-15 to DR-19. A reading of the changed plan found DR-20 to DR-24, and
+conversions of capacitive electrodes on the extracted core found DR-25 to DR-30. DR-23 and
+DR-24 come with the drawn macro, and DR-25 to DR-30 with the input current buffer for capacitive
+electrodes; they are listed here so that the table is whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-15
+     - The count-error sweep made every current on 200 kOhm by scaling the excitation down to
+       8 uV, where the OTA's 1 uV/rtHz at SUM is a third of the signal. The specification's
+       excitation is 12 mV.
+     - ``count_error`` judged on a source the channel never sees
+     - Each current is 12 mV across 12 mV / I (200 kOhm to 300 MOhm), every other term at its
+       adverse sign. The 200 kOhm sweep stays as a reported figure.
+     - The model bench's ``count_error_ratio`` at ss_cold on the 12 mV sweep; the reported row
+       ``count_noise_200k``; the count noise against the electrode's impedance in the
+       datasheet.
+   * - DR-16
+     - COUNT = counter + e at TRIM = 0 never lands on the counter, so a resistor's imaginary
+       count read -1, -1 and +1 at tt, ss_cold and ff_hot.
+     - Margin of ``imag_count`` and ``count_error``; a bias on small counts
+     - The residue extension measures the window's residue to a quarter count (a sixteenth
+       with the last half packet) before publishing, and COUNT rounds to the nearest count.
+     - Row ``resistor_imag_zero`` (``conv_q`` within +-0.5 at every corner); logic bench cases
+       ``forced_residue_*``, ``resistor_quadrature_*`` and the 12.5 nA bias sweep; the model's
+       ``count_error_ratio``.
+   * - DR-17
+     - The wake bench's operating point converged only through the transient fallback, so a
+       node floated in power-down.
+     - Function at wake
+     - The floating node gets a defined level in power-down.
+     - The ``wake`` bench at every corner without signoff's note.
+   * - DR-18
+     - The OTA's comment gave the 61 kOhm AZ switch as the reason for dumping the pair's
+       current; the switch is 15 kOhm.
+     - Wrong reason in the netlist
+     - The comment is corrected and gives the dump's cost in noise and virtual ground.
+     - cells/ota.spice, read.
+   * - DR-19
+     - IREF must flow in power-down, which the power-down figure does not show.
+     - Power moved out of the macro
+     - The datasheet's power table gives IREF's cost beside the macro's own figure.
+     - doc/datasheet.md, Power.
+   * - DR-20
+     - In the extension the flip changes at every packet edge and mirrors OUT, so the plain
+       steering rule pushes every extension packet away from VCM.
+     - Would break ``imag_count`` and ``count_error``
+     - Each extension packet is steered by its decision exclusive-or the flip change (dn =
+       cmp) and weighted by its own flip phase; a quiet clock first.
+     - Logic bench forced residues of +-0.1, +-0.6 and +-1.4 counts in both modes, each within
+       1/8 count before rounding on the 50 nA range; ``conv_q`` at every corner.
+   * - DR-21
+     - A capacitive current peaks at the window's end; the half clock between the last flip
+       edge and a strobe leaves I x T/2, and each flip's recovery on SUM drains part of the
+       residue through the electrode.
+     - Systematic error near full scale on capacitive loads
+     - Full packets first, then 12.5 nA packets, sized for about 6 counts; the half clock and
+       the flip recovery are carried in the model. A residue out of reach raises OVR.
+     - The model's extension; the logic bench's reach cases (OVR at +-8 counts).
+   * - DR-22
+     - CI took 207 CPU-minutes against 150.
+     - CI over its time on a 2-core machine
+     - The model-moving fault aims at ``count_error`` (one corner); the offset fault moves to
+       the drawn core's nominal offset row; the offset bench's largest step is 250 ns.
+     - .ci/run under /usr/bin/time on a clean clone; each bench's CPU in doc/sweeps.md.
+   * - DR-23
+     - An analog configuration of the macro with no row stops signoff, and a conversion on
+       its flat extraction would swamp CI.
+     - Blocks CI once the macro is added
+     - The macro's row is the power-down current on its flat extraction with the logic in
+       reset.
+     - With the drawn macro.
+   * - DR-24
+     - The flow sizes the logic's die by utilisation and spreads its pins, so any logic change
+       moves them (the extension took the die from 134.69 to 148.82 um square).
+     - The macro's DRC and LVS break on a logic change
+     - Fixed die and pin order for the flow.
+     - With the drawn macro.
+   * - DR-25 to DR-30
+     - An electrode's capacitance on SUM: the loop's feedback factor falls and SUM no longer
+       settles between packets and flips, so a pure 2.037 nF electrode read +9.9% in
+       quadrature.
+     - The ordinary skin electrode reads wrong
+     - The mechanism in the model, then an input current buffer between IN and SUM,
+       auto-zeroed in AZ.
+     - With the input current buffer. What the extension does on a pure 2.037 nF electrode at
+       tt is recorded in doc/sweeps.md.
