@@ -272,7 +272,7 @@ electrodes; they are listed here so that the table is whole.
      - The residue extension measures the window's residue to a quarter count (a sixteenth
        with the last half packet) before publishing, and COUNT rounds to the nearest count.
      - Row ``resistor_imag_zero`` (``conv_q`` within +-0.5 at every corner); logic bench cases
-       ``forced_residue_*``, ``resistor_quadrature_*`` and the 12.5 nA bias sweep; the model's
+       ``extension_residue_*``, ``resistor_imag_zero_*`` and ``range1_bias_*``; the model's
        ``count_error_ratio``.
    * - DR-17
      - The wake bench's operating point converged only through the transient fallback, so a
@@ -306,7 +306,7 @@ electrodes; they are listed here so that the table is whole.
      - Systematic error near full scale on capacitive loads
      - Full packets first, then 12.5 nA packets, sized for about 6 counts; the half clock and
        the flip recovery are carried in the model. A residue out of reach raises OVR.
-     - The model's extension; the logic bench's reach cases (OVR at +-8 counts).
+     - The model's extension; the logic bench's extension_beyond_reach_* cases (OVR at +-8 counts).
    * - DR-22
      - CI took 207 CPU-minutes against 150.
      - CI over its time on a 2-core machine
