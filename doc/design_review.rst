@@ -306,7 +306,7 @@ electrodes; they are listed here so that the table is whole.
      - Systematic error near full scale on capacitive loads
      - Full packets first, then 12.5 nA packets, sized for about 6 counts; the half clock and
        the flip recovery are carried in the model. A residue out of reach raises OVR.
-     - The model's extension; the logic bench's extension_beyond_reach_* cases (OVR at +-8 counts).
+     - The model's extension; the logic bench's ``extension_beyond_reach_*`` cases (OVR at +-8 counts).
    * - DR-22
      - CI took 207 CPU-minutes against 150.
      - CI over its time on a 2-core machine
