@@ -160,6 +160,47 @@ runs above show no difference between the step controls at either corner, so tho
 likely came from the default gmin (its leak grows with VDD, +0.8% at 1.9 V) and from the counter
 landing one step of 2 apart near its residue boundary, which the half count now splits.
 
+## Device bypass and side-by-side runs
+
+`.option bypass=1` skips a device's evaluation when its terminal voltages barely move. On a
+500 us cut of the conv_i deck at tt (extracted core, commit 1e4ef25's logic) it cut the
+analysis from 93 s to 64 s with three runs side by side, but over the whole conversion conv_i
+read 203 instead of 195 (OUT from 0.61 to 1.69 V instead of 0.41 to 1.27 V) and conv_q read 3
+instead of -1, so the benches keep it off. `method=gear` was slower (67 s against 45 s alone),
+and a largest step of 5 us instead of 1 us left the time points almost unchanged (3629 against
+3797), because three quarters of them sit within 0.25 us of the two clock edges.
+
+The channel transients slow down when several run at once. The same 500 us cut took 44.5 s of
+analysis alone, 72 to 73 s with two copies side by side and about five other simulations on
+the machine, and 75 to 99 s with four copies (user time, so the CPU is spent, not waiting). A
+small deck of the integrator alone and a pure Python loop did not slow down with eight running
+at once, so the machine's clock is not the cause; the whole-channel deck is limited by memory.
+
+## Step of the offset bench
+
+The offset bench's corrected offset at tt on nominal devices, against the largest time step of
+its transient (commit d89a655's integrator, extracted, run side by side with other
+simulations):
+
+| largest step | corrected offset, mV | time points | analysis, s |
+|---|---|---|---|
+| 10 ns | -0.0610 | 11034 | 51.5 |
+| 50 ns (before) | -0.0596 | 2241 | 10.9 |
+| 100 ns | -0.0564 | 1144 | 7.4 |
+| 250 ns (now) | -0.0537 | 487 | 3.2 |
+| 1 us | -0.0531 | 162 | 2.3 |
+
+The uncorrected offset reads 0.0879 mV at every step. 250 ns reads the corrected offset 7 uV
+less negative than 10 ns, against a limit of 0.5 mV and a 3-sigma spread of about 0.25 mV,
+and saves about 8 s of each of the 80 mismatch runs.
+
+## Imaginary count of a resistor with the residue extension
+
+conv_q (200 kOhm at 12 mV in quadrature, extracted core, logic of commit 24cfd01) reads 0 at
+tt, ss_cold and ff_hot (`signoff sim signoff/noniq.toml conv_q --corner ...`), against -1, -1
+and +1 with the half count before. The runs took 300 to 427 s of CPU each with other
+simulations on the machine.
+
 ## Model against transistors
 
 `make agreement` (tools/agreement.py) converts five loads on the transistors and in the model,
