@@ -23,8 +23,11 @@ XDCK1 ckm clk vdd vss noniq_buf1
 XDCK2 cki ckm pd vdd vss noniq_nor2
 
 * IN tie, released by the first CLK rise after pd falls
+* The pair is skewed to come up tied. Before the logic has run (at power-up, or
+* at the operating point of a co-simulated bench) pd can be low with CLK low, and
+* an even pair then rests half on at its metastable point.
 XTIE1 tie cki tieb vdd vss noniq_nor2
-XTIE2 tieb pd tie vdd vss noniq_nor2
+XTIE2 tieb pd tie vdd vss noniq_nor2_weak
 
 * blocks
 XBIAS ibias icmp ptail nbias ncas pcas pd vdd vss bias
@@ -58,3 +61,12 @@ XPB y b m vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.
 CW y vss 2f
 CM m vss 1f
 .ends noniq_nor2
+
+.subckt noniq_nor2_weak y a b vdd vss
+XNA y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as in noniq_nor2
+XNB y b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as in noniq_nor2
+XPA m a vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a sixteenth of the noniq_nor2 pull-up, so the output loses to its partner at start
+XPB y b m vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as XPA; the output has half a clock to rise while cki holds tie low
+CW y vss 2f
+CM m vss 1f
+.ends noniq_nor2_weak
