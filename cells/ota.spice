@@ -7,8 +7,12 @@ XMtail tail ptail vdd vdd sky130_fd_pr__pfet_01v8 W=152 L=1 ad=44.08 as=44.08 pd
 
 * Each input device is split. Only a quarter of its width feeds the fold node
 * and the rest is dumped to vss, which keeps the tail at 20 uA while Gm stays
-* near 36 uS. A larger Gm loses phase margin through the 61 kOhm AZ switch at
-* ss_cold.
+* near 36 uS. Twice that Gm leaves the integrating loop at 46 deg at ss_cold, and
+* a capacitor on OUT that mends it leaves the AZ loop, closed through the 15 kOhm
+* feedback switch, at 48 deg. The dump costs noise, because the folding sinks'
+* noise is referred to the input through the reduced Gm of 36 uS, and it costs
+* virtual ground, because every packet leaves a step of I/Gm on SUM (1.4 mV for
+* 50 nA).
 XMinp fold_l inp tail tail sky130_fd_pr__pfet_01v8_lvt W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 2.5 uA, gm/Id 14.4 from the pfet_01v8_lvt L=1 table: 36 uS
 XMinn fold_r inn tail tail sky130_fd_pr__pfet_01v8_lvt W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ matched to XMinp
 XMdumpp vss inp tail tail sky130_fd_pr__pfet_01v8_lvt W=42 L=1 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 7.5 uA at the density of XMinp
