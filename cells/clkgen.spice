@@ -77,10 +77,10 @@ Xdzap azsb naz vdd vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.35 ad=0.7308 as=0.7308
 Xdzan azsb naz vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two W 8 pfet gates and wire
 Xdzbp azs azsb vdd vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ two W 4 nfet gates and wire, about 30 fF
 Xdzbn azs azsb vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two W 4 nfet gates and wire
-Xdeap azeb naze vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a W 1.68 pfet, its dummy and wire, about 15 fF
-Xdean azeb naze vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a W 1.68 pfet, its dummy and wire
-Xdebp aze azeb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a W 0.84 nfet, its dummy and wire, about 15 fF
-Xdebn aze azeb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a W 0.84 nfet, its dummy and wire
+Xdeap azeb naze vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the aze stage and wire
+Xdean azeb naze vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the aze stage and wire
+Xdebp aze azeb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a W 0.42 nfet and wire
+Xdebn aze azeb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a W 0.42 nfet and wire
 
 * delay the feedback
 * Two long-channel inverters after each true output set the gap between phases.

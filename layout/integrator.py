@@ -24,7 +24,7 @@ DEVICES = {
     "XSIN": ("n", "a", "in", "vcm", "vss", 4, 0.15, 1, 1),
     "XSIP": ("p", "a", "inb", "vcm", "vdd", 8, 0.15, 1, 2),
     "XSPN": ("n", "pos", "aze", "vcm", "vss", 0.42, 0.15, 1, 1),
-    "XSPP": ("p", "pos", "azeb", "vcm", "vdd", 0.42, 0.15, 1, 1),
+    "XSPP": ("p", "pos", "vcm", "vcm", "vdd", 0.42, 1, 1, 1),
     # SUM and OUT tied to VCM
     "XPDI": ("p", "tieb", "tie", "vdd", "vdd", 0.84, 0.5, 1, 1),
     "XPDJ": ("n", "tieb", "tie", "vss", "vss", 0.42, 0.5, 1, 1),
@@ -81,8 +81,8 @@ COS = ("pos", "a")
 BOOST_CAP = ("ncas_r", "vss")
 BOOST_CAP_SIDE = 5
 
-# Extra drain area of XSPP on pos, in um of diffusion length
-XSPP_DRAIN_EXTENSION = 0.04
+# Extra drain length of the held node's two devices on pos, in um
+DRAIN_EXTENSION = {"XSPN": 0.015, "XSPP": 0.065}
 
 # Row of device groups, left to right, each group inside one guard ring
 ROW = [
@@ -161,7 +161,7 @@ MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8",
           "pl": "sky130_fd_pr__pfet_01v8_lvt"}
 
 # Layers
-DIFF, TAP, PSDM = (65, 20), (65, 44), (94, 20)
+DIFF, TAP, PSDM, NSDM = (65, 20), (65, 44), (94, 20), (93, 44)
 M1, M2, M3, M4 = (68, 20), (69, 20), (70, 20), (71, 20)
 VIA1, VIA2, VIA3 = (68, 44), (69, 44), (70, 44)
 LABEL_M3 = (70, 5)
@@ -304,12 +304,14 @@ class Layout:
             cy = y + (y1 - 0.16 if up else y0 + 0.16)
             self.stub(cx, cy, sd_channel, net)
 
-        # Extend the drain of XSPP so that its leakage balances XSPN's
-        if name == "XSPP":
+        # Extend the drains on pos so that the two junctions balance
+        if name in DRAIN_EXTENSION:
+            extension = DRAIN_EXTENSION[name]
+            implant = NSDM if DEVICES[name][0] == "n" else PSDM
             dx0, dy0, dx1, dy1 = info["diff"]
-            box(self.top, DIFF, x + dx1, y + dy0, x + dx1 + XSPP_DRAIN_EXTENSION, y + dy1)
-            box(self.top, PSDM, x + dx1 - 0.2, y + dy0 - 0.125,
-                x + dx1 + XSPP_DRAIN_EXTENSION + 0.125, y + dy1 + 0.125)
+            box(self.top, DIFF, x + dx1, y + dy0, x + dx1 + extension, y + dy1)
+            box(self.top, implant, x + dx1 - 0.2, y + dy0 - 0.125,
+                x + dx1 + extension + 0.125, y + dy1 + 0.125)
 
         # Join the gate contacts and take the gate to its track. A short gate whose
         # stub leaves on the side of the source and drain stubs has no room between
@@ -461,6 +463,14 @@ class Layout:
             self.land("upper", net, x)
 
     def draw_tracks(self):
+        # Give a port that no device uses a stub of its track, so that the cell
+        # keeps the pins of its schematic
+        for net in PORTS:
+            if not any(net in landed for landed in self.landings.values()):
+                channel = "lower" if net in CLOCKS else "upper"
+                self.land(channel, net, 0.0)
+                self.land(channel, net, 2.0)
+
         for channel, names in (("upper", UPPER_TRACKS), ("lower", LOWER_TRACKS)):
             for net in names:
                 xs = self.landings[channel].get(net)
