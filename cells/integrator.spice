@@ -42,13 +42,13 @@ XSIP a inb vcm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 p
 
 * amplifier input to VCM during AZ, opened first
 * Nothing else touches pos, so its leakage sets the drift of the stored offset
-* over a 64-period window. The nfet alone switches it. XSPP is held off with its
-* gate and source on VCM, so that pos sees only its drain junction, which leaks
-* the nfet junction's current back in. Do not make XSPP a switch again: off with
-* its gate at VDD, it adds GIDL that grows steeply with VDD. The two junctions'
-* leakage rises by different factors with temperature, so the drains are drawn
-* to split the residue between 60 and 70 C, where it is about 0.37 fA either way.
-* The port azeb drives nothing inside; the top cell and the benches still connect it.
+* over a 64-period window. The nfet alone switches pos. XSPP is held off with its
+* gate and source on VCM, so that only its drain junction touches pos and leaks
+* the nfet junction's current back in. Keep XSPP out of the switch, because with
+* its gate at VDD its GIDL grows steeply with VDD. The two junctions' leakage
+* rises by different factors with temperature, so the drains are drawn to split
+* the residue between 60 and 70 C, about 0.37 fA either way.
+* Nothing inside uses azeb; the port stays for the top cell and the benches.
 XSPN pos aze vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1281 as=0.1218 pd=1.45 ps=1.42 $ minimum width for the least charge on pos; drain drawn 0.015 um longer for the balance
 XSPP pos vcm vcm vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1491 as=0.1218 pd=1.55 ps=1.42 $ L=1 keeps the channel under 0.01 fA with 15 mV across it at ff 70 C; drain drawn 0.065 um longer, so its junction leaks the nfet's current back in
 
