@@ -211,3 +211,41 @@ but left the AZ loop at 48 deg, and L = 6 sinks loaded the fold node until the n
 to 41 deg at ff_hot. The best, half again the folded Gm with L = 4 sinks, gives 0.52 uV/rtHz and
 a ratio of 2.38. With no flicker at all the model still gives 1.28, so the sinks and mirror must
 be chopped rather than resized; that change waits for a redrawn core.
+
+## IN tie latch at its metastable point in the operating point
+The wake bench's operating point converged only through ngspice's transient fallback. At DC the
+co-simulated logic's outputs read 0, so the analog blocks were awake while PD was high, and
+with CLK low both inputs of the IN tie's NOR pair were low. At tt the solver put `tie` and
+`tieb` both at 0.746 V, the tie switches half on, so the OTA had no DC feedback and the held
+node floated. The pair is now skewed (the second NOR's pull-up is a sixteenth of the first's),
+so it comes up tied; `tieb` still has half a clock to rise after the release.
+
+## Held-node drift from gate-induced drain leakage
+The stored offset drifted 0.071 mV over 164 ms at the ss_cold_hv crossing. The cause was not
+the junctions' reverse bias, whose current in these models does not depend on bias, but
+gate-induced drain leakage of the off pfet switch, gate at VDD: 0.93 fA at ss, 0 C and 1.9 V
+against 0.013 fA at 1.7 V. The 70 C balance also missed at temperatures between the corners
+(-0.042 mV at ff_hot_lv and 60 C). The nfet alone now switches the held node and the pfet is
+kept as an off device with gate and source on VCM, whose drain junction balances the nfet's
+between 60 and 70 C. An lvt pfet with drain and source on the node was tried first and dropped,
+because Magic's extraction counted its diffusion 1.5 times; an lvt pfet gated by VCM leaked
+0.5 pA to 0.3 nA at ff 70 C through its channel. The corrected offset moved from -0.060 to
+-0.123 mV at tt (nominal devices), because the nfet's charge on the node is no longer cancelled
+by a pfet's.
+
+## Device widths rounded by the generator
+The Magic device generator rounds W to 0.01 um, so a drawn W of 0.445 um extracted as 0.45 um
+and LVS failed on the held node's devices. The netlist now uses widths on the 0.01 um grid.
+
+## Device bypass reads the count wrong
+`.option bypass=1` made a conversion about 30% faster but read conv_i 203 instead of 195 and
+conv_q 3 instead of -1, with OUT swinging from 0.61 to 1.69 V instead of 0.41 to 1.27 V. The
+skipped device evaluations lose the integrator's charge balance. The benches keep it off.
+
+## Model-moving fault that stopped the model bench
+The first model-moving fault aimed at count_error drew the bias cell's nmos cascode diode 8 um
+wide instead of 0.8 um. The OTA's gain fell to 51 dB at ss_cold and its input resistance to
+95 kOhm, and the model bench's flip deck could no longer put charges of both signs on Cf, so
+the bench stopped without a figure. A fault must move the figure, so the diode is now drawn
+4 um wide (its length typed into its width), which leaves 63 to 73 dB of gain and a working
+bench.

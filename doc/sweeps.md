@@ -24,10 +24,22 @@ fast devices hot at 1.7 V with high-resistance passives (ff_hot_lv).
 | offset before correction, 3 sigma of 40, mV | reported | -17.2 to 18.8 | -16.6 to 18.2 | -17.3 to 19.2 | -16.7 to 18.5 |
 | stored-offset drift over 164 ms, mV | -0.03 to 0.03 | **0.071** | -0.017 | 0.019 | -0.017 |
 
-The drift misses the limit at ss_cold_hv. There the pfet's junction on the held node sees
-1.9 V less VCM and the nfet's only VCM, so the balance of the two junctions, drawn for 70 C,
-is weakest; the net leakage is about 0.9 fA. At the corners that CI runs the drift is 0.002 mV
-or less, and at the other crossings 0.019 mV or less. The miss is listed in signoff/pending.
+The drift row above is from before the held node's switch was changed, and missed at
+ss_cold_hv: the off pfet switch, its gate at VDD, leaked 0.93 fA by gate-induced drain leakage
+at ss, 0 C and 1.9 V. The nfet alone now switches the held node, and the pfet stays beside it
+as an off device with its gate and source on VCM, so only its drain junction touches the node;
+the two drains are drawn so that their leakage splits between 60 and 70 C. The drift over
+164 ms on the new core (extracted, commit 9c9a062, `signoff sim signoff/noniq.toml hold` at the
+CI corners and `signoff sim sweeps/long.toml hold` at the crossings):
+
+| corner | tt | ss_cold | ff_hot | ss_cold_hv | ss_hot | ff_cold | ff_hot_lv |
+|---|---|---|---|---|---|---|---|
+| drift, mV (limit +-0.03) | -0.0037 | -0.0006 | 0.0272 | -0.0012 | 0.0292 | -0.0001 | 0.0282 |
+
+Every corner meets the row now, but with a thin margin at the hot ones (0.0292 mV at ss_hot).
+Between 40 and 65 C, the hold deck run by hand with only the temperature changed gave at most
+-0.0278 mV (tt at 60 C). The other figures of the table above were not run again on the new
+core.
 
 In the first `make sweeps`, `conv_i` at ss_cold_hv and ss_hot had not finished after
 signoff's 30 minutes, with 16 simulations sharing the 8 cores (this run and a CI run). Both
