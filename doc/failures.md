@@ -235,7 +235,7 @@ by a pfet's.
 
 ## Device widths rounded by the generator
 The Magic device generator rounds W to 0.01 um, so a drawn W of 0.445 um extracted as 0.45 um
-and LVS failed on the held node's devices. The netlist now uses widths on the 0.01 um grid.
+and LVS failed on the held node's devices. Their widths are now on that grid and the balance is set by the drains' lengths.
 
 ## Device bypass reads the count wrong
 `.option bypass=1` made a conversion about 30% faster but read conv_i 203 instead of 195 and
