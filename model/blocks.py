@@ -18,6 +18,8 @@ POSITIVE = ("iref", "tclk", "cf", "gm")
 NOT_NEGATIVE = ("c_out", "c_sum", "r_packet", "r_input")
 PACKETS = ("q_up", "q_dn", "q_up_trim", "q_dn_trim")
 CORNER = ("corner", "process", "temp", "vdd", "vcm")
+FLIP_PHASES = ("p0", "p1")
+NO_FLIP = {"p0": 0.0, "p1": 0.0}
 
 
 @dataclass(frozen=True)
@@ -49,6 +51,8 @@ class Blocks:
     conv_i: dict = None
     sum_per_out: dict = None
     c_pos: float = 2.15e-12
+    flip_area: dict = field(default_factory=lambda: dict(NO_FLIP))
+    flip_gain: dict = field(default_factory=lambda: dict(NO_FLIP))
     extra: dict = field(default_factory=dict)
 
     def iref_of(self, range_):
@@ -193,6 +197,14 @@ def parse(data):
         values["c_pos"] = number(data, "c_pos")
         if values["c_pos"] <= 0:
             raise ValueError(f"blocks: field c_pos must be positive, got {values['c_pos']}")
+    for name in ("flip_area", "flip_gain"):
+        if name in data:
+            if not isinstance(data[name], dict):
+                raise ValueError(f"blocks: field {name} must be an object with keys p0 and p1")
+            values[name] = {phase: number(data[name], phase, f"blocks {name}") for phase in FLIP_PHASES}
+    for phase, share in values.get("flip_gain", NO_FLIP).items():
+        if not -0.5 < share < 0.5:
+            raise ValueError(f"blocks: flip_gain[{phase}] must lie between -0.5 and 0.5, got {share}")
     if "r_input_phase_deg" in data:
         phase = number(data, "r_input_phase_deg")
         if not -90 < phase < 90:

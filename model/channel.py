@@ -21,9 +21,10 @@ NOISE_REALIZATIONS = 8
 class Conversion:
     count: object
     counter: object
-    end_weight: object
+    value: object
     ideal: object
     ovr: object
+    unresolved: object
     out_min: object
     out_max: object
     charge: object
@@ -92,20 +93,22 @@ def adverse_terms(blocks, adverse, lanes):
 def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitation="sync",
             seed=None, adverse=None, rvcm=100.0, phase=0.0, substeps=None, trace=False, gmin=0.0,
             realization=None):
-    """One window of the channel: the published COUNT and what led to it.
+    """One window of the channel and its residue extension: the published COUNT and what led to it.
 
     The integrator holds the charge q on the Cf plate that FLIP = 0 puts on
     SUM, so dq/dt = phi (I_in + I_packet) and OUT = SUM - phi q / Cf. SUM
     leaves VCM by the VCM source's drop, the stored offset and its drift, the
     noise, what OUT leaves through the OTA, and the steps r_packet I_packet and
     r_input I_in. The electrode current is the excitation less SUM across the
-    load. amplitude is the excitation's peak (V) about VCM, phase its phase (rad) at
-    the window start. "sync" starts the excitation with the window and the load
-    from rest; "steady" has the load in steady state. load and amplitude may be
-    sequences, converted side by side. gmin emulates the simulator's
-    conductance across every junction, which leaks into the held node.
-    realization picks the noise draw of each lane (one of eight), so that
-    lanes can share one draw.
+    load. At every flip edge SUM recovers from a kick in proportion to q, whose
+    area passes through the electrode, and the plates share q with their own
+    capacitance. amplitude is the excitation's peak (V) about VCM, phase its
+    phase (rad) at the window start. "sync" starts the excitation with the
+    window and the load from rest; "steady" has the load in steady state. load
+    and amplitude may be sequences, converted side by side. gmin emulates the
+    simulator's conductance across every junction, which leaks into the held
+    node. realization picks the noise draw of each lane (one of eight), so
+    that lanes can share one draw.
     """
     # check the settings
     logic.check_nper(nper)
@@ -135,19 +138,24 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
     period = blocks.tclk
     step = period / substeps
     clocks = logic.CLOCKS_PER_PERIOD * nper
+    total = clocks + logic.EXTENSION_CLOCKS
     omega = 2 * math.pi * excitation_frequency(blocks)
     drift_rate = terms["drift"] / (DRIFT_PERIODS * logic.CLOCKS_PER_PERIOD * period)
 
     # gmin across the held node's two switch junctions, one to VDD and one to ground
     drift_rate = drift_rate + gmin * (blocks.vdd - 2 * blocks.vcm) / blocks.c_pos
 
-    # packets, with the trim residual as a common gain error
-    q_up, q_dn = blocks.packets(range_)
-    i_up = q_up * (1 + terms["trim_residual"]) / period
-    i_dn = q_dn * (1 + terms["trim_residual"]) / period
+    # packets of the window's range and of the 12.5 nA unit, with the trim residual as a common gain error
+    gain_error = 1 + terms["trim_residual"]
+    sources = {}
+    for key, which in (("window", range_), ("small", 1)):
+        q_up, q_dn = blocks.packets(which)
+        sources[key] = (q_up * gain_error / period, q_dn * gain_error / period)
+    i_up, i_dn = sources["window"]
 
     # load in series with r_input
-    rs = np.array([item.rs for item in loads]) + blocks.r_input_real
+    own_rs = np.array([item.rs for item in loads])
+    rs = own_rs + blocks.r_input_real
     rp = np.array([item.rp for item in loads])
     cp = np.array([item.cp for item in loads])
     if reactive:
@@ -163,6 +171,11 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
             raise ValueError("loads of one conversion must all have a time constant, or none")
     r_input_step = blocks.r_input_real / step
 
+    # The flip's excursion on SUM lasts well under a microsecond, so it reaches the electrode
+    # through its series resistance alone, and a bare capacitor takes back what it gave.
+    with np.errstate(divide="ignore"):
+        through = np.where(own_rs > 0, 1 / np.where(own_rs > 0, own_rs, 1.0), 0.0)
+
     # noise and the resets' kT/C
     draws = None
     cos_ktc = np.zeros(lanes)
@@ -175,7 +188,7 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
             pick = np.broadcast_to(np.asarray(realization, dtype=np.int64), (lanes,))
             if np.any(pick < 0) or np.any(pick >= NOISE_REALIZATIONS):
                 raise ValueError(f"realization must lie from 0 to {NOISE_REALIZATIONS - 1}")
-        draws = noise.draw(blocks, (clocks + 1) * substeps, step, rng, int(pick.max()) + 1)
+        draws = noise.draw(blocks, total * substeps, step, rng, int(pick.max()) + 1)
         cos_ktc, cf_ktc = noise.ktc_draw(blocks, rng, lanes)
 
     # state at the end of AZ: Cf reset, SUM at VCM, the load at rest or in steady state
@@ -195,13 +208,26 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
     out_min = np.full(lanes, np.inf)
     out_max = np.full(lanes, -np.inf)
     weighted = np.zeros(lanes)
-    record = {"out": [], "q": [], "up": [], "phi": [], "sum": []} if trace else None
+    record = {"out": [], "q": [], "up": [], "phi": [], "sum": [], "kind": []} if trace else None
     follow = OutToSum(blocks)
     both = i_up + i_dn
+    last_weight = int(logic.phi(clocks - 1, mode))
+    extension = logic.Extension(lanes, range_)
+    previous = None
 
-    for k in range(clocks + 1):
-        weight = int(logic.phi(k, mode))
+    for k in range(total):
         window = k < clocks
+        clock = k - clocks
+        weight = int(logic.phi(k, mode)) if window else int(logic.extension_phi(last_weight, clock))
+
+        # flip edge: the plates share q, and SUM's excursion drives the electrode
+        if previous is not None and weight != previous:
+            q, kick = flip_edge(blocks, q, weight, through)
+            if reactive:
+                cap = cap + kick / cp
+            if window:
+                weighted += weight * kick
+        previous = weight
         out = sum_v - weight * q / blocks.cf
 
         # packet of this clock, and where the other source dumps
@@ -210,9 +236,16 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
             packet = rising * both - i_dn
             dump = i_up - rising * both
             counter += weight - 2 * weight * up
+            kinds = "window"
         else:
-            packet = 0.0
-            dump = i_up - i_dn
+            small = extension.small_range
+            source_up = np.where(small, sources["small"][0], i_up)
+            source_dn = np.where(small, sources["small"][1], i_dn)
+            flowing = extension.kind != logic.QUIET
+            up = logic.packet_is_up(extension.steer, weight)
+            packet = np.where(flowing, np.where(up, source_up, -source_dn), 0.0)
+            dump = np.where(flowing, np.where(up, -source_dn, source_up), source_up - source_dn)
+            kinds = np.array(["quiet", "full", "small"])[extension.kind]
         vcm_node = rvcm * dump
         steady_part = vcm_node + offset + blocks.r_packet * packet
 
@@ -255,35 +288,51 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
                 if trace:
                     record["out"].append(blocks.vcm + out[0])
                     record["q"].append(q[0])
-                    record["up"].append(bool(up[0]) if window else None)
+                    record["up"].append(bool(up[0]) if window or kinds[0] != "quiet" else None)
                     record["phi"].append(weight)
                     record["sum"].append(sum_v[0])
+                    record["kind"].append(kinds if window else str(kinds[0]))
 
         # run of equal decisions inside the window
         if window:
             same = decision == up
             run = (run + 1) * same + ~same if k > 0 else np.ones(lanes, dtype=np.int64)
             ovr |= run >= logic.OVR_RUN
-        up = decision
+            up = decision
+        elif clock < logic.EXTENSION_CLOCKS - 1:
+            extension.edge(logic.residue_sign(decision, weight))
 
-    # publish with the end weight of the decision after the window
-    end_weight = np.where(decision, -weight, weight)
-    count, saturated = logic.publish(counter, end_weight, np.broadcast_to(trim, (lanes,)))
+    # publish the window with its residue in sixteenths
+    value, unresolved = extension.finish(counter, logic.residue_sign(decision, weight))
+    count, saturated = logic.publish(value, np.broadcast_to(trim, (lanes,)))
     charge_unit = blocks.iref_of(range_) * period
     exact = np.array([ideal.ideal_count(ideal.load_current(a * np.exp(1j * phase), item.impedance(excitation_frequency(blocks))),
                                         blocks.iref_of(range_), nper)
                       for item, a in zip(loads, amplitude)])
     result = Conversion(
-        count=count, counter=counter, end_weight=end_weight, ideal=exact,
-        ovr=ovr | saturated, out_min=blocks.vcm + out_min, out_max=blocks.vcm + out_max,
+        count=count, counter=counter, value=value, ideal=exact,
+        ovr=ovr | unresolved | saturated, unresolved=unresolved,
+        out_min=blocks.vcm + out_min, out_max=blocks.vcm + out_max,
         charge=weighted / charge_unit,
-        trace={name: np.array(values) for name, values in record.items()} if trace else None,
+        trace={name: np.array(values, dtype=object if name in ("up", "kind") else None)
+               for name, values in record.items()} if trace else None,
     )
     if scalar:
-        for name in ("count", "counter", "end_weight", "ovr", "out_min", "out_max", "charge", "ideal"):
+        for name in ("count", "counter", "value", "ovr", "unresolved", "out_min", "out_max", "charge", "ideal"):
             value = getattr(result, name)[0]
             setattr(result, name, value.item() if hasattr(value, "item") else value)
     return result
+
+
+def flip_edge(blocks, q, weight, conductance):
+    """q after a flip edge into the phase of the given weight, and the charge that the excursion drove into SUM.
+
+    SUM's excursion has the area flip_area q, so the electrode's series
+    conductance passes -flip_area q G into SUM, and the plates share flip_gain q.
+    """
+    landing = "p0" if weight > 0 else "p1"
+    kick = -blocks.flip_area[landing] * q * conductance
+    return q * (1 + blocks.flip_gain[landing]) + weight * kick, kick
 
 
 def round_half_away(value):

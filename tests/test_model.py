@@ -1,5 +1,6 @@
 # Channel model
 
+import itertools
 import json
 import math
 
@@ -13,11 +14,14 @@ RESISTOR = Load.resistor(200e3)
 RC = Load.series_parallel(500e3, 10e6, 2e-9)
 ELECTRODE_C = Load.capacitor(47e-12, rs=4.7e3)
 
-# A window's counter has the parity of 256 N and the end weight adds half a
-# count, so an ideal loop lands within one count of the ideal. A load whose
-# current is not at zero at the window edges leaves up to two.
-RESIDUE = 1.0
-LEAD_RESIDUE = 2.0
+# The extension resolves an ideal loop's residue to 1/16 count on the 50 nA
+# range and 1/4 count on the 12.5 nA range, and COUNT rounds to the nearest
+# count. A load whose current is not zero at the window's end adds half a
+# clock of it, up to 0.6 count at 60 nA.
+RESOLUTION = 1 / 16
+RESOLUTION_LOW = 1 / 4
+RESIDUE = 0.5 + RESOLUTION
+LEAD_RESIDUE = 0.5 + RESOLUTION + 0.65
 
 
 def ideal_convert(load, amplitude, **options):
@@ -31,9 +35,52 @@ def test_ideal_loop_on_a_resistor():
     print("converting 200 kOhm at 12 mV with ideal blocks")
     result = ideal_convert(RESISTOR, 12e-3)
     assert result.ideal.real == pytest.approx(195.57, abs=0.01)
-    assert abs(result.count - 195.57) <= RESIDUE
+    assert result.count == 196
+    assert abs(result.value / 16 - 195.57) <= RESOLUTION
     assert result.charge == pytest.approx(195.57, abs=0.01)
-    assert not result.ovr
+    assert not result.ovr and not result.unresolved
+
+
+@pytest.mark.parametrize("range_, top, resolution", [(0, 12e-3, RESOLUTION), (1, 3e-3, RESOLUTION_LOW)])
+def test_extension_resolves_every_residue_of_an_ideal_loop(range_, top, resolution):
+    # The excitation keeps running through the extension, and the flips every clock cancel
+    # its charge in pairs but for a few thousandths of a count.
+    print(f"converting 400 amplitudes up to {1e3 * top:g} mV on range {range_}")
+    amplitudes = np.linspace(1e-5, top, 400)
+    result = ideal_convert(RESISTOR, amplitudes, range_=range_)
+    residues = result.charge - result.counter
+    assert residues.min() < -1.2 and residues.max() > 1.2
+    error = result.value / 16 - result.charge
+    assert np.abs(error).max() <= resolution + 0.005
+    assert abs(error.mean()) < 0.02
+    assert not np.any(result.ovr)
+
+
+@pytest.mark.parametrize("amplitude", [0.5e-3, 3e-3, 7e-3, 12e-3])
+def test_imaginary_count_of_a_resistor_reads_zero(amplitude):
+    print(f"converting 200 kOhm in quadrature at {1e3 * amplitude:g} mV")
+    assert ideal_convert(RESISTOR, amplitude, mode=1).count == 0
+    assert ideal_convert(RESISTOR, amplitude / 4, mode=1, range_=1).count == 0
+
+
+def test_small_range_carries_no_bias():
+    print("converting 300 small currents on the 12.5 nA range")
+    amplitudes = np.linspace(0.02e-3, 2e-3, 300)
+    result = ideal_convert(RESISTOR, amplitudes, range_=1, nper=4)
+    error = result.count - result.ideal.real
+    assert abs(error.mean()) < 0.05
+    assert np.abs(error).max() <= 0.5 + RESOLUTION_LOW
+
+
+def test_half_clock_of_a_capacitive_current():
+    # 60 nA peaks at the window's end in quadrature, and every strobe of the extension
+    # sees its first half clock: 60 nA x 5 us is 0.6 count.
+    print("converting a pure 2.037 nF in steady state, both modes")
+    capacitor = Load.capacitor(2.037e-9)
+    imaginary = ideal_convert(capacitor, 12e-3, mode=1, excitation="steady")
+    assert imaginary.value / 16 - imaginary.charge == pytest.approx(0.6, abs=0.1)
+    real = ideal_convert(capacitor, 12e-3, mode=0, excitation="steady")
+    assert real.value / 16 - real.charge == pytest.approx(-0.6, abs=0.1)
 
 
 def test_negative_current_gives_a_negative_count():
@@ -45,7 +92,7 @@ def test_negative_current_gives_a_negative_count():
 def test_quadrature_of_a_resistor_is_about_zero():
     print("converting 200 kOhm in quadrature")
     result = ideal_convert(RESISTOR, 12e-3, mode=1)
-    assert abs(result.count) <= RESIDUE
+    assert result.count == 0
     assert abs(result.charge) < 0.01
 
 
@@ -139,34 +186,167 @@ def test_simulator_gmin_drifts_the_held_node():
 
 # published count
 
-@pytest.mark.parametrize("counter, end_weight, trim, expected", [
-    (100, 1, 0, 101),
-    (100, -1, 0, 99),
-    (-100, -1, 0, -101),
-    (-100, 1, 0, -99),
-    (50, 1, 41, 51),
-    (50, -1, -41, 49),
-    (196, 1, 0, 197),
-    (16384, 1, 255, 17405),
-    (-16384, -1, 255, -17405),
-    (16384, 1, -256, 15360),
+@pytest.mark.parametrize("counter, full, small, last, end, range_, value", [
+    (100, 0, 2, 1, 1, 0, 1607),
+    (100, 0, 3, 1, 1, 0, 1611),
+    (-100, 0, -2, -1, -1, 0, -1607),
+    (-100, 0, -3, -1, -1, 0, -1611),
+    (48, 1, 0, 1, -1, 0, 781),
+    (50, 1, -1, -1, 1, 1, 812),
+    (50, 0, 1, 1, -1, 1, 804),
+    (16384, 5, 6, 1, 1, 0, 262247),
+    (-16384, -5, -6, -1, -1, 0, -262247),
 ])
-def test_publish_rounds_half_toward_residue(counter, end_weight, trim, expected):
-    count, saturated = logic.publish(counter, end_weight, trim)
+def test_value_in_sixteenths(counter, full, small, last, end, range_, value):
+    assert logic.sixteenths(counter, full, small, last, end, range_) == value
+
+
+@pytest.mark.parametrize("value, trim, expected", [
+    (1607, 0, 100),
+    (1611, 0, 101),
+    (-1607, 0, -100),
+    (-1611, 0, -101),
+    (781, 41, 49),
+    (1607, -41, 99),
+    (812, 0, 51),
+    (804, 0, 50),
+    (262247, 255, 17411),
+    (-262247, 255, -17411),
+    (262247, -256, 15366),
+    (-1, 0, 0),
+    (-9, 0, -1),
+    (7, 0, 0),
+    (9, 0, 1),
+])
+def test_publish_rounds_half_up(value, trim, expected):
+    count, saturated = logic.publish(value, trim)
     assert count == expected
     assert not saturated
 
 
+def test_no_value_is_an_exact_half_at_trim_zero():
+    print("checking every end correction of both ranges for an exact half")
+    for range_ in (0, 1):
+        for last, end, small in itertools.product((1, -1), (1, -1), range(-6, 7)):
+            value = logic.sixteenths(37, 2, small, last, end, range_)
+            assert value % 16 != 8
+
+
 def test_publish_saturates_with_ovr():
-    assert logic.publish(20000, -1, 0) == (19999, False)
-    assert logic.publish(32767, 1, 255) == (32767, True)
-    assert logic.publish(-32768, -1, 255) == (-32768, True)
+    assert logic.publish(16 * 20000, 0) == (20000, False)
+    assert logic.publish(16 * 32767 + 7, 255) == (32767, True)
+    assert logic.publish(-16 * 32767, 255) == (-32768, True)
 
 
-@pytest.mark.parametrize("end_weight, trim", [(0, 0), (2, 0), (1, 256), (1, -257), (1, 1.5)])
-def test_publish_refuses_bad_inputs(end_weight, trim):
+@pytest.mark.parametrize("arguments", [
+    (10, 0, 0, 0, 1, 0), (10, 0, 0, 1, 2, 0), (10, 0, 0, 1, 1, 2), (10.5, 0, 0, 1, 1, 0), (10, 0, 0.5, 1, 1, 0),
+])
+def test_sixteenths_refuse_bad_inputs(arguments):
     with pytest.raises(ValueError):
-        logic.publish(10, end_weight, trim)
+        logic.sixteenths(*arguments)
+
+
+@pytest.mark.parametrize("value, trim", [(160, 256), (160, -257), (160, 1.5), (160.5, 0)])
+def test_publish_refuses_bad_inputs(value, trim):
+    with pytest.raises(ValueError):
+        logic.publish(value, trim)
+
+
+# residue extension, behavioural loop
+
+def extension_loop(residue, range_=0, offset=0.0, last_weight=-1):
+    """Ideal loop through the extension: returns the estimate in counts, the flag and the kinds."""
+    schedule = logic.Extension(1, range_)
+    small = 0.25 if range_ == 0 else 1.0
+    kinds = []
+    switched = False
+    for clock in range(logic.EXTENSION_CLOCKS):
+        weight = logic.extension_phi(last_weight, clock)
+        kind = int(schedule.kind[0])
+        switching = bool(schedule.small_range[0]) and not switched and range_ == 0
+        switched |= switching
+        kinds.append("S" if switching else "qFQ"[kind])
+        packet = 0.0 if kind == logic.QUIET else int(schedule.steer[0]) * (1.0 if kind == logic.FULL else small)
+
+        # half the packet flows before the strobe
+        residue -= packet / 2
+        decision = np.array([(residue + weight * offset) * -weight > 0])
+        residue -= packet / 2
+        sign = logic.residue_sign(decision, weight)
+        if clock < logic.EXTENSION_CLOCKS - 1:
+            schedule.edge(sign)
+    value, unresolved = schedule.finish(np.array([0]), sign)
+    return value[0] / 16, bool(unresolved[0]), "".join(kinds)
+
+
+@pytest.mark.parametrize("range_, resolution", [(0, RESOLUTION), (1, RESOLUTION_LOW)])
+def test_extension_reaches_six_counts(range_, resolution):
+    print(f"resolving residues up to 6 counts on range {range_}")
+    for residue in np.linspace(-6, 6, 961):
+        estimate, unresolved, _ = extension_loop(residue, range_)
+        assert not unresolved
+        assert abs(estimate - residue) <= resolution + 1e-9
+
+
+@pytest.mark.parametrize("offset", [0.1, -0.1])
+def test_comparator_offset_adds_its_own_size(offset):
+    print(f"resolving residues with a comparator offset of {offset:+g} count")
+    for residue in np.linspace(-6, 6, 241):
+        estimate, _, _ = extension_loop(residue, offset=offset)
+        assert abs(estimate - residue) <= RESOLUTION + abs(offset) + 1e-9
+
+
+@pytest.mark.parametrize("residue, expected", [
+    (2.4, "qFqFqFqSQqQqQqQqQqQqQqQ"),
+    (0.3, "qFqSQqQqQqQqQqQqQqQqQqQ"),
+    (-0.3, "qFqSQqQqQqQqQqQqQqQqQqQ"),
+    (5.8, "qFqFqFqFqFqSQqQqQqQqQqQ"),
+])
+def test_extension_schedule(residue, expected):
+    assert extension_loop(residue)[2] == expected
+
+
+def test_residue_beyond_reach_is_unresolved():
+    print("resolving 8 counts")
+    estimate, unresolved, _ = extension_loop(8.0)
+    assert unresolved
+    assert estimate < 7
+
+
+def test_extension_refuses_a_wrong_clock():
+    schedule = logic.Extension(1, 0)
+    with pytest.raises(ValueError):
+        schedule.finish(np.array([0]), np.array([1]))
+    with pytest.raises(ValueError):
+        schedule.edge(np.array([0]))
+
+
+# flip recovery
+
+def test_flip_edge_of_known_figures():
+    print("checking one flip edge into each phase")
+    figures = blocks.ideal(flip_area={"p0": 2000.0, "p1": -2000.0}, flip_gain={"p0": 0.005, "p1": 0.015})
+    q, kick = channel.flip_edge(figures, np.array([1e-12]), 1, 1 / 200e3)
+    assert kick[0] == pytest.approx(-1e-14)
+    assert q[0] == pytest.approx(1e-12 * (1 + 0.005 - 0.01))
+    q, kick = channel.flip_edge(figures, np.array([1e-12]), -1, 1 / 200e3)
+    assert kick[0] == pytest.approx(1e-14)
+    assert q[0] == pytest.approx(1e-12 * (1 + 0.015 - 0.01))
+
+
+def test_flip_recovery_drains_the_residue_on_a_low_resistance():
+    # 10% of q lost at every edge on 200 kOhm, uncounted, while the packets walk q through zero
+    print("converting with a flip loss of 10% on 200 kOhm and on 300 MOhm")
+    figures = blocks.ideal(flip_area={"p0": 20e3, "p1": -20e3})
+    amplitudes = np.linspace(1e-3, 12e-3, 60)
+    drained = channel.convert(figures, RESISTOR, amplitudes, rvcm=0.0)
+    plain = ideal_convert(RESISTOR, amplitudes)
+    error = np.abs(drained.value / 16 - drained.charge)
+    assert error.mean() > 2 * np.abs(plain.value / 16 - plain.charge).mean()
+    assert error.max() < 0.5
+    far = channel.convert(figures, Load.resistor(300e6), 12e-3, rvcm=0.0, nper=4)
+    near = ideal_convert(Load.resistor(300e6), 12e-3, nper=4)
+    assert far.value == near.value
 
 
 # trim
@@ -215,8 +395,23 @@ def test_count_error_returns_its_worst_row_in_either_order(currents):
 def test_count_error_sees_a_large_trim_residual():
     # 5% of the ideal 163 counts is 8 counts, four times the 2-count floor
     print("count error with a 5% trim residual")
-    ratio, _, _ = sweep.count_error(blocks.ideal(), currents=[50e-9], nper=1, rvcm=0.0, trim=0, trim_residual=0.05)
+    ratio, _, table = sweep.count_error(blocks.ideal(), currents=[50e-9], nper=1, rvcm=0.0, trim=0, trim_residual=0.05)
     assert 3.5 < ratio < 4.7
+    assert table[0]["resistance"] == pytest.approx(240e3)
+
+
+def test_count_error_makes_each_current_at_twelve_millivolts():
+    print("count error of an ideal loop at 40 pA and 1 nA")
+    ratio, _, table = sweep.count_error(blocks.ideal(), currents=[40e-12, 1e-9], nper=64, rvcm=0.0, trim=0,
+                                        trim_residual=0.0, drift=0.0, cmp_offset=0.0, seed=None)
+    assert [row["resistance"] for row in table] == pytest.approx([300e6, 12e6])
+    assert ratio <= (0.5 + RESOLUTION) / 2
+
+
+def test_count_noise_falls_with_the_electrode_admittance():
+    figures = blocks.ideal(noise={"f": [1.0, 1e7], "vn": [1e-6, 1e-6]})
+    low, high = sweep.count_noise(figures, [200e3, 20e6])
+    assert low / high == pytest.approx(100, rel=0.01)
 
 
 # noise estimate
