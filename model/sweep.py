@@ -4,9 +4,10 @@ import itertools
 
 import numpy as np
 
-from model import channel, loads, logic
+from model import channel, loads, logic, noise
 
 ELECTRODE = 200e3
+EXCITATION = 12e-3
 LOWEST = 40e-12
 HIGHEST = 60e-9
 DENSE = (0.1e-9, 3e-9)
@@ -42,41 +43,43 @@ def worst(ratios):
     return int(np.argmax(ratios))
 
 
-def count_error(blocks, currents=None, resistance=ELECTRODE, trim_residual=TRIM_RESIDUAL,
+def count_error(blocks, currents=None, amplitude=EXCITATION, trim_residual=TRIM_RESIDUAL,
                 drift=DRIFT_LIMIT, cmp_offset=CMP_OFFSET_ADVERSE, seed=NOISE_SEED, nper=64,
                 rvcm=100.0, trim=None, progress=None):
     """Worst |count - ideal| / max(2 counts, 1% of ideal) over the input currents.
 
-    Each current is made by the electrode resistor with an excitation of
-    current x resistance. Every combination of signs of the trim residual, the
-    offset drift and the comparator offset is converted, and the worst stands.
-    The noise comes from one fixed seed. TRIM is found as at test unless given.
-    Returns (ratio, worst current, table).
+    Each current is the excitation amplitude across a resistor of amplitude /
+    current, 200 kOhm at 60 nA to 300 MOhm at 40 pA for 12 mV. Every
+    combination of signs of the trim residual, the offset drift and the
+    comparator offset is converted, and the worst stands. The noise comes from
+    one fixed seed. TRIM is found as at test unless given. Returns (ratio,
+    worst current, table).
     """
     currents = sweep_currents() if currents is None else np.asarray(currents, dtype=float)
     if currents.ndim != 1 or currents.size == 0 or np.any(currents <= 0):
         raise ValueError("currents must be a non-empty list of positive amplitudes")
+    if not amplitude > 0:
+        raise ValueError(f"the excitation amplitude must be positive, got {amplitude!r}")
     if trim is None:
         trim = channel.trim_code(blocks, rvcm=rvcm)
 
     # every sign of every adverse term, side by side
     signs = list(itertools.product((1, -1), repeat=3))
-    lanes_current = np.tile(currents, len(signs))
-    sign_rows = np.repeat(np.array(signs), currents.size, axis=0)
+    electrodes = [loads.Load.resistor(amplitude / current) for current in currents]
     adverse = {
-        "trim_residual": sign_rows[:, 0] * trim_residual,
-        "drift": sign_rows[:, 1] * drift,
-        "cmp_offset": sign_rows[:, 2] * cmp_offset,
+        "trim_residual": np.repeat([row[0] for row in signs], currents.size) * trim_residual,
+        "drift": np.repeat([row[1] for row in signs], currents.size) * drift,
+        "cmp_offset": np.repeat([row[2] for row in signs], currents.size) * cmp_offset,
     }
     if progress:
-        progress(f"count error: {currents.size} currents x {len(signs)} sign sets, TRIM = {trim}")
+        progress(f"count error: {currents.size} currents x {len(signs)} sign sets at {1e3 * amplitude:g} mV, "
+                 f"TRIM = {trim}")
 
     # Every sign set of one current sees the same noise draw, so that the worst sign is the
     # deterministic terms' and not the luckiest draw.
     realization = np.tile(np.arange(currents.size) % channel.NOISE_REALIZATIONS, len(signs))
-    result = channel.convert(blocks, loads.Load.resistor(resistance), lanes_current * resistance,
-                             nper=nper, trim=trim, seed=seed, adverse=adverse, rvcm=rvcm,
-                             realization=realization)
+    result = channel.convert(blocks, electrodes * len(signs), amplitude, nper=nper, trim=trim, seed=seed,
+                             adverse=adverse, rvcm=rvcm, realization=realization)
     ratios = error_ratio(result.count, result.ideal.real).reshape(len(signs), currents.size)
     counts = np.asarray(result.count).reshape(len(signs), currents.size)
     ideals = result.ideal.real[: currents.size]
@@ -86,12 +89,18 @@ def count_error(blocks, currents=None, resistance=ELECTRODE, trim_residual=TRIM_
     for index, current in enumerate(currents):
         binding = worst(ratios[:, index])
         table.append({
-            "current": float(current), "ideal": float(ideals[index]),
+            "current": float(current), "resistance": electrodes[index].rs, "ideal": float(ideals[index]),
             "count": int(counts[binding, index]), "ratio": float(ratios[binding, index]),
             "signs": dict(zip(("trim_residual", "drift", "cmp_offset"), signs[binding])),
         })
     top = worst([row["ratio"] for row in table])
     return table[top]["ratio"], table[top]["current"], table
+
+
+def count_noise(blocks, impedances, nper=64):
+    """Estimated count noise over a window against the electrode's resistance, counts rms."""
+    return np.array([noise.estimate(blocks, loads.Load.resistor(float(value)), nper=nper)["total"]
+                     for value in impedances])
 
 
 def rc_magnitude_error(blocks, rvcm=100.0, trim=None):
