@@ -38,6 +38,16 @@ DN_START = 140e-6
 # Window over which the stored offset drifts
 HOLD_TIME = 164e-3
 
+# Flip edges of the flip deck, two on a positive charge on Cf and two on a negative one
+FLIP_RESISTOR = 200e3
+FLIP_AZ_END = 40e-6
+FLIP_CHARGES = ((50e-6, 60e-6, 1), (88e-6, 98e-6, -2))
+FLIP_EDGES = (70e-6, 80e-6, 105e-6, 115e-6)
+FLIP_STOP = 125e-6
+FLIP_SETTLED = (5e-6, 8e-6)
+FLIP_BEFORE = 3e-6
+FLIP_WEIGHTS = {"p0": 1, "p1": -1}
+
 # OUT levels of the gain sweep, 0.2 to 1.5 V
 GAIN_LEVELS = [round(0.2 + 0.1 * k, 2) for k in range(14)]
 
@@ -229,6 +239,31 @@ tran 100n 100u 0 1u
 let ileak = 1e30
 meas tran ileak avg i(vhold) from=50u to=100u
 echo "hold_current = $&ileak"
+.endc
+.end
+"""
+
+FLIP_DECK = HEAD + """\
+.param tclk = {tclk}
+.param ipk = {ipk}
+
+""" + PHASED_SUPPLIES + """
+* controls through kit inverters, AZ for 4 clocks, then integrating with FLIP toggled at each edge
+VAZI azin 0 PULSE(0 {{vdd}} {az_end} 2n 2n 1 2)
+VFLI flin 0 PWL({flips})
+VPDI pdin 0 {{vdd}}
+""" + PHASED_CONTROLS + """
+* integrator with its phases and the electrode's resistor on SUM
+""" + PHASED_CHANNEL + """RE sum vcm {resistor}
+
+* charge Cf from the bench, positive before the first two edges and negative before the last two
+IPK 0 sum PWL({charges})
+
+.control
+tran 10n {stop} 0 50n
+let dsum = v(sum) - v(vcm)
+let dout = v(out) - v(sum)
+{measures}
 .endc
 .end
 """
@@ -481,6 +516,60 @@ def integrate_figures(values, current):
     }
 
 
+def flip_windows():
+    """Measures of the flip deck: name -> (start, end, kind, expression)."""
+    windows = {}
+    settled_start, settled_end = FLIP_SETTLED
+    for index, edge in enumerate(FLIP_EDGES):
+        windows[f"out_before_{index}"] = (edge - FLIP_BEFORE, edge, "avg", "dout")
+        windows[f"out_after_{index}"] = (edge + settled_start, edge + settled_end, "avg", "dout")
+        windows[f"sum_before_{index}"] = (edge - FLIP_BEFORE / 2, edge, "integ", "dsum")
+        windows[f"sum_kick_{index}"] = (edge, edge + settled_start, "integ", "dsum")
+        windows[f"sum_settled_{index}"] = (edge + settled_start, edge + settled_end, "avg", "dsum")
+    return windows
+
+
+def flip_figures(values, cf, resistor=FLIP_RESISTOR):
+    """Excursion area per coulomb on Cf, and the share of q that no electrode carries, for each phase a flip lands in.
+
+    q is the charge on the Cf plate that FLIP = 0 puts on SUM, read from
+    OUT - SUM = -phi q / Cf before and after each edge. The area is that of
+    SUM - VCM over the half clock after the edge, above where SUM settles.
+    What q gains beyond the electrode's phi-weighted charge between the two
+    readings is charge shared with the plates. Each figure is the slope over
+    the two edges of one landing phase, one on either sign of q.
+    """
+    settled_start, settled_end = FLIP_SETTLED
+    middle_before = FLIP_BEFORE / 2
+    middle_after = (settled_start + settled_end) / 2
+    edges = {"p0": [], "p1": []}
+    weight = 1
+    for index in range(len(FLIP_EDGES)):
+        landing = -weight
+        charge_before = -weight * cf * values[f"out_before_{index}"]
+        charge_after = -landing * cf * values[f"out_after_{index}"]
+        settled = values[f"sum_settled_{index}"]
+        area = values[f"sum_kick_{index}"] - settled * settled_start
+        after = values[f"sum_kick_{index}"] + settled * (middle_after - settled_start)
+        electrode = -(weight * values[f"sum_before_{index}"] + landing * after) / resistor
+        shared = charge_after - charge_before - electrode
+        edges["p0" if landing > 0 else "p1"].append((charge_before, area, shared))
+        weight = landing
+    figures = {"flip_area": {}, "flip_gain": {}, "flip_charges": {}}
+    for phase, rows in edges.items():
+        (charge_a, area_a, shared_a), (charge_b, area_b, shared_b) = rows
+        if charge_a * charge_b >= 0 or min(abs(charge_a), abs(charge_b)) < 0.1e-12:
+            raise ValueError(f"the flip deck's charges before the edges into {phase} were "
+                             f"{1e15 * charge_a:.1f} and {1e15 * charge_b:.1f} fC, not one of each sign")
+        span = charge_a - charge_b
+        figures["flip_area"][phase] = (area_a - area_b) / span
+        figures["flip_gain"][phase] = (shared_a - shared_b) / span
+        figures["flip_charges"][phase] = [charge_a, charge_b]
+    figures["flip_net"] = {phase: figures["flip_gain"][phase] - FLIP_WEIGHTS[phase] * figures["flip_area"][phase] / resistor
+                           for phase in edges}
+    return figures
+
+
 def capacitances(values):
     cf = values["cap_feedback"]
     if cf <= 0:
@@ -669,6 +758,35 @@ class Bench:
         rows = read_rows(simulate(self.folder, deck), "gain_point", 3)
         return gain_curve(rows, GAIN_LEVELS)
 
+    def flip(self, cf):
+        edge = 2e-9
+        level = "{vdd}"
+        flips = [f"0 {level}"]
+        for edge_time in FLIP_EDGES:
+            following = "0" if level == "{vdd}" else "{vdd}"
+            flips += [f"{edge_time:g} {level}", f"{edge_time + edge:g} {following}"]
+            level = following
+        charges = ["0 0"]
+        for begin, end, scale in FLIP_CHARGES:
+            charges += [f"{begin:g} 0", f"{begin + 1e-9:g} {{{scale}*ipk}}", f"{end:g} {{{scale}*ipk}}",
+                        f"{end + 1e-9:g} 0"]
+        measures = []
+        for name, (begin, end, kind, expression) in flip_windows().items():
+            measures += [
+                f"let {name} = {FAILED:g}",
+                f"meas tran {name} {kind} {expression} from={begin:g} to={end:g}",
+                f'echo "{name} = $&{name}"',
+            ]
+        deck = write_deck(
+            self.folder, "flip", FLIP_DECK, **self.head("flip: SUM's excursion at flip edges with charge on Cf"),
+            tclk=f"{TCLK:g}", ipk=f"{PACKET_CURRENT:g}", az_end=f"{FLIP_AZ_END:g}",
+            flips=" ".join(flips),
+            charges=" ".join(charges), resistor=f"{FLIP_RESISTOR:g}", stop=f"{FLIP_STOP:g}",
+            measures="\n".join(measures),
+        )
+        values = read_values(simulate(self.folder, deck), list(flip_windows()))
+        return flip_figures(values, cf)
+
     def comparator(self):
         clocks = RAMP_CLOCKS
         deck = write_deck(
@@ -715,6 +833,15 @@ def simulate_blocks(bench):
     held = bench.hold(caps["c_pos"])
     blocks.update({"drift": held["drift"], "c_pos": caps["c_pos"]})
     bench.say(f"held node leaks {1e15 * held['hold_current']:.3f} fA, {1e3 * held['drift']:.5f} mV over 164 ms")
+
+    # Flip with charge on Cf
+    flipped = bench.flip(caps["cf"])
+    blocks.update({"flip_area": flipped["flip_area"], "flip_gain": flipped["flip_gain"]})
+    bench.say("flip into p0: area {:+.0f} V s/C, shared {:+.3f}%; into p1: area {:+.0f} V s/C, shared {:+.3f}%; "
+              "net on {:g} kOhm {:+.3f}% and {:+.3f}% of q".format(
+                  flipped["flip_area"]["p0"], 100 * flipped["flip_gain"]["p0"],
+                  flipped["flip_area"]["p1"], 100 * flipped["flip_gain"]["p1"], FLIP_RESISTOR / 1e3,
+                  100 * flipped["flip_net"]["p0"], 100 * flipped["flip_net"]["p1"]))
 
     # Sweep the OTA gain against OUT
     blocks["gain_out"] = bench.gain()
@@ -768,12 +895,16 @@ def model_figures(bench, path):
     bench.say("model: real count of the conv_i load")
     converted = channel.convert(figures, loads.Load.resistor(200e3), 12e-3, nper=1, mode=0, range_=0, trim=0,
                                 excitation="sync")
-    bench.say("model: count-error sweep, 40 pA to 60 nA over 64 periods")
-    ratio, worst_current, _ = sweep.count_error(figures)
-    bench.say(f"model: worst count error at {1e9 * worst_current:.4g} nA")
+    bench.say("model: count-error sweep, 40 pA to 60 nA over 64 periods, each current 12 mV across 12 mV / I")
+    ratio, worst_current, table = sweep.count_error(figures, progress=bench.say)
+    row = next(entry for entry in table if entry["current"] == worst_current)
+    bench.say(f"model: worst count error at {1e9 * worst_current:.4g} nA on {row['resistance'] / 1e6:.4g} MOhm, "
+              f"count {row['count']} against {row['ideal']:.2f}")
     bench.say("model: magnitude of the series-parallel load")
     magnitude = sweep.rc_magnitude_error(figures)
-    return converted.count, ratio, magnitude
+    noise_200k = float(sweep.count_noise(figures, [sweep.ELECTRODE])[0])
+    bench.say(f"model: count noise over 64 periods on {sweep.ELECTRODE / 1e3:g} kOhm, {noise_200k:.3f} counts rms")
+    return converted.count, ratio, magnitude, noise_200k
 
 
 def main():
@@ -785,13 +916,14 @@ def main():
 
     try:
         blocks = run(bench)
-        model_count, ratio, magnitude = model_figures(bench, bench.folder / "blocks.json")
+        model_count, ratio, magnitude, noise_200k = model_figures(bench, bench.folder / "blocks.json")
     except (RuntimeError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     transistor_count = blocks["conv_i"]["real_count"]
-    for name, value in (("ratio", ratio), ("model count", model_count), ("magnitude error", magnitude)):
+    for name, value in (("ratio", ratio), ("model count", model_count), ("magnitude error", magnitude),
+                        ("count noise", noise_200k)):
         if not math.isfinite(value):
             print(f"error: the model's {name} is not a number", file=sys.stderr)
             return 1
@@ -800,8 +932,11 @@ def main():
     print(f"agree_counts = {abs(model_count - transistor_count):.4g}")
     print(f"count_error_ratio = {ratio:.4g}")
     print(f"rc_mag_err_pct = {abs(magnitude):.4g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    bench.say(f"ngspice took {usage.ru_utime + usage.ru_stime:.0f} s of CPU")
+    print(f"noise_200k_counts = {noise_200k:.4g}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    bench.say(f"ngspice took {children.ru_utime + children.ru_stime:.0f} s of CPU and the model "
+              f"{own.ru_utime + own.ru_stime:.0f} s")
     return 0
 
 

@@ -152,6 +152,50 @@ def test_capacitances_from_the_admittances():
         bench.capacitances(dict(values, cap_sum_total=8.0e-12))
 
 
+# ---- flip recovery ----
+
+def flip_values(area_per_charge, shared_per_charge, charges, cf=8.4e-12, settled=-40e-6, before=30e-9):
+    """Printed values of the flip deck for a known excursion and a known share at each edge."""
+    values = {}
+    weight = 1
+    settled_start, settled_end = bench.FLIP_SETTLED
+    for index, charge in enumerate(charges):
+        landing = -weight
+        phase = "p0" if landing > 0 else "p1"
+        kick = area_per_charge[phase] * charge + settled * settled_start
+        after = kick + settled * ((settled_start + settled_end) / 2 - settled_start)
+        electrode = -(weight * before + landing * after) / bench.FLIP_RESISTOR
+        charge_after = charge * (1 + shared_per_charge[phase]) + electrode
+        values.update({
+            f"out_before_{index}": -weight * charge / cf, f"out_after_{index}": -landing * charge_after / cf,
+            f"sum_before_{index}": before, f"sum_kick_{index}": kick, f"sum_settled_{index}": settled,
+        })
+        weight = landing
+    return values
+
+
+def test_flip_figures_of_a_known_excursion():
+    print("checking the flip figures")
+    area = {"p0": 1960.0, "p1": -1955.0}
+    shared = {"p0": 0.0045, "p1": 0.0143}
+    values = flip_values(area, shared, [0.44e-12, 0.442e-12, -0.43e-12, -0.432e-12])
+    assert set(values) == set(bench.flip_windows())
+    figures = bench.flip_figures(values, 8.4e-12)
+    for phase in ("p0", "p1"):
+        assert figures["flip_area"][phase] == pytest.approx(area[phase], rel=1e-6)
+        assert figures["flip_gain"][phase] == pytest.approx(shared[phase], rel=1e-6)
+    assert figures["flip_net"]["p0"] == pytest.approx(0.0045 - 1960.0 / 200e3)
+    assert figures["flip_net"]["p1"] == pytest.approx(0.0143 - 1955.0 / 200e3)
+
+
+def test_flip_figures_need_both_signs_of_charge():
+    print("checking a flip deck whose charge never changed sign")
+    area = {"p0": 1960.0, "p1": -1955.0}
+    shared = {"p0": 0.0045, "p1": 0.0143}
+    with pytest.raises(ValueError, match="one of each sign"):
+        bench.flip_figures(flip_values(area, shared, [0.44e-12, 0.44e-12, 0.43e-12, 0.43e-12]), 8.4e-12)
+
+
 # ---- gain, comparator, noise ----
 
 def test_gain_curve_checks_every_level():
