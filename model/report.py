@@ -63,7 +63,7 @@ def main(argv=None):
     estimate = noise.estimate(figures, load, nper=64)
     print(f"progress: noise estimate on 200 kOhm over 64 periods: OTA {estimate['ota']:.3f}, "
           f"Cf reset {estimate['cf_reset']:.4f} counts rms, to {estimate['bandwidth_hz'] / 1e3:.0f} kHz")
-    print(f"noise_counts_rms_estimate = {estimate['total']:.4f}")
+    print(f"noise_200k_counts = {estimate['total']:.4f}")
     for nper in (1, 4):
         for row in sweep.first_window_error(figures, DR6_TAUS, nper=nper, rvcm=args.rvcm):
             print(f"progress: first window, NPER {nper}, tau {row['tau'] * 1e3:.3g} ms: "

@@ -21,6 +21,7 @@ from model import sweep  # noqa: E402
 SIZE = (6.4, 3.6)
 DPI = 110
 TCLK = 10e-6
+PLOTS = ("ota_gain", "count_noise", "count_error", "conversion")
 
 
 def say(text):
@@ -35,7 +36,7 @@ def save(figure, path):
 
 
 def count_error_plot(blocks, path):
-    """Count error against input amplitude, 64 periods, 50 nA range, every adverse sign."""
+    """Count error against the input current, 12 mV across 12 mV / I, 64 periods, 50 nA range, every adverse sign."""
     ratio, worst_current, table = sweep.count_error(blocks, progress=say)
     quiet, _, quiet_table = sweep.count_error(blocks, seed=None, progress=say)
     currents = np.array([row["current"] for row in table])
@@ -46,13 +47,31 @@ def count_error_plot(blocks, path):
     axis.semilogx(currents * 1e9, [row["ratio"] for row in quiet_table], ".", markersize=2,
                   label="without noise")
     axis.axhline(1, color="k", linestyle="--", linewidth=1, label="limit")
-    axis.set_xlabel("input amplitude on 200 kOhm, nA")
+    axis.set_xlabel("input current amplitude (12 mV across 12 mV / I), nA")
     axis.set_ylabel("|count - ideal| / max(2, 1% of ideal)")
     axis.set_title(f"Count error, 64 periods, {blocks.corner} (model): {ratio:.2f}, {quiet:.2f} without noise")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(loc="upper right", fontsize=8)
     save(figure, path)
     return ratio, worst_current
+
+
+def count_noise_plot(blocks_by_corner, path):
+    """Estimated count noise over 64 periods against the electrode's resistance, one line per corner."""
+    impedances = np.unique(np.append(np.geomspace(10e3, 1e9, 41), sweep.ELECTRODE))
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner, blocks in blocks_by_corner.items():
+        noise = sweep.count_noise(blocks, impedances)
+        axis.loglog(impedances, noise, ".-", markersize=3, label=corner)
+        say(f"count noise at {corner}: {noise[np.argmin(np.abs(impedances - sweep.ELECTRODE))]:.2f} counts rms "
+            f"on {sweep.ELECTRODE / 1e3:g} kOhm")
+    axis.axhline(sweep.FLOOR_COUNTS, color="k", linestyle="--", linewidth=1, label="2-count floor")
+    axis.set_xlabel("electrode resistance, Ohm")
+    axis.set_ylabel("count noise, counts rms")
+    axis.set_title("Count noise over 64 periods, 50 nA range (model estimate)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    save(figure, path)
 
 
 def gain_plot(blocks_by_corner, path):
@@ -115,24 +134,32 @@ def main(argv=None):
                         help="block figures (blocks.json) of the model bench, one per corner")
     parser.add_argument("--error-corner", default="ss_cold",
                         help="corner of the count-error plot, one of the blocks' corners")
-    parser.add_argument("--wave-log", type=Path, required=True,
-                        help="run.log of the conv_wave bench")
+    parser.add_argument("--wave-log", type=Path, help="run.log of the conv_wave bench, for the conversion plot")
+    parser.add_argument("--plots", nargs="+", choices=PLOTS, default=list(PLOTS),
+                        help="plots to draw (default all)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     args = parser.parse_args(argv)
+    if "conversion" in args.plots and args.wave_log is None:
+        parser.error("the conversion plot needs --wave-log")
 
     by_corner = {}
     for path in args.blocks:
         blocks = model_blocks.load(path)
         by_corner[blocks.corner] = blocks
         say(f"read {path} ({blocks.corner})")
-    if args.error_corner not in by_corner:
+    if "count_error" in args.plots and args.error_corner not in by_corner:
         parser.error(f"no blocks at {args.error_corner}; have {', '.join(by_corner)}")
 
     args.out.mkdir(parents=True, exist_ok=True)
-    gain_plot(by_corner, args.out / "ota_gain.png")
-    ratio, current = count_error_plot(by_corner[args.error_corner], args.out / "count_error.png")
-    say(f"count error ratio {ratio:.3f} at {current * 1e9:.3g} nA")
-    conversion_plot(args.wave_log, args.out / "conversion.png")
+    if "ota_gain" in args.plots:
+        gain_plot(by_corner, args.out / "ota_gain.png")
+    if "count_noise" in args.plots:
+        count_noise_plot(by_corner, args.out / "count_noise.png")
+    if "count_error" in args.plots:
+        ratio, current = count_error_plot(by_corner[args.error_corner], args.out / "count_error.png")
+        say(f"count error ratio {ratio:.3f} at {current * 1e9:.3g} nA")
+    if "conversion" in args.plots:
+        conversion_plot(args.wave_log, args.out / "conversion.png")
     return 0
 
 
