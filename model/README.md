@@ -1,17 +1,16 @@
 # Channel model
 
-The model converts one window of the channel clock by clock, in numpy, from the block figures of
-one corner. It covers what no transistor run can: the count error from 40 pA to 60 nA over 64
-periods, the magnitude error of the series-parallel electrode, the first window after wake-up
-and the noise. Every figure it prints is a model figure.
+The model converts one window of the channel and its residue extension clock by clock, in numpy,
+from the block figures of one corner. It covers what no transistor run can: the count error from
+40 pA to 60 nA over 64 periods, the magnitude error of the series-parallel electrode, the first
+window after wake-up and the noise. Every figure it prints is a model figure.
 
 ## How a clock is modelled
 
 The integrator holds the charge q on the Cf plate that FLIP = 0 puts on SUM, so that
 dq/dt = phi (I_in + I_packet) and OUT = SUM - phi q / Cf. The comparator compares OUT with the VCM
-node half a clock into each clock, and its decision steers the packet of the next clock. The
-counter adds +phi for a DN packet and -phi for an UP packet over the window's packets. One clock
-after the window carries no packet, and the decision at its middle gives the end weight e.
+node half a clock into each clock, and its decision steers the packet of the next clock. Inside
+the window the counter adds +phi for a DN packet and -phi for an UP packet.
 
 SUM leaves the ideal VCM by these terms:
 
@@ -22,6 +21,7 @@ SUM leaves the ideal VCM by these terms:
 | OUT through the OTA | -(OUT - VCM) / A(OUT), or the measured ratio of each flip phase at mid-range | `gain_out`, `sum_per_out` |
 | packet step | r_packet x I_packet | `r_packet` |
 | input step | r_input x I_in, its in-phase part | `r_input`, `r_input_phase_deg` |
+| flip recovery | an excursion of area flip_area x q after every flip edge | `flip_area` |
 | noise | seeded samples shaped to the density at SUM | `noise`, `ktc` |
 
 The electrode current is the excitation less SUM across the load. A resistor is integrated in
@@ -31,10 +31,52 @@ exactly over 20 sub-steps a clock, with the excitation at each sub-step's middle
 excitation following SYNC. With `"steady"` it starts from the steady-state phasor of the bare
 load, as the conv_rc benches do.
 
-The published count follows the logic's rule (rtl/noniq_ctrl.sv), which lives in
-`model.logic.publish`: COUNT = round((2 counter + e) (4096 + TRIM) / 8192), an exact half toward
-the sign of e. The model saturates it to 16 bits with OVR set, which the logic never needs,
-because its largest result is 17405.
+A flip edge swaps the plates of Cf between SUM and OUT. SUM is kicked in proportion to q and
+recovers with the OTA within a fraction of a microsecond, and the area of that excursion passes
+through the electrode: -flip_area x q / Rs reaches SUM, where Rs is the load's own series
+resistance (a bare capacitor gives back what it took). The plate that arrives on SUM also brings
+the charge of its own parasitic capacitance, which changes q by flip_gain x q with no electrode
+current. The model applies both at every flip edge, in the window and in the extension. On
+200 kOhm the two nearly cancel, and on a high-impedance electrode the share is left alone.
+
+## Residue extension
+
+The window leaves a residue on Cf of up to 1.5 counts on a resistor and up to about 4.7 counts
+when a 60 nA capacitive current peaks at the window's end. The logic measures it in the 23
+clocks after the window's last clock, and the model runs the same schedule per lane
+(`model.logic.Extension`):
+
+| clock n | flip | packet |
+|---|---|---|
+| 0, the tail | that of the window's last clock | none |
+| 1, 3, 5, ... | toggled at every edge from n = 1 | full packet of the window's range, steered by the last quiet decision |
+| 2, 4, ... | | none; the phase ends at the first decision whose residue sign differs from the tail's, or at n = 10 |
+| the next odd n, the switch clock | | none; RNG goes to 1 so that the 12.5 nA source settles |
+| even n up to 22 | | small packet, steered by the quiet decision before it |
+| odd n between them | | none |
+
+Each extension packet flows with dn = cmp, because the flip at its edge mirrors OUT about VCM,
+and its counter weight is the residue sign of the decision that steered it. The small packet
+is the 12.5 nA range's measured packet with the trim residual, a quarter count on the 50 nA
+range. On the 12.5 nA range there is no smaller unit and every extension packet counts one. When
+every steering decision of the small phase has one sign, the residue was beyond reach (about
+6 counts) and OVR is set.
+
+The published count follows the logic's rule, in `model.logic.sixteenths` and
+`model.logic.publish`. In sixteenths of a count, V = 16 x counter + 16 x (full-packet weights) +
+u x (small-packet weights) + (u / 4)(m - 2 s), with u = 4 on the 50 nA range and 16 on the
+12.5 nA range, s the weight of the last small packet and m the residue sign of the decision at
+the middle of clock 22. Then COUNT = floor((V g + 32768) / 65536) with g = 4096 + TRIM, which
+rounds half up. At TRIM = 0 no value is an exact half. With an ideal loop the estimate lies within
+1/16 count of the residue on the 50 nA range and 1/4 count on the 12.5 nA range.
+
+What the extension leaves is carried by the model and not corrected by the logic:
+
+- Every strobe of the extension sees the electrode's charge over the tail's first half clock,
+  eps0 x I(0) x T/2. It is zero on a resistor, whose current crosses zero at phase 0, and
+  0.6 count at 60 nA on a pure capacitor.
+- The flip recovery changes the residue at every edge, uncounted (see above).
+- The comparator offset theta shifts the estimate by up to theta x Cf, 0.1 count at 6 mV.
 
 ## Using it
 
@@ -54,7 +96,9 @@ ratio, worst_current, table = sweep.count_error(figures)
 
 `channel.convert` takes a sequence of loads or amplitudes and converts them side by side, which is
 how the sweeps stay within a minute. `adverse` puts the trim residual, the drift, the comparator
-offset or the stored offset at a chosen value, one value or one per lane.
+offset or the stored offset at a chosen value, one value or one per lane. The result holds the
+COUNT, the window's counter, the value V in sixteenths, the electrode's phi-weighted charge over
+the window, OVR and the unresolved flag.
 
 ## Block figures
 
@@ -63,13 +107,23 @@ refuses a file with a field missing or garbled. `model.blocks.nominal()` reads
 `model/blocks/tt.json` when `make model-blocks` has written it, and `model/blocks/nominal.json`
 otherwise. The nominal file names the source of every figure in its `sources` object.
 
+`flip_area` and `flip_gain` (one value for the edges into p0 and one for the edges into p1) come
+from the bench's flip deck: the extracted integrator in the integrating connection with 200 kOhm
+on SUM, a bench current that puts about 0.44 pC on Cf, two flip edges, then -0.43 pC and two more.
+q is read from OUT - SUM before and after each edge, the area of SUM - VCM over the half clock
+after the edge is taken above where SUM settles, and what q gains beyond the electrode's
+phi-weighted charge is the plates' share. Each figure is the slope over the two edges of its
+phase, one on either sign of q. A file without them (nominal.json) converts with no flip
+recovery.
+
 ## Results
 
 The model bench (`benches/model.py`) simulates the block figures at its corner, writes them to
 blocks.json, runs its own conv_i transient and prints the model's rows: count_error_ratio,
-agree_counts and rc_mag_err_pct. Its figures at each corner, and the model's first-window and
-noise tables, are in doc/datasheet.md with the run that made them; `make agreement` compares
-the model with the transistors on five more loads (doc/sweeps.md).
+agree_counts and rc_mag_err_pct, and the reported noise_200k_counts. Its figures at each corner,
+and the model's first-window and noise tables, are in doc/datasheet.md with the run that made
+them; `make agreement` compares the model with the transistors on five more loads
+(doc/sweeps.md).
 
 The channel benches once ran with ngspice's default gmin, whose 1 pS across the two junctions of
 the held node's switches leaked 0.1 pA into that node at 1.8 V and ramped the stored offset by
@@ -80,18 +134,41 @@ as the hold bench does, and `convert` keeps the `gmin` argument only to reproduc
 
 ## Count error
 
-The input current is made by the 200 kOhm electrode with an excitation of current x 200 kOhm, so
-40 pA comes from 8 uV. The sweep takes 61 currents on a log grid from 40 pA to 60 nA and every
-1 pA from 0.1 to 3 nA, where one count is 4.8 pA and the floor of 2 counts binds. Each current is
-converted with all eight sign sets of the trim residual (0.25%, the trim row's limit), the stored
-offset's drift (0.03 mV over 164 ms, the hold row's limit) and the comparator offset (6 mV,
-three sigma of its preamplifier pair). The noise comes from seed 1, with one draw for all sign sets of a current, and TRIM is found as at test.
+Each input current is made by the specification's 12 mV excitation across a resistor of
+12 mV / I, from 200 kOhm at 60 nA to 300 MOhm at 40 pA. The reference thesis, "CMOS Impedance
+Measurement Array for Cell Sensing", measured its linearity the same way, with 10 mV or more
+across a resistor chosen for each range (section 4.1.1). The sweep takes 61 currents on a log
+grid from 40 pA to 60 nA and every 1 pA from 0.1 to 3 nA, where one count is 4.8 pA and the
+floor of 2 counts binds. Each current is converted with all eight sign sets of the trim residual
+(0.25%, the trim row's limit), the stored offset's drift (0.03 mV over 164 ms, the hold row's
+limit) and the comparator offset (6 mV, three sigma of its preamplifier pair). The noise comes
+from seed 1, with one draw for all sign sets of a current, and TRIM is found as at test.
 
-The floor binds. The loop decides half a clock ahead of its packet, so the integrator's limit
-cycle spans two packets and the window leaves a residue of up to 1.5 counts, not 1. The end
-weight and the rounding then leave up to 1.48 counts with an ideal loop, and the trim residual,
-the drift and the comparator offset take the floor to 2.08 counts at ss_cold figures without
-noise. The noise estimate alone is 2.37 counts rms over 64 periods.
+The ratio is met with the model bench's block figures of commit 7d4c9eb (`signoff sim
+signoff/noniq.toml model --corner X`, which builds blocks.json from its own simulations of the
+extracted integrator and the schematic blocks):
+
+| figure | tt | ss_cold |
+|---|---|---|
+| count error ratio, limit 1 | 0.753 | 0.724 |
+| worst current and electrode | 1.061 nA on 11.31 MOhm, 223 against 221.33 | 0.947 nA on 12.67 MOhm, 199 against 197.55 |
+| the same sweep without the noise estimate | 0.820 | 0.802 |
+| without the flip recovery | 0.663 | 0.681 |
+| TRIM found as at test | 6 | 5 |
+
+The error binds near 1 nA, where 200 counts meet the 2-count floor. There the packets 0.25%
+from their trimmed value make half a count. TRIM is found on 200 kOhm, where the VCM source, the
+finite gain and the packet step lower the count by about 0.15%, so on an electrode of 10 MOhm
+or more it lifts the count by that much (0.24 count at ss_cold). The plates' share of q at the
+window's 128 flip edges adds up to as much as 0.4 count at currents where the loop's pattern
+leaves q mostly on one side at the edges. The comparator offset adds 0.1 count and the
+extension 1/16. The
+rounding to an integer takes the rest. The ratio's worst point moves with the noise draw by a
+few hundredths, because a draw can push a count across a rounding edge.
+
+On the 200 kOhm electrode with the excitation scaled down (8 uV at 40 pA), the sweep that this
+one replaced, the noise estimate alone is 2.35 counts rms over 64 periods at ss_cold, over the
+floor below about 1 nA; the model bench prints it as noise_200k_counts.
 
 ## Noise
 
@@ -106,21 +183,23 @@ which whole periods cancel. The sweeps draw samples of the same density from a s
 
 At tt the density at SUM is 1.0 uV/rtHz at 390 Hz, mostly 1/f noise, and 0.1 uV/rtHz white. On
 200 kOhm that is 5 pA/rtHz at the excitation frequency, so one window of 64 periods has
-2.37 counts rms (0.36 count over one period). The noise does not depend on the amplitude, so it is
-28% of the reading at 40 pA.
+2.37 counts rms at tt and 2.35 at ss_cold (noise_200k_counts of the runs above). The noise does not
+depend on the amplitude and falls with the electrode's admittance: at 12 mV it is 0.02% of
+reading, and 0.27 count rms on 2 MOhm at tt. It matters when you measure a small current on a
+low-impedance electrode with a small excitation.
 
 ## First window after wake-up
 
 When the excitation follows SYNC, a load with a time constant starts from rest and carries its
 start transient into the first window. The table gives the error of the first real window's
 electrode charge against the ideal count, for 500 kOhm + (10 MOhm || Cp) at 12 mV, with Cp set by
-the time constant.
+the time constant (`python3 -m model.report` on the tt block figures of commit 7d4c9eb).
 
 | time constant, ms | NPER 1 | NPER 4 |
 |---|---|---|
-| 0.1 | -14.8% | -3.6% |
+| 0.1 | -14.8% | -4.5% |
 | 0.3 | -20.5% | -4.8% |
-| 0.952 (2 nF) | -12.7% | -3.3% |
+| 0.952 (2 nF) | -12.7% | -3.4% |
 | 2 | -5.2% | -1.8% |
 | 5 | -1.1% | -0.7% |
 
