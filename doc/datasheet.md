@@ -212,26 +212,32 @@ unknown output (Icarus), and the stock ORFS sky130hd flow routes it with no viol
 ## Count error and noise
 
 The model takes its block figures from the model bench's own simulations at each corner and
-converts clock by clock: the integrator state, the flip, the comparator as a sign with an offset,
-the UP and DN packets with their own charges, the OTA's gain against OUT, the steps that packets
-and input leave on SUM, the stored offset and its drift, the trim with its rounding, and noise.
+converts clock by clock: the integrator state, the flip and SUM's recovery from it, the
+comparator as a sign with an offset, the UP and DN packets with their own charges, the OTA's gain
+against OUT, the steps that packets and input leave on SUM, the stored offset and its drift, the
+residue extension, the trim with its rounding, and noise.
 
 The count error is judged at ss_cold as the worst of |count - ideal| / max(2 counts, 1% of
-ideal) over 40 pA to 60 nA, 64 periods, on the 50 nA range. The model makes every current with
-the 200 kOhm electrode and a smaller amplitude (40 pA from 8 uV), samples every 1 pA from 0.1 to
-3 nA, puts the trim residual (0.25%), the stored offset's drift (0.03 mV over 164 ms) and the
-comparator offset (6 mV) at both signs, and finds TRIM as at test (6 at every corner).
+ideal) over 40 pA to 60 nA, 64 periods, on the 50 nA range. Each current is the 12 mV
+excitation across a resistor of 12 mV / I, from 200 kOhm at 60 nA to 300 MOhm at 40 pA. The
+model samples every 1 pA from 0.1 to 3 nA, puts the trim residual (0.25%), the stored offset's
+drift (0.03 mV over 164 ms) and the comparator offset (6 mV) at both signs, and finds TRIM as at
+test. The figures below come from the model bench's own block figures of commit 7d4c9eb
+(`signoff sim signoff/noniq.toml model --corner X`), not from a CI run; ff_hot was not run.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| count error ratio, limit 1 | 3.62 | 3.65 | 3.70 | model |
-| the same without the noise estimate | 1.02 | 1.04 | 0.99 | model, same block figures |
+| count error ratio, limit 1 | 0.753 | 0.724 | | model |
+| worst point | 223 against 221.33 (1.061 nA) | 199 against 197.55 (0.947 nA) | | model |
+| the same sweep without the noise estimate | 0.820 | 0.802 | | model, same block figures |
 
-The ratio misses its limit. Without noise the floor of 2 counts is reached at about 0.8 to
-0.9 nA: the loop decides half a clock ahead of its packet, so a window can end 1.5 counts from
-the counter, and the half count, the rounding, the trim residual, the drift and the comparator
-offset take that to about 2.07 counts at ss_cold. With the noise estimate the worst point is a
-noise draw of about 3 sigma.
+The error binds near 1 nA, where 200 counts meet the 2-count floor. Half a count there is the
+trim residual, and TRIM, found on 200 kOhm, lifts the count on a high-impedance electrode by
+about 0.15% (the VCM source, the finite gain and the packet step lower it on 200 kOhm only).
+The charge that Cf's plates share at the window's flip edges adds up to as much as 0.4 count
+at currents where the loop leaves the integrator mostly on one side at the edges. The
+comparator offset adds 0.1 count and the residue extension 1/16, and the rounding to an integer
+takes the rest.
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
 is an estimate. The OTA's input-referred density at SUM comes from .noise in the integrating
@@ -242,17 +248,19 @@ Cos is a constant that whole periods cancel.
 
 | figure, 64 periods | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| OTA input-referred density at SUM at 390.6 Hz, uV/rtHz | 1.0 | 1.0 | 1.0 | extracted core, `.noise` in the model bench |
-| count noise on 200 kOhm, counts rms | 2.37 | 2.35 | 2.40 | model estimate |
-| count noise on 2 MOhm, counts rms | | 0.26 | | model estimate |
-| count noise on 20 MOhm, counts rms | | 0.027 | | model estimate |
+| OTA input-referred density at SUM at 390.6 Hz, uV/rtHz | 1.0 | 1.0 | 1.0 | extracted core, `.noise` in the model bench (CI run of 0af1be6) |
+| count noise on 200 kOhm, counts rms | 2.37 | 2.35 | | model estimate, noise_200k_counts of the runs above |
+| count noise on 2 MOhm, counts rms | 0.27 | 0.26 | | model estimate |
+| count noise on 20 MOhm, counts rms | 0.027 | 0.027 | | model estimate |
 
-Most of the density is flicker noise of the OTA's folding current sinks. A voltage at SUM drives
-a current through the electrode, so the count noise scales with the electrode's admittance: over
-one period on 200 kOhm it is 0.36 counts rms, and at 12 mV on an electrode of 20 MOhm or more it
-is well below a count. If you measure small currents on a low-impedance electrode by lowering the
-excitation, average over several windows or expect about 2.4 counts rms over 64 periods.
-doc/noise_attempts.md records three attempts at the OTA that halve the density.
+Most of the density is flicker noise of the OTA's folding current sinks. Because the count noise
+scales with the electrode's admittance and not with the signal, it is 0.02% of reading at 12 mV
+on any electrode, and it matters only when you measure a small current on a low-impedance
+electrode with a small excitation: 40 pA made from 8 uV on 200 kOhm has about 2.4 counts rms over
+64 periods, 28% of its reading. In that case average over several windows.
+The note "OTA low-frequency noise" records three attempts at the OTA that halve the density.
+
+![count noise against the electrode](plots/count_noise.png)
 
 ## Power
 
