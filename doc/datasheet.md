@@ -223,19 +223,20 @@ excitation across a resistor of 12 mV / I, from 200 kOhm at 60 nA to 300 MOhm at
 model samples every 1 pA from 0.1 to 3 nA, puts the trim residual (0.25%), the stored offset's
 drift (0.03 mV over 164 ms) and the comparator offset (6 mV) at both signs, and finds TRIM as at
 test. The figures below come from the model bench's own block figures of commit 7d4c9eb
-(`signoff sim signoff/noniq.toml model --corner X`), not from a CI run; ff_hot was not run.
+(`signoff sim signoff/noniq.toml model --corner X`), not from a CI run.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| count error ratio, limit 1 | 0.753 | 0.724 | | model |
-| worst point | 223 against 221.33 (1.061 nA) | 199 against 197.55 (0.947 nA) | | model |
-| the same sweep without the noise estimate | 0.820 | 0.802 | | model, same block figures |
+| count error ratio, limit 1 at ss_cold | 0.753 | 0.724 | 0.857 | model |
+| worst point | 223 against 221.33 (1.061 nA) | 199 against 197.55 (0.947 nA) | 255 against 252.83 (1.212 nA) | model |
+| the same sweep without the noise estimate | 0.820 | 0.802 | 0.920 | model, same block figures |
 
 The error binds near 1 nA, where 200 counts meet the 2-count floor. Half a count there is the
 trim residual, and TRIM, found on 200 kOhm, lifts the count on a high-impedance electrode by
 about 0.15% (the VCM source, the finite gain and the packet step lower it on 200 kOhm only).
 The charge that Cf's plates share at the window's flip edges adds up to as much as 0.4 count
-at currents where the loop leaves the integrator mostly on one side at the edges. The
+at ss_cold and 1.3 counts at ff_hot, at currents where the loop leaves the integrator mostly on
+one side at the edges. The
 comparator offset adds 0.1 count and the residue extension 1/16, and the rounding to an integer
 takes the rest.
 
@@ -249,9 +250,9 @@ Cos is a constant that whole periods cancel.
 | figure, 64 periods | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
 | OTA input-referred density at SUM at 390.6 Hz, uV/rtHz | 1.0 | 1.0 | 1.0 | extracted core, `.noise` in the model bench (CI run of 0af1be6) |
-| count noise on 200 kOhm, counts rms | 2.37 | 2.35 | | model estimate, noise_200k_counts of the runs above |
-| count noise on 2 MOhm, counts rms | 0.27 | 0.26 | | model estimate |
-| count noise on 20 MOhm, counts rms | 0.027 | 0.027 | | model estimate |
+| count noise on 200 kOhm, counts rms | 2.37 | 2.35 | 2.40 | model estimate, noise_200k_counts of the runs above |
+| count noise on 2 MOhm, counts rms | 0.27 | 0.26 | 0.27 | model estimate |
+| count noise on 20 MOhm, counts rms | 0.027 | 0.027 | 0.028 | model estimate |
 
 Most of the density is flicker noise of the OTA's folding current sinks. Because the count noise
 scales with the electrode's admittance and not with the signal, it is 0.02% of reading at 12 mV

@@ -36,8 +36,12 @@ recovers with the OTA within a fraction of a microsecond, and the area of that e
 through the electrode: -flip_area x q / Rs reaches SUM, where Rs is the load's own series
 resistance (a bare capacitor gives back what it took). The plate that arrives on SUM also brings
 the charge of its own parasitic capacitance, which changes q by flip_gain x q with no electrode
-current. The model applies both at every flip edge, in the window and in the extension. On
-200 kOhm the two nearly cancel, and on a high-impedance electrode the share is left alone.
+current. The model applies both at every flip edge, in the window and in the extension. At tt
+the excursion drains 0.98% of q per edge through 200 kOhm, and the plates add 0.46% at an edge
+into p0 and 1.43% at an edge into p1 (the model bench's flip deck on the extracted core, run on
+7d4c9eb). The difference between the two matches the 0.08 pF more on SUM that the caps deck
+finds with p1 on than with p0 on, while Cf itself differs by 0.06% between the phases. On 200 kOhm the two nearly cancel, and on a high-impedance electrode only the plates'
+share remains.
 
 ## Residue extension
 
@@ -77,6 +81,13 @@ What the extension leaves is carried by the model and not corrected by the logic
   0.6 count at 60 nA on a pure capacitor.
 - The flip recovery changes the residue at every edge, uncounted (see above).
 - The comparator offset theta shifts the estimate by up to theta x Cf, 0.1 count at 6 mV.
+
+A bare capacitor on SUM takes a packet's charge itself at the clock's frequencies, because SUM's
+time constant with 2 nF is several clocks, so the extension cannot walk the residue and OVR is
+raised. On a pure 2.037 nF electrode at 12 mV, steady, one period at tt, the model reads 0 and
+204 (ideal 0 and 195.55) and the extracted core 16 and 220, both with OVR (`python3
+tools/convert.py --load 2.037n --amplitude 12m --steady`, with `--transistors` for the core,
+on 7d4c9eb).
 
 ## Using it
 
@@ -148,27 +159,28 @@ The ratio is met with the model bench's block figures of commit 7d4c9eb (`signof
 signoff/noniq.toml model --corner X`, which builds blocks.json from its own simulations of the
 extracted integrator and the schematic blocks):
 
-| figure | tt | ss_cold |
-|---|---|---|
-| count error ratio, limit 1 | 0.753 | 0.724 |
-| worst current and electrode | 1.061 nA on 11.31 MOhm, 223 against 221.33 | 0.947 nA on 12.67 MOhm, 199 against 197.55 |
-| the same sweep without the noise estimate | 0.820 | 0.802 |
-| without the flip recovery | 0.663 | 0.681 |
-| TRIM found as at test | 6 | 5 |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| count error ratio, limit 1 at ss_cold | 0.753 | 0.724 | 0.857 |
+| worst current and electrode | 1.061 nA on 11.31 MOhm, 223 against 221.33 | 0.947 nA on 12.67 MOhm, 199 against 197.55 | 1.212 nA on 9.90 MOhm, 255 against 252.83 |
+| the same sweep without the noise estimate | 0.820 | 0.802 | 0.920 |
+| without the flip recovery | 0.663 | 0.681 | 0.644 |
+| TRIM found as at test | 6 | 5 | 6 |
 
-The error binds near 1 nA, where 200 counts meet the 2-count floor. There the packets 0.25%
-from their trimmed value make half a count. TRIM is found on 200 kOhm, where the VCM source, the
-finite gain and the packet step lower the count by about 0.15%, so on an electrode of 10 MOhm
-or more it lifts the count by that much (0.24 count at ss_cold). The plates' share of q at the
-window's 128 flip edges adds up to as much as 0.4 count at currents where the loop's pattern
-leaves q mostly on one side at the edges. The comparator offset adds 0.1 count and the
-extension 1/16. The
-rounding to an integer takes the rest. The ratio's worst point moves with the noise draw by a
-few hundredths, because a draw can push a count across a rounding edge.
+The error binds near 1 nA, where 200 counts meet the 2-count floor. There the packets 0.25% from
+their trimmed value make half a count. TRIM is found on 200 kOhm, where the VCM source, the
+finite gain and the packet step lower the count by about 0.15%, so on an electrode of 10 MOhm or
+more it lifts the count by that much (0.24 count at ss_cold). The plates' share of q at the
+window's 128 flip edges adds up to as much as 0.4 count at ss_cold and 1.3 counts at ff_hot, at
+currents where the loop's pattern leaves q mostly on one side at the edges (0.7 count on average
+at 1.216 nA at ff_hot). Whatever the plates add to q, the loop counts. The comparator offset
+adds 0.1 count and the extension 1/16. The rounding to an integer takes the rest. The noise on
+these electrodes is a few hundredths of a count rms, but a draw can push a count across a
+rounding edge, so the worst point moves by up to 0.08 with the noise estimate on or off.
 
 On the 200 kOhm electrode with the excitation scaled down (8 uV at 40 pA), the sweep that this
 one replaced, the noise estimate alone is 2.35 counts rms over 64 periods at ss_cold, over the
-floor below about 1 nA; the model bench prints it as noise_200k_counts.
+floor below about 1 nA. The model bench prints it as noise_200k_counts.
 
 ## Noise
 
