@@ -144,13 +144,13 @@ then starts from rest and carries its start transient into the first window. Oth
 excitation running and release PD 14 clocks before its phase 0, which gives a reactive load its
 steady state from the first window. The table gives the model's error of the first real window
 when the excitation follows SYNC, for 500 kOhm + (10 MOhm || Cp) at 12 mV with Cp set by the time
-constant (model, block figures of the CI run's model bench at tt).
+constant (model, `python3 -m model.report` on the tt block figures of commit 7d4c9eb).
 
 | time constant, ms | Cp, nF | NPER 1 | NPER 4 |
 |---|---|---|---|
-| 0.1 | 0.21 | -14.8% | -3.6% |
-| 0.3 | 0.63 | -20.5% | -4.9% |
-| 0.952 | 2.0 | -12.7% (59 against 66.69) | -3.3% (257 against 266.78) |
+| 0.1 | 0.21 | -14.8% | -4.5% |
+| 0.3 | 0.63 | -20.5% | -4.8% |
+| 0.952 | 2.0 | -12.7% (58 against 66.69) | -3.4% (258 against 266.78) |
 | 2 | 4.2 | -5.2% | -1.8% |
 | 5 | 10.5 | -1.1% | -0.7% |
 
