@@ -335,3 +335,11 @@ electrodes; they are listed here so that the table is whole.
        auto-zeroed in AZ.
      - With the input current buffer. What the extension does on a pure 2.037 nF electrode at
        tt is recorded in doc/sweeps.md.
+   * - R-9
+     - In power-down the bias cell opens its reference diode, and the benches' IBIAS source, an
+       ideal 1 uA in parallel with 1 GOhm, then drives the pin to about 29 V (pd bench at
+       ff_hot).
+     - Bench realism; on the chip the source saturates at its own supply
+     - Not mended. A bench source with a real compliance, or a sink on IBIAS in power-down,
+       would give the pin a defined level; either changes every channel bench's bias start.
+     - None yet; found while reading the pd bench's waveforms.
