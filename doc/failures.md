@@ -246,6 +246,7 @@ skipped device evaluations lose the integrator's charge balance. The benches kee
 The first model-moving fault aimed at count_error drew the bias cell's nmos cascode diode 8 um
 wide instead of 0.8 um. The OTA's gain fell to 51 dB at ss_cold and its input resistance to
 95 kOhm, and the model bench's flip deck could no longer put charges of both signs on Cf, so
-the bench stopped without a figure. A fault must move the figure, so the diode is now drawn
-4 um wide (its length typed into its width), which leaves 63 to 73 dB of gain and a working
-bench.
+the bench stopped without a figure. A fault must move the figure. At 4 um the gain was 63 to
+73 dB and the count error 0.94, still met, so the fault went unseen. At 6 um the gain is 58 dB
+(ota_gain at ss_cold), the bench runs, and the count error reads 1.52 at ss_cold on a patched
+copy of commit 3b01305.
