@@ -187,6 +187,14 @@ analysis alone, 72 to 73 s with two copies side by side and about five other sim
 the machine, and 75 to 99 s with four copies (user time, so the CPU is spent, not waiting). A
 small deck of the integrator alone and a pure Python loop did not slow down with eight running
 at once, so the machine's clock is not the cause; the whole-channel deck is limited by memory.
+A running conversion touches about 15.5 MB of heap pages in 50 ms (about 25 Newton iterations),
+far beyond the private caches, and a profile puts 64% of its time in the transistor model's
+load, 14.5% in KLU and 8% in exp and log; the d_cosim hand-off, the bridges and Icarus take
+under 1%. With glibc's malloc on huge pages (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`, which
+.ci/run sets), the full conv_i and conv_q decks took 5 to 13% less CPU side by side at tt,
+ss_cold and ff_hot (logic of commit 24cfd01), and every measured figure of every run was
+identical. `.option sparse` instead of KLU was 26% slower, and `gminsteps=10` started OUT at
+0.957 V instead of 1.690 V, so neither is used.
 
 ## Step of the offset bench
 
