@@ -221,6 +221,26 @@ tt, ss_cold and ff_hot (`signoff sim signoff/noniq.toml conv_q --corner ...`), a
 and +1 with the half count before. The runs took 300 to 427 s of CPU each with other
 simulations on the machine.
 
+## The extension on a pure 2.037 nF electrode
+
+A pure 2.037 nF electrode at 12 mV draws 60 nA at -90 deg and sits almost directly on SUM. One
+period at tt with the excitation in steady state, on the extracted core with the logic of
+commit 24cfd01 (commit 7d4c9eb, `python3 tools/convert.py --load 2.037n --amplitude 12m
+--steady --transistors --corner tt`, both modes side by side, about 9 minutes), against the model
+with the tt block figures of commit eb36265 (the same command without `--transistors`):
+
+| | real | imaginary |
+|---|---|---|
+| transistors | 16, OVR high | 220, OVR high |
+| model | 0, OVR high | 204, OVR high |
+| ideal | 0 | 195.55 |
+
+Before the extension the transistors read 21 and 215 and the model 5 and 199 (DR-25). With 2 nF
+on SUM the packets' charge goes into the electrode at the clock's frequencies instead of onto
+Cf, so the extension cannot walk the residue down, and OVR flags the window as unresolved in
+both modes. The count is then not to be used. The input current buffer of the next step takes
+this capacitance off SUM.
+
 ## Model against transistors
 
 `make agreement` (tools/agreement.py) converts five loads on the transistors and in the model,
