@@ -82,3 +82,10 @@ AOUT [dpda daz dflip dup ddn drngl dvalid dready dovr dsync
 
 * the channel
 XDUT vdda vss vcm in ibias iref clk pda az flip up dn rngl cmp noniq
+
+* Start the held node at VCM
+* At the operating point the co-simulated logic's outputs all read 0, so the channel is awake
+* with the held node open, and with gmin at 1e-18 only femtoamperes define it. The operating
+* point at ss_cold then failed in one CI run and not in its reruns. Power-down ties the node to
+* VCM within the first microsecond, so this start changes no figure.
+.ic v(xdut.xint.pos)={vcm}
