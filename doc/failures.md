@@ -250,3 +250,17 @@ the bench stopped without a figure. A fault must move the figure. At 4 um the ga
 73 dB and the count error 0.94, still met, so the fault went unseen. At 6 um the gain is 58 dB
 (ota_gain at ss_cold), the bench runs, and the count error reads 1.52 at ss_cold on a patched
 copy of commit 3b01305.
+
+## Operating point lost at ss_cold in one CI run
+After the IN tie latch was skewed and the held node's pfet taken out of its switch, the first
+clean-clone CI run lost the operating point of every conversion at ss_cold (conv_i, conv_q and
+the model bench's own conv_i): gmin stepping and source stepping failed, with singular
+matrices at the comparator's latch tail and the OTA's level shift, and the transient fallback
+stopped on a too-small step. The same decks converged when run again by hand. At the operating
+point the co-simulated logic's outputs read 0, so the channel is awake with the held node open,
+and with gmin at 1e-18 only femtoamperes of junction leakage define that node; the OTA's input
+is then nearly undefined and the solve depends on small differences between runs. The channel
+benches now start the held node at VCM with `.ic`, which converges by the first fallback
+(dynamic gmin stepping) at ss_cold. Power-down ties the node to VCM within the first
+microsecond, so no figure depends on it: the pd bench at ff_hot reads 3.807 nA against
+3.816 nA before.
