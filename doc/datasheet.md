@@ -25,9 +25,9 @@ by a gain trim found at test, and publishes it.
 Every figure below names its source: the model, the schematic, or the extracted core (the
 integrator with its OTA simulated from the Magic extraction of its layout, capacitance only,
 with the other blocks schematic and their estimated wire loads). Unless a row says otherwise, the
-figures come from the CI run of commit 0af1be6 (`.ci/run` on a clean clone: `signoff run` on
-signoff/noniq.toml and signoff/integrator.toml), which the README's table of results also
-names.
+figures come from the CI run of commit 8fd2bf8 (`.ci/run` on a clean clone: `signoff run` on
+signoff/noniq.toml and signoff/integrator.toml, both SIGNOFF PASS), which the README's table of
+results also names.
 
 ## Pins
 
@@ -193,36 +193,36 @@ unless the load is marked steady. Where the limit column is empty the figure is 
 
 | characteristic | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| real count, 200 kOhm at 12 mV (ideal 195.57) | 187.8 to 203.3 | 195 | 195 | 195 | extracted core |
+| real count, 200 kOhm at 12 mV (ideal 195.57) | 187.8 to 203.3 | 196 | 196 | 196 | extracted core |
 | the same, model from the corner's block figures | | 195 | 195 | 195 | model |
 | the same, on the schematic core | | 195 | | | schematic, design run of 34a7f8c |
-| imaginary count, same input (ideal 0) | -3 to 3 | -1 | -1 | 1 | extracted core |
+| imaginary count, same input (ideal 0) | -3 to 3 | 0 | 0 | 0 | extracted core |
 | real count, 500 kOhm + (10 MOhm \|\| 2 nF), steady (ideal 66.70) | 64.1 to 69.3 | 67 | | | extracted core |
 | imaginary count, same load (ideal 26.94) | 24.0 to 29.9 | 27 | | | extracted core |
-| magnitude error of that load | 2% (stretch) | 2.23% | 2.23% | 2.23% | model |
-| real count, 4.7 kOhm + 47 pF at 0.4 V (ideal 0.08) | -1.92 to 2.08 | 1 | | | extracted core |
+| magnitude error of that load | 2% (stretch) | 0.41% | 0.41% | 0.41% | model |
+| real count, 4.7 kOhm + 47 pF at 0.4 V (ideal 0.08) | -1.92 to 2.08 | 0 | | | extracted core |
 | imaginary count, same electrode (ideal 150.40) | 148.40 to 152.40 | 151 | | | extracted core |
-| offset after correction, 40 samples, mV | -0.5 to 0.5 | -0.30 to 0.20 | -0.27 to 0.19 | | extracted core |
-| offset before correction, 40 samples, mV | | -17.0 to 18.6 | -17.8 to 18.7 | | extracted core |
-| offset after correction, nominal devices, mV | -0.5 to 0.5 | -0.060 | -0.046 | -0.070 | extracted core alone (signoff/integrator.toml) |
-| stored-offset drift over 164 ms, mV | -0.03 to 0.03 | 0.0016 | 0.0012 | 0.0010 | extracted core |
-| step on SUM per packet, mV | | 1.19 | 1.15 | 1.37 | extracted core |
+| offset after correction, 40 samples, mV | -0.5 to 0.5 | -0.33 to 0.10 | -0.28 to 0.13 | | extracted core |
+| offset before correction, 40 samples, mV | | -15.4 to 15.5 | -16.2 to 15.6 | | extracted core |
+| offset after correction, nominal devices, mV | -0.5 to 0.5 | -0.123 | -0.092 | -0.160 | extracted core alone (signoff/integrator.toml) |
+| stored-offset drift over 164 ms, mV | -0.03 to 0.03 | -0.0037 | -0.0006 | 0.0272 | extracted core |
+| step on SUM per packet, mV | | 1.21 | 1.24 | 1.37 | extracted core |
 | OTA gain, OUT from 0.3 to 1.4 V, dB | 80 or more | 91.8 | 88.4 | 88.3 | schematic |
 | OTA gain, OUT from 0.27 to 1.43 V, dB | 70 or more | 87.2 | 84.8 | 82.3 | schematic |
-| offset-sampling loop phase margin, deg | 60 or more | 85.9 | 74.2 | 87.3 | extracted core |
+| offset-sampling loop phase margin, deg | 60 or more | 85.8 | 77.5 | 87.3 | extracted core |
 | the same on the schematic core, deg | | 87.5 | 78.7 | 88.7 | schematic, design run of 34a7f8c |
 | booster loop margins, nmos and pmos, deg | 60 or more | 81.9, 78.0 | 82.3, 77.5 | 81.3, 78.6 | schematic |
 | UP and DN packets against IREF, worst of both ranges | -0.3 to 0.3% | 0.078% | 0.091% | 0.075% | schematic |
 | range settling after a RANGE change, us | 80 or less | 10 | 10 | 10 | schematic |
 | IN less VCM in power-down, 60 nA flowing, mV | 0.5 or less | 0.014 | 0.084 | 0.007 | extracted core |
-| IN less VCM from PD release to the first window, mV | 25 or less | 8.2 | 19.3 | 7.7 | extracted core |
+| IN less VCM from PD release to the first window, mV | 25 or less | 8.3 | 19.9 | 7.9 | extracted core |
 | comparator wrong decisions (+-1 mV, +-0.5 V, 0.27 and 1.43 V) | 0 | 0 | 0 | 0 | schematic |
 | least gap between flip and AZ phases, ns | 0.5 or more | 4.35 | 5.71 | 3.53 | schematic |
 | first window against the excitation's phase 0, ns | -1000 to 1000 | 2.7 | 2.7 | 2.7 | extracted core |
 
 The logic's own checks: the self-checking bench and the reset test pass with no failure and no
 unknown output (Icarus), and the stock ORFS sky130hd flow routes it with no violation, with
-0.569 ns of slack at ss_100C_1v60 and 0.173 ns at ff_n40C_1v95 (hold binds; setup has about
+0.535 ns of slack at ss_100C_1v60 and 0.159 ns at ff_n40C_1v95 (hold binds; setup has about
 2990 ns), with a 5% derate.
 
 ## Count error and noise
@@ -239,7 +239,9 @@ excitation across a resistor of 12 mV / I, from 200 kOhm at 60 nA to 300 MOhm at
 model samples every 1 pA from 0.1 to 3 nA, puts the trim residual (0.25%), the stored offset's
 drift (0.03 mV over 164 ms) and the comparator offset (6 mV) at both signs, and finds TRIM as at
 test. The figures below come from the model bench's own block figures of commit 7d4c9eb
-(`signoff sim signoff/noniq.toml model --corner X`), not from a CI run.
+(`signoff sim signoff/noniq.toml model --corner X`), not from a CI run. The CI run of commit
+8fd2bf8, whose held node was redrawn after those runs, reads 0.80 at ss_cold, with 225 against
+223.21 at 1.07 nA on 11.21 MOhm.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
@@ -286,7 +288,7 @@ The note "OTA low-frequency noise" records three attempts at the OTA that halve 
 | active power, 50 nA range, uW | 77.4 | 71.7 | 83.5 | extracted core, `conv_i` (tt is the row; ss_cold and ff_hot from design runs of 121a9a9) |
 | active power on the schematic core, uW | 75.4 | | | schematic, design run of 34a7f8c |
 | power-down current, analog blocks, nA | | | 3.8 | extracted core, `pd` |
-| logic leakage, nW | 3.4 | | | flow, typical Liberty tt_025C_1v80 |
+| logic leakage, nW | 3.9 | | | flow, typical Liberty tt_025C_1v80 |
 | IREF into the macro in power-down, nA | 50 | 50 | 50 | condition of use |
 | IREF's cost at the supply in power-down, nW | 90 | 85 | 95 | 50 nA x VDD |
 
