@@ -66,8 +66,49 @@ core (the bench allows 90).
 
 ## Run time of the CI benches
 
-With the conversion benches back at trtol 7 and the two configurations side by side, the CI run
-of commit 0af1be6 on a clean clone with an empty HOME took 2458 s (41 minutes), with a
+The CI run of commit 8fd2bf8 on a clean clone with an empty HOME, alone on the 8-core machine,
+took 148 CPU-minutes (8759 s user and 105 s system under /usr/bin/time) and 42 minutes of wall
+time, with the channel's sign-off on 4 cores and the drawn core's on 2 (.ci/run). The channel's
+spec check took 1856 s and its two planted faults 450 s; the drawn core's configuration,
+including its two faults, ended within the first 13 minutes. Each run's time below is from its
+run folder (the deck's start to its log's last write); every run is one ngspice thread, except
+the model bench, which runs its own conv_i beside its block simulations (418, 428 and 393 s of
+ngspice CPU and 51 to 57 s of the model itself at tt, ss_cold and ff_hot).
+
+| bench | runs | each, s | total, min |
+|---|---|---|---|
+| conv_q | 3 | 401 | 20.0 |
+| conv_i | 3 | 385 | 19.2 |
+| model | 3 | 374 | 18.7 |
+| trim | 80 | 9 | 11.8 |
+| offset | 80 | 6 | 8.0 |
+| flow | 1 | 369 | 6.2 |
+| conv_rc_i | 1 | 361 | 6.0 |
+| ref | 3 | 121 | 6.0 |
+| conv_rc_q | 1 | 356 | 5.9 |
+| conv_c_q | 1 | 355 | 5.9 |
+| conv_c_i | 1 | 354 | 5.9 |
+| wake | 3 | 56 | 2.8 |
+| logic | 1 | 164 | 2.7 |
+| pd | 3 | 28 | 1.4 |
+| loop | 3 | 13 | 0.6 |
+| ota_gain | 3 | 11 | 0.6 |
+| clkgen | 3 | 8 | 0.4 |
+| cmp | 3 | 5 | 0.2 |
+| hold | 3 | 3 | 0.2 |
+| boost | 3 | 2 | 0.1 |
+
+The faults reran the model bench at ss_cold (about 7 minutes) and the logic bench. The three
+levers against the 207 CPU-minutes of d89a655 were the model fault aimed at the one-corner
+count_error row (one model bench run instead of three), the offset fault moved to the drawn
+core's nominal offset row (3 short runs instead of 80 mismatch runs), and the offset bench's
+largest step of 250 ns; the residue extension added 9 clocks to every conversion. A first CI run
+of commit e40c7e7 took 109 CPU-minutes and 31 minutes, but lost its three conversions at
+ss_cold to the operating point (doc/failures.md), so it ran about four transients short.
+
+
+Before this session's changes, with the conversion benches back at trtol 7 and the two
+configurations side by side, the CI run of commit 0af1be6 on a clean clone with an empty HOME took 2458 s (41 minutes), with a
 transistor run of the conversion plot and two model sweeps sharing the machine for a few
 minutes. The channel's spec check took 1602 s and its planted faults 725 s, of which the model
 fault's three model-bench runs were most. Wall time of each run, from the run folders:
