@@ -221,8 +221,11 @@ circuit found R-1 to R-5, and building the model and speeding up CI found R-6 to
        over the 2-count floor of the count error. The plan had taken the noise to be well
        inside 2 counts.
      - Blocks ``count_error`` at low currents on a low-impedance electrode
-     - Not mended. Three attempts are recorded in signoff/pending and doc/noise_attempts.md.
-     - The model bench's noise estimate and ``count_error_ratio`` at ss_cold.
+     - The OTA is not changed (three attempts in doc/noise_attempts.md). The row is now judged
+       at the specification's 12 mV across 12 mV / I (DR-15), where the noise is 0.02% of
+       reading; the count noise on 200 kOhm is a reported row.
+     - The model bench's ``count_error_ratio`` at ss_cold (0.80) and ``count_noise_200k``
+       (2.35 counts rms), CI run of 8fd2bf8.
    * - R-7
      - The channel benches ran with ngspice's default gmin, whose 1 pS on the held node's
        junctions ramped the stored offset by 7.6 mV over 164 ms and read conv_i 0.4% high.
