@@ -197,8 +197,8 @@ range switch, 12.5 nA packets (a quarter count on the 50 nA range). The decision
 the last packet halves its step once more. With V the window's value in sixteenths of a count,
 the logic publishes COUNT = floor((V x (4096 + TRIM) + 32768) / 65536), the nearest count. At
 TRIM = 0 no value falls on an exact half, and a resistor's imaginary count lands on 0. COUNT never
-exceeds 17415 in magnitude, reached at NPER = 64 with every decision of one sign and TRIM = +255
-(logic bench), so it never saturates. OVR also rises when the residue is beyond the extension's reach (more than
+exceeds 17411 in magnitude on the 50 nA range and 17415 on the 12.5 nA range, reached at NPER = 64
+and TRIM = +255 with every packet of one weight (logic bench), so it never saturates. OVR also rises when the residue is beyond the extension's reach (more than
 about 6 counts). doc/datasheet.md is the user guide, with the timing, the trim procedure at test
 and the characteristics at each corner.
 

@@ -48,7 +48,7 @@ results also names.
 | COUNT[15:0] | output | two's complement result of the last window |
 | VALID | output | high for one clock when COUNT is updated |
 | READY | output | high from the first window on |
-| OVR | output | with VALID, one decision repeated for 112 clocks (gross overrange) |
+| OVR | output | with VALID: one decision repeated for 112 clocks in the window (gross overrange), or a residue beyond the extension's reach |
 | SYNC | output | high on phases 0 to 127, the in-phase square wave for the excitation |
 
 RANGE, MODE, NPER and TRIM are latched at the start of the offset sampling (AZ) before each
@@ -103,10 +103,11 @@ packets and that last half), the published count is
 
 which rounds to the nearest count. At TRIM = 0 no value falls on an exact half. On the 12.5 nA
 range there is no smaller unit, so every extension packet is one count and V carries quarters.
-COUNT never exceeds 17415 in magnitude (NPER = 64, every decision of one sign, TRIM = +255, from
-the logic bench), so it never saturates. OVR flags a gross overrange, such as a shorted electrode, or a residue that
-the extension could not reach (more than about 6 counts); at 60 nA, 20% over the 50 nA range,
-it stays low.
+COUNT never exceeds 17411 in magnitude on the 50 nA range and 17415 on the 12.5 nA range, reached
+at NPER = 64 and TRIM = +255 with every packet of one weight (logic bench), so it never
+saturates. OVR has two causes: a gross overrange, such as a shorted electrode, where one
+decision repeats for 112 clocks in the window, and a residue that the extension could not
+reach (more than about 6 counts). At 60 nA, 20% over the 50 nA range, it stays low.
 
 What the extension leaves is small on a resistor. Each strobe of the extension sees half a
 clock of the electrode current at the window's end (I x 5 us), which is zero on a resistor,
