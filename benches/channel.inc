@@ -72,12 +72,12 @@ AIN [clk rst_n pd range mode_in nper1 nper0 cmp] [dclk drst dpd drng dmod dnp1 d
 ATRIM [tr8 tr7 tr6 tr5 tr4 tr3 tr2 tr1 tr0] [dtr8 dtr7 dtr6 dtr5 dtr4 dtr3 dtr2 dtr1 dtr0] adcb
 .model adcb adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p
 ALOGIC [dclk drst dpd drng dmod dnp1 dnp0 dtr8 dtr7 dtr6 dtr5 dtr4 dtr3 dtr2 dtr1 dtr0 dcmp]
-+ [dpda daz dflip dup ddn drngl dvalid dready dovr dsync
++ [dpda daz dbz dba dflip dup ddn drngl dvalid dready dovr dsync
 + dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/noniq_cosim.vvp"]
-AOUT [dpda daz dflip dup ddn drngl dvalid dready dovr dsync
+AOUT [dpda daz dbz dba dflip dup ddn drngl dvalid dready dovr dsync
 + dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
-+ [pda az flip up dn rngl valid ready ovr sync c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] dacb
++ [pda az bz ba flip up dn rngl valid ready ovr sync c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] dacb
 .model dacb dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * the channel

@@ -4,7 +4,7 @@
 
 module noniq_cosim (
   input  logic [16:0] in_vec,
-  output logic [25:0] out_vec
+  output logic [27:0] out_vec
 );
 
   // Clean every input, because d_cosim passes each change through an unknown value
@@ -23,14 +23,14 @@ module noniq_cosim (
   end
 
   logic [15:0] count;
-  logic        valid, ready, ovr, sync, pda, az, flip, up, dn, rng;
+  logic        valid, ready, ovr, sync, pda, az, bz, ba, flip, up, dn, rng;
 
   noniq_ctrl ctrl (
     .clk(clk), .rst_n(rst_n), .pd(pd), .range_i(range_i), .mode_i(mode_i),
     .nper_i({nper_1, nper_0}), .trim_i(trim_i), .cmp(cmp), .count(count), .valid(valid), .ready(ready),
-    .ovr(ovr), .sync(sync), .pda(pda), .az(az), .flip(flip), .up(up), .dn(dn), .rng(rng)
+    .ovr(ovr), .sync(sync), .pda(pda), .az(az), .bz(bz), .ba(ba), .flip(flip), .up(up), .dn(dn), .rng(rng)
   );
 
-  assign out_vec = {pda, az, flip, up, dn, rng, valid, ready, ovr, sync, count};
+  assign out_vec = {pda, az, bz, ba, flip, up, dn, rng, valid, ready, ovr, sync, count};
 
 endmodule

@@ -18,6 +18,8 @@ module noniq_ctrl (
   output logic        sync,
   output logic        pda,
   output logic        az,
+  output logic        bz,
+  output logic        ba,
   output logic        flip,
   output logic        up,
   output logic        dn,
@@ -25,6 +27,8 @@ module noniq_ctrl (
 );
 
   localparam logic [7:0] AZ_FIRST_PHASE = 8'd248;
+  localparam logic [7:0] BZ_LAST_PHASE = 8'd253;
+  localparam logic [7:0] BA_LAST_PHASE = 8'd250;
   localparam logic [6:0] OVR_RUN = 7'd112;
   localparam logic [7:0] LAST_FULL_DECISION = 8'd10;
   localparam logic [7:0] LAST_EXTENSION_PHASE = 8'd22;
@@ -40,7 +44,7 @@ module noniq_ctrl (
 
   // Output registers
   logic [15:0] count_q;
-  logic        valid_q, ready_q, ovr_q, pda_q, az_q, flip_q, up_q, dn_q, rng_q;
+  logic        valid_q, ready_q, ovr_q, pda_q, az_q, bz_q, ba_q, flip_q, up_q, dn_q, rng_q;
 
   // Synchronise the release
   logic [1:0] release_sync;
@@ -128,6 +132,14 @@ module noniq_ctrl (
   assign az_next   = settling_next || (running_next && !in_window_next && phase_next >= AZ_FIRST_PHASE);
   assign loop_next = running_next && !az_next;
 
+  // Auto-zero the input buffer from power-down through AZ phase 253 (bz) and 250 (ba)
+  // Both fall before AZ ends, so that the buffer is connected while Cf is still reset.
+  logic bz_next;
+  logic ba_next;
+
+  assign bz_next = !running_next || (az_next && phase_next <= BZ_LAST_PHASE);
+  assign ba_next = !running_next || (az_next && phase_next <= BA_LAST_PHASE);
+
   // Run the idle loop on the pins as they are, and the window on the latched values
   assign idle_next = loop_next && !in_window_next;
   assign mode_next = idle_next ? mode_i : mode;
@@ -210,6 +222,8 @@ module noniq_ctrl (
       steer_negative <= 1'b0;
       signs_equal    <= 1'b0;
       az_q           <= 1'b0;
+      bz_q           <= 1'b1;
+      ba_q           <= 1'b1;
       flip_q         <= 1'b0;
       up_q           <= 1'b0;
       dn_q           <= 1'b0;
@@ -257,6 +271,8 @@ module noniq_ctrl (
 
       // Register the decision as the packet of the next clock
       az_q   <= az_next;
+      bz_q   <= bz_next;
+      ba_q   <= ba_next;
       flip_q <= flip_next;
       if (extension_next) begin
         up_q <= packet_next && !cmp;
@@ -366,6 +382,8 @@ module noniq_ctrl (
   assign sync  = running && !phase[7] && !clear;
   assign pda   = pda_q || clear;
   assign az    = az_q && !clear;
+  assign bz    = bz_q || clear;
+  assign ba    = ba_q || clear;
   assign flip  = flip_q && !clear;
   assign up    = up_q && !clear;
   assign dn    = dn_q && !clear;

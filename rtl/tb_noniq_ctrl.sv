@@ -15,6 +15,9 @@ module tb_noniq_ctrl;
   localparam int  EXTENSION_CLOCKS = 23;
   localparam int  FULL_PACKETS_MAX = 5;
   localparam int  OVR_RUN = 112;
+  localparam int  AZ_FIRST_PHASE = 248;
+  localparam int  BZ_LAST_PHASE = 253;
+  localparam int  BA_LAST_PHASE = 250;
 
   // The extension resolves the residue to 1/16 count on the 50 nA range and to 1/4 count on the
   // 12.5 nA range, which has no smaller unit. A value before rounding is judged within 1/8 count
@@ -60,12 +63,12 @@ module tb_noniq_ctrl;
   logic [8:0]  trim_i = 9'd0;
   logic        cmp = 1'b0;
   logic [15:0] count;
-  logic        valid, ready, ovr, sync, pda, az, flip, up, dn, rng;
+  logic        valid, ready, ovr, sync, pda, az, bz, ba, flip, up, dn, rng;
 
   noniq_ctrl dut (
     .clk(clk), .rst_n(rst_n), .pd(pd), .range_i(range_i), .mode_i(mode_i), .nper_i(nper_i),
     .trim_i(trim_i), .cmp(cmp), .count(count), .valid(valid), .ready(ready), .ovr(ovr), .sync(sync),
-    .pda(pda), .az(az), .flip(flip), .up(up), .dn(dn), .rng(rng)
+    .pda(pda), .az(az), .bz(bz), .ba(ba), .flip(flip), .up(up), .dn(dn), .rng(rng)
   );
 
   // Run the clock, rising edges at odd multiples of half a period
@@ -161,6 +164,11 @@ module tb_noniq_ctrl;
     if (az && (up || dn || flip)) begin
       if (invariant_errors < 5)
         $display("  invariant: packet or flip during az at %0t", $time);
+      invariant_errors++;
+    end
+    if ((pda && !(bz && ba)) || (ba && !bz) || (bz && !pda && !az)) begin
+      if (invariant_errors < 5)
+        $display("  invariant: bz %0d ba %0d with pda %0d az %0d at %0t", bz, ba, pda, az, $time);
       invariant_errors++;
     end
     if (!pda && !az && (up == dn) && !(up == 1'b0 && in_extension)) begin
@@ -372,11 +380,16 @@ module tb_noniq_ctrl;
 
   task automatic check_sequence();
     int  j, p, pos, cycle, phase, n;
-    bit  e_pda, e_az, e_sync, e_flip, e_ready, e_valid, e_window, e_packet;
+    bit  e_pda, e_az, e_bz, e_ba, e_sync, e_flip, e_ready, e_valid, e_window, e_packet;
     if (sequence_check && !pd && rst_n) begin
       j = edge_index - 1;
       e_pda = (j < 2);
       e_az = (j >= 2 && j < WAKE_CLOCKS);
+
+      // Count the wake clocks back from phase 0, so that the synchroniser and settling clocks fall below AZ
+      phase = 256 - WAKE_CLOCKS + j;
+      e_bz = phase <= BZ_LAST_PHASE;
+      e_ba = phase <= BA_LAST_PHASE;
       e_sync = 1'b0;
       e_flip = 1'b0;
       e_ready = 1'b0;
@@ -389,7 +402,9 @@ module tb_noniq_ctrl;
         pos = p % cycle;
         n = pos - ref_periods * 256;
         e_window = (pos < ref_periods * 256);
-        e_az = !e_window && phase >= 248;
+        e_az = !e_window && phase >= AZ_FIRST_PHASE;
+        e_bz = e_az && phase <= BZ_LAST_PHASE;
+        e_ba = e_az && phase <= BA_LAST_PHASE;
         e_sync = (phase < 128);
         e_ready = 1'b1;
         e_valid = (n == VALID_DELAY);
@@ -401,10 +416,12 @@ module tb_noniq_ctrl;
           e_packet = !e_az;
         end
       end
-      if ({pda, az, sync, flip, ready, valid, up | dn} !== {e_pda, e_az, e_sync, e_flip, e_ready, e_valid, e_packet}) begin
+      if ({pda, az, bz, ba, sync, flip, ready, valid, up | dn}
+          !== {e_pda, e_az, e_bz, e_ba, e_sync, e_flip, e_ready, e_valid, e_packet}) begin
         if (sequence_errors < 5)
-          $display("  sequence: clock %0d has pda az sync flip ready valid packet %b%b%b%b%b%b%b, expected %b%b%b%b%b%b%b",
-                   j, pda, az, sync, flip, ready, valid, up | dn, e_pda, e_az, e_sync, e_flip, e_ready, e_valid, e_packet);
+          $display("  sequence: clock %0d has pda az bz ba sync flip ready valid packet %b%b%b%b%b%b%b%b%b, expected %b%b%b%b%b%b%b%b%b",
+                   j, pda, az, bz, ba, sync, flip, ready, valid, up | dn,
+                   e_pda, e_az, e_bz, e_ba, e_sync, e_flip, e_ready, e_valid, e_packet);
         sequence_errors++;
       end
     end
@@ -633,16 +650,17 @@ module tb_noniq_ctrl;
     else
       pd = 1'b1;
     #1;
-    outputs_clear = (count == 16'd0) && !valid && !ready && !ovr && !sync && pda && !az && !flip && !up && !dn;
-    check(name, outputs_clear, $sformatf("outputs 1 ns after the abort: count %0d valid %0d ready %0d pda %0d",
-                                         count, valid, ready, pda));
+    outputs_clear = (count == 16'd0) && !valid && !ready && !ovr && !sync && pda && bz && ba && !az && !flip && !up
+                    && !dn;
+    check(name, outputs_clear, $sformatf("outputs 1 ns after the abort: count %0d valid %0d ready %0d pda %0d bz %0d ba %0d",
+                                         count, valid, ready, pda, bz, ba));
 
     // Keep clocking through the time the window would have ended
     pulses_before = valid_pulses;
     stayed_clear = 1'b1;
     repeat (600) begin
       @(posedge clk);
-      if (count != 16'd0 || valid || ready || !pda || up || dn || flip || az)
+      if (count != 16'd0 || valid || ready || !pda || !bz || !ba || up || dn || flip || az)
         stayed_clear = 1'b0;
     end
     check(name, stayed_clear && valid_pulses == pulses_before,
@@ -887,26 +905,83 @@ module tb_noniq_ctrl;
           $sformatf("next window on 50 nA: %s, ovr %0d", count_text(got_count, ideal, COUNT_TOLERANCE), got_ovr));
   endtask
 
-  // Check the wake-up timing
-  task automatic run_wake(input string name);
-    real ready_rise;
-    real pda_fall;
-    $display("case %s", name);
-    wake(1'b0, 1'b0, 2'd0, 0.0, 0.0, 0.0, 1'b0);
+  // Time the falling edges of pda, ba and bz and the rise of ready after a release
+  real pda_fall, ba_fall, bz_fall, ready_rise;
+
+  task automatic time_wake();
     ready_rise = -1.0;
     pda_fall = -1.0;
+    ba_fall = -1.0;
+    bz_fall = -1.0;
     for (int k = 0; k < 40 && ready_rise < 0.0; k++) begin
       @(negedge clk);
       #1;
       if (!pda && pda_fall < 0.0)
         pda_fall = $realtime - 1.0;
+      if (!ba && ba_fall < 0.0)
+        ba_fall = $realtime - 1.0;
+      if (!bz && bz_fall < 0.0)
+        bz_fall = $realtime - 1.0;
       if (ready)
         ready_rise = $realtime - 1.0;
     end
+  endtask
+
+  // Check the wake times against the first edge that sees pd low
+  task automatic check_wake(input string name);
     check(name, pda_fall - first_edge == 2.0 * TCLK,
           $sformatf("pda falls %0.1f clocks after the first edge that sees pd low", (pda_fall - first_edge) / TCLK));
+    check(name, ba_fall - first_edge == (WAKE_CLOCKS - 255 + BA_LAST_PHASE) * TCLK,
+          $sformatf("ba falls %0.1f clocks after the first edge, after AZ phase %0d", (ba_fall - first_edge) / TCLK,
+                    BA_LAST_PHASE));
+    check(name, bz_fall - first_edge == (WAKE_CLOCKS - 255 + BZ_LAST_PHASE) * TCLK,
+          $sformatf("bz falls %0.1f clocks after the first edge, after AZ phase %0d", (bz_fall - first_edge) / TCLK,
+                    BZ_LAST_PHASE));
     check(name, ready_rise - first_edge == WAKE_CLOCKS * TCLK,
           $sformatf("ready rises %0.1f clocks after the first edge that sees pd low", (ready_rise - first_edge) / TCLK));
+  endtask
+
+  task automatic run_wake(input string name);
+    $display("case %s", name);
+    wake(1'b0, 1'b0, 2'd0, 0.0, 0.0, 0.0, 1'b0);
+    time_wake();
+    check_wake(name);
+  endtask
+
+  // Power down or reset inside the AZ of the idle period, check that bz and ba rise at once, and wake again
+  task automatic run_abort_in_az(input string name, input bit use_reset, input int az_phase);
+    bit stayed_high;
+    $display("case %s", name);
+    wake(1'b0, 1'b0, 2'd0, 10.0e-9, 0.0, 0.0, 1'b0);
+    wait_valid(256 + 2 * WAKE_CLOCKS + VALID_DELAY);
+    check(name, got_valid, "first window gave a valid");
+
+    // Assert between edges in the given AZ phase
+    repeat (az_phase - VALID_DELAY) @(negedge clk);
+    #(TCLK / 5.0);
+    check(name, az && !dut.in_window && dut.phase == az_phase
+                && bz == (az_phase <= BZ_LAST_PHASE) && ba == (az_phase <= BA_LAST_PHASE),
+          $sformatf("before the abort: az %0d in phase %0d, bz %0d ba %0d", az, dut.phase, bz, ba));
+    if (use_reset)
+      rst_n = 1'b0;
+    else
+      pd = 1'b1;
+    #1;
+    check(name, pda && bz && ba && !az, $sformatf("1 ns after the abort: pda %0d bz %0d ba %0d az %0d", pda, bz, ba, az));
+
+    // Hold through more clocks than the AZ has left
+    stayed_high = 1'b1;
+    repeat (20) begin
+      @(posedge clk);
+      if (!pda || !bz || !ba || az)
+        stayed_high = 1'b0;
+    end
+    check(name, stayed_high, "pda, bz and ba held high for 20 clocks");
+    rst_n = 1'b1;
+
+    wake(1'b0, 1'b0, 2'd0, 0.0, 0.0, 0.0, 1'b0);
+    time_wake();
+    check_wake(name);
   endtask
 
   // Stop the run if it hangs, so that the final line goes missing
@@ -1015,6 +1090,11 @@ module tb_noniq_ctrl;
     run_abort("reset_extension_small_phase", 1'b1, 15);
     run_abort("pd_extension_last_clock", 1'b0, 22);
     run_abort("reset_extension_last_clock", 1'b1, 22);
+
+    // Abort the AZ where the buffer's phases are low
+    run_abort_in_az("pd_az_phase_251", 1'b0, 251);
+    run_abort_in_az("reset_az_phase_254", 1'b1, 254);
+    run_abort_in_az("pd_az_phase_255", 1'b0, 255);
 
     // Scale by the gain trim, both signs and the extreme codes, each against its known count
     trim_i = 9'sd100;

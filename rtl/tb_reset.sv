@@ -17,28 +17,28 @@ module tb_reset;
   logic [8:0] trim_i;
   bit         clock_on = 1'b0;
 
-  logic [25:0] out_a, out_b, out_c;
+  logic [27:0] out_a, out_b, out_c;
 
   // Assert reset on one instance, power-down on another, and both from time zero on the third
   noniq_ctrl dut_reset (
     .clk(clk), .rst_n(rst_n_a), .pd(pd_a), .range_i(range_i), .mode_i(mode_i), .nper_i(nper_i),
     .trim_i(trim_i), .cmp(cmp), .count(out_a[15:0]), .valid(out_a[16]), .ready(out_a[17]), .ovr(out_a[18]),
     .sync(out_a[19]), .pda(out_a[20]), .az(out_a[21]), .flip(out_a[22]), .up(out_a[23]),
-    .dn(out_a[24]), .rng(out_a[25])
+    .dn(out_a[24]), .rng(out_a[25]), .bz(out_a[26]), .ba(out_a[27])
   );
 
   noniq_ctrl dut_powerdown (
     .clk(clk), .rst_n(rst_n_b), .pd(pd_b), .range_i(range_i), .mode_i(mode_i), .nper_i(nper_i),
     .trim_i(trim_i), .cmp(cmp), .count(out_b[15:0]), .valid(out_b[16]), .ready(out_b[17]), .ovr(out_b[18]),
     .sync(out_b[19]), .pda(out_b[20]), .az(out_b[21]), .flip(out_b[22]), .up(out_b[23]),
-    .dn(out_b[24]), .rng(out_b[25])
+    .dn(out_b[24]), .rng(out_b[25]), .bz(out_b[26]), .ba(out_b[27])
   );
 
   noniq_ctrl dut_time_zero (
     .clk(clk), .rst_n(rst_n_c), .pd(pd_c), .range_i(range_i), .mode_i(mode_i), .nper_i(nper_i),
     .trim_i(trim_i), .cmp(cmp), .count(out_c[15:0]), .valid(out_c[16]), .ready(out_c[17]), .ovr(out_c[18]),
     .sync(out_c[19]), .pda(out_c[20]), .az(out_c[21]), .flip(out_c[22]), .up(out_c[23]),
-    .dn(out_c[24]), .rng(out_c[25])
+    .dn(out_c[24]), .rng(out_c[25]), .bz(out_c[26]), .ba(out_c[27])
   );
 
   always #(TCLK / 2.0) if (clock_on) clk = ~clk;
@@ -46,11 +46,11 @@ module tb_reset;
   // Count the outputs that hold an x or z bit
   int unknown_outputs = 0;
 
-  function automatic int unknowns_in(input logic [25:0] value);
+  function automatic int unknowns_in(input logic [27:0] value);
     int n;
     n = 0;
     if ($isunknown(value[15:0])) n++;
-    for (int i = 16; i < 26; i++)
+    for (int i = 16; i < 28; i++)
       if ($isunknown(value[i])) n++;
     return n;
   endfunction
