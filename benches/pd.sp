@@ -23,7 +23,9 @@ RE exc in 200k
 .meas tran in_low min par('v(in)-v(vcm)') from=50u to=100u
 .meas tran in_high max par('v(in)-v(vcm)') from=50u to=100u
 .meas tran in_hold_mv param='max(abs(in_low), abs(in_high))*1e3 + 1e6*(1 - pda_level/vdd)'
+.meas tran ibias_high max v(ibias) from=50u to=100u
+.meas tran ibias_pd_v param='ibias_high + 1e6*(1 - pda_level/vdd)'
 
 .tran 20n 100u 0 100n
-.save v(pda) i(VDDA) v(in) v(vcm)
+.save v(pda) i(VDDA) v(in) v(vcm) v(ibias)
 .end

@@ -22,7 +22,8 @@ RE exc in 200k
 .meas tran in_high_mv param='in_high*1e3'
 .meas tran in_low_mv param='in_low*1e3'
 .meas tran wake_in_mv param='max(abs(in_high), abs(in_low))*1e3 + 1e6*(1 - ready_level/vdd)'
+.meas tran ibias_wake_v find v(ibias) at={t0}
 
 .tran 20n {t0 + tclk} 0 100n
-.save v(ready) v(in) v(vcm) v(xdut.out) v(xdut.xint.pos)
+.save v(ready) v(in) v(vcm) v(ibias) v(xdut.out) v(xdut.xint.pos)
 .end

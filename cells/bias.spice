@@ -45,6 +45,10 @@ XMoffnc ncas pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218
 XMoffnb nbias pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate low
 XMoffpc pcas pd_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate high
 
+* Sink the IBIAS current to vss in power-down, where the reference diode is open and the pin
+* would otherwise float to the compliance of the source.
+XSibias ibias pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.2 kOhm on at ss 0 C and 1.7 V (2.2 mV at 1 uA), 3 pA off at ff 70 C with the pin at 0.6 V (op runs)
+
 * wire loads
 Cwref ref vss 5f
 Cwptail ptail vss 5f
