@@ -5,6 +5,10 @@
 * control complements
 XIbzp bzb bz vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIbzn bzb bz vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIdp bzd bzb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow, a few ns behind bzb
+XIdn bzd bzb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIdbp bzdb bzd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIdbn bzdb bzd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIbap bab ba vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIban bab ba vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage in power-down
@@ -19,7 +23,13 @@ XP0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=1
 * input bias source and sink
 * Their current noise reaches SUM undivided, so both are long strong-inversion devices
 * at a fraction of their reference.
-XIb x pb vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=20 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 200 nA, a narrow copy of XP0
+* XIb and XNr are stacks of five units of their references, so that their ratio holds
+* at every corner and XMcg's replica carries the current of XIb.
+XIb1 ib1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 220 nA, one fifth of XP0
+XIb2 ib2 pb ib1 vdd sky130_fd_pr__pfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second of five
+XIb3 ib3 pb ib2 vdd sky130_fd_pr__pfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ third of five
+XIb4 ib4 pb ib3 vdd sky130_fd_pr__pfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fourth of five
+XIb5 x pb ib4 vdd sky130_fd_pr__pfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fifth of five
 XIs ys nb vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 400 nA
 XIsc y nb ys vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode on the reference gate: the sink's conductance at y against gm of XMf is the gain error
 
@@ -30,7 +40,7 @@ XMf o vbf y vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 
 * folding cascode gate, a replica of XMf on a diode that sets the level of y
 XPf vbf pb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 nA, as XIb
 XNfr vbf vbf ny vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of XMf
-XNy ny ny vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ y near 0.5 V, leaving XIs and XMcg room at every corner
+XNy ny ny vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ y near 0.5 V, leaving XIs and XMcg room at every corner
 
 * fixed capacitance at x
 * It sets the least load of the loop, so the margin holds from a bare pin to 2.04 nF.
@@ -67,14 +77,24 @@ XRz12 rz11 c vss sky130_fd_pr__res_high_po_0p35 l=100
 XCc vdd c vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=9 $ about 30 pF
 
 * amplifier reference input, a replica of XMcg from VCM
-XNr rsink nb vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ near the current of XIb
+XNr1 nr1 nb vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one fifth of XN0, the current of XIb
+XNr2 nr2 nb nr1 vss sky130_fd_pr__nfet_01v8 W=2.5 L=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ second of five
+XNr3 nr3 nb nr2 vss sky130_fd_pr__nfet_01v8 W=2.5 L=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ third of five
+XNr4 nr4 nb nr3 vss sky130_fd_pr__nfet_01v8 W=2.5 L=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fourth of five
+XNr5 rsink nb nr4 vss sky130_fd_pr__nfet_01v8 W=2.5 L=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fifth of five
 XPrep rsink rsink vcm vcm sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of XMcg at the current of XIb
 XRr rsink vdd r vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ filter
 XCr vdd r vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.2 pF
 
 * offset storage in series with the amplifier input
-XCaz1 x xa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF, two units against 0.4 pF of amplifier gate
-XCaz2 x xa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ second unit
+* The plate away from the amplifier sits on VCM itself while ba is high, not on x,
+* so that the tie's drop from the bias of XIb is not stored.
+XCaz1 p xa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF, two units against 0.4 pF of amplifier gate
+XCaz2 p xa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ second unit
+XSpvn p ba vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSpvp p bab vcm vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSpxn p bab x vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in the loop: 4 pF on a few kOhm is far above the crossing
+XSpxp p ba x vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSaz xa ba g vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unity feedback while ba is high
 XDaz xa bab xa vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy
 
@@ -91,21 +111,21 @@ XStn in bz vcm vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XStp in bzb vcm vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * compensating source, a cascoded current copier
-XPc dc h vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 200 nA in strong inversion, gm about 1.5 uS
-XPcc o vbc dc vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, so o may move from the sampled level to VCM
-XCh h vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF
-XShn h bz o vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ samples while bz is high
-XShp h bzb o vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDhn h bzb h vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy
-XDhp h bz h vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy
+XPc dc h vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 200 nA at Vov 0.23 V, gm 2 uS; lvt keeps h, and o while sampling, above y at ss_cold
+XPcc o vbc dc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode in weak inversion, so o may move from the sampled level to VCM
+XCh1 h vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF
+XCh2 h vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ second unit, 4 pF in all
+XShp h bzb o vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ samples while bz is high; h sits 0.9 to 1.45 V, where a pfet alone conducts
+XDhp h bzd h vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy, closed once XShp is open
 
 * copier cascode gate
 XNc vbc nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 200 nA
-XPbc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.35 V more Vsg than XPcc, left across XPc
+XPbc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.45 V more Vsg than XPcc, left across XPc
 
 * output to SUM while bz is low
-XSon o bzb out vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSop o bz out vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Driven from the delayed bzd, so that h is held before o leaves its sampled level.
+XSon o bzdb out vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSop o bzd out vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down, gates to their off rails
 XOnb nb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -113,7 +133,7 @@ XOpb pb pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=
 XObf vbf pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XObc vbc pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOg g pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOh h pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOo o pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on o, not on h, where its leakage at ff_hot moved the held gate; bz holds h on o in power-down
 
 * wire loads
 Cwx x vss 20f
@@ -122,6 +142,7 @@ Cwys ys vss 2f
 Cwo o vss 10f
 Cwg g vss 5f
 Cwxa xa vss 3f
+Cwp p vss 3f
 Cwh h vss 3f
 Cwdc dc vss 2f
 Cwtl tl vss 3f
@@ -135,9 +156,19 @@ Cwpb pb vss 5f
 Cwbf vbf vss 3f
 Cwbc vbc vss 3f
 Cwny ny vss 2f
+Cwib ib1 vss 1f
+Cwib2 ib2 vss 1f
+Cwib3 ib3 vss 1f
+Cwib4 ib4 vss 1f
+Cwnr nr1 vss 1f
+Cwnr2 nr2 vss 1f
+Cwnr3 nr3 vss 1f
+Cwnr4 nr4 vss 1f
 Cwr r vss 2f
 Cwc c vss 2f
 Cwbz bzb vss 3f
 Cwba bab vss 3f
 Cwpd pdb vss 2f
+Cwbzd bzd vss 10f $ with XIdp and XIdn, about 2 ns of delay
+Cwbzdb bzdb vss 3f
 .ends inbuf
