@@ -31,7 +31,8 @@ C1 y vss 5f
 
 * buffer, its output into a source that stands for SUM held at VCM
 XBIAS ibias icmp ptail nbias ncas pcas pd vdda vss bias
-XB in out vcm ptail bz ba pd vdda vss inbuf
+VDDI vddi 0 {vdd}
+XB in out vcm ptail bz ba pd vddi vss inbuf
 RE in vcm 200k
 CE in vss 2p
 VSUM out vsum 0
@@ -45,7 +46,9 @@ VSUMS vsum 0 {vcm}
 .meas tran in_vcm_mv param='in_off*1e3'
 .meas tran out_dc_na param='(out_avg+in_off/200k)*1e9'
 .meas tran out_total_na param='out_avg*1e9'
+.meas tran idd avg i(VDDI) from={tend-tclk} to={tend}
+.meas tran supply_ua param='-idd*1e6'
 
 .tran 10n {tend} 0 100n
-.save v(in) v(vcm) i(VSUM) v(xb.x) v(xb.g) v(xb.h) v(xb.o) v(xb.y)
+.save v(in) v(vcm) i(VSUM) i(VDDI) v(xb.x) v(xb.g) v(xb.h) v(xb.o) v(xb.y)
 .end

@@ -107,14 +107,22 @@ XSin in bzb x vss sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 ad=8.7 as=8.7 pd=60.58
 XSip in bz x vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * pin to VCM while bz is high
-XStn in bz vcm vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60 nA leaves IN within 0.1 mV of VCM
-XStp in bzb vcm vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IN's offset from the tie's drop is charge on the electrode when IN joins x, so the
+* tie is as strong as the input switch.
+XStn in bz vcm vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.5 kOhm at ss_cold with XStp: 60 nA leaves IN within 30 uV of VCM
+XStp in bzb vcm vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * compensating source, a cascoded current copier
 XPc dc h vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 200 nA at Vov 0.23 V, gm 2 uS; lvt keeps h, and o while sampling, above y at ss_cold
 XPcc o vbc dc vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode in weak inversion, so o may move from the sampled level to VCM
 XCh1 h vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2.0 pF
-XCh2 h vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ second unit, 4 pF in all
+XCh2 h vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ unit
+XCh3 h vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ unit
+XCh4 h vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ unit, 8 pF in all
+* The p+ junctions of XShp and XDhp leak into h, about 220 fA at ff_hot, and an
+* n+ diode of matched leakage takes it out again. Both rise about a hundredfold
+* from 27 to 70 C, so the balance holds over temperature.
+XDlk vss h sky130_fd_pr__diode_pw2nd_05v5 area=1.13 pj=4.3
 XShp h bzb o vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ samples while bz is high; h sits 0.9 to 1.45 V, where a pfet alone conducts
 XDhp h bzd h vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy, closed once XShp is open
 
