@@ -3,19 +3,20 @@
 .subckt inbuf in out vcm ptail bz ba pd vdd vss
 
 * control complements
-XIbzp bzb bz vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIbzn bzb bz vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIbzp bzb bz vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage in power-down
+XIbzn bzb bz vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage in power-down
 XIdp bzd bzb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow, a few ns behind bzb
 XIdn bzd bzb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIdbp bzdb bzd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIdbn bzdb bzd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIbap bab ba vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIban bab ba vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIdbp bzdb bzd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage in power-down
+XIdbn bzdb bzd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage in power-down
+XIbap bab ba vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage in power-down
+XIban bab ba vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage in power-down
 XIpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage in power-down
 XIpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage in power-down
 
 * reference from the bias cell
-XPr nb ptail vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ 1 uA copy of the bias cell's 14.4/1 diode
+XSr pr pd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ power-down switch; with ptail at vdd the copy alone leaks nanoamperes at ff_hot
+XPr nb ptail pr vdd sky130_fd_pr__pfet_01v8 W=7.2 L=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ 1 uA copy of the bias cell's 14.4/1 diode
 XN0 nb nb vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ strong inversion, so every copy below is a long low-gm source
 XN1 pb nb vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1 uA copy of XN0
 XP0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pmos reference, strong inversion
@@ -48,7 +49,8 @@ XCx1 vss x vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=4
 XCx2 vss x vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=23 $ 23 more, about 80 pF in all
 
 * loop amplifier
-XPt tl ptail vdd vdd sky130_fd_pr__pfet_01v8 W=32.4 L=1 ad=9.396 as=9.396 pd=65.38 ps=65.38 $ 4.5 uA copy of the bias cell's diode
+XSt pt pd vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ power-down switch, wide to leave XPt its Vsd
+XPt tl ptail pt vdd sky130_fd_pr__pfet_01v8 W=32.4 L=1 ad=9.396 as=9.396 pd=65.38 ps=65.38 $ 4.5 uA copy of the bias cell's diode
 * Each branch is a self-cascode, a standard-Vt device under an lvt one on the same
 * gate, for an output resistance near 100 MOhm at g, where a plain pair left the
 * loop a gain of 34 at 390 Hz.
@@ -141,7 +143,7 @@ XOpb pb pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=
 XObf vbf pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XObc vbc pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOg g pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOo o pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on o, not on h, where its leakage at ff_hot moved the held gate; bz holds h on o in power-down
+XOo o pd vcm vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ o and, through XShp, h to VCM: XPcc is off, and neither XSop nor a device on h leaks
 
 * wire loads
 Cwx x vss 20f
@@ -154,6 +156,8 @@ Cwp p vss 3f
 Cwh h vss 3f
 Cwdc dc vss 2f
 Cwtl tl vss 3f
+Cwpt pt vss 3f
+Cwpr pr vss 2f
 Cwm m vss 3f
 Cwg1 g1 vss 2f
 Cwg2 g2 vss 2f
