@@ -107,4 +107,4 @@ clean:
 
 # Runs too long for CI, and the range crossings; record the results in doc/sweeps.md
 sweeps: setup cosim layout
-	signoff run sweeps/long.toml
+	status=0; for config in sweeps/long.toml sweeps/capacitive.toml; do signoff run $$config || status=1; done; exit $$status

@@ -81,7 +81,7 @@ AOUT [dpda daz dbz dba dflip dup ddn drngl dvalid dready dovr dsync
 .model dacb dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * the channel
-XDUT vdda vss vcm in ibias iref clk pda az flip up dn rngl cmp noniq
+XDUT vdda vss vcm in ibias iref clk pda az bz ba flip up dn rngl cmp noniq
 
 * Start the held node at VCM
 * At the operating point the co-simulated logic's outputs all read 0, so the channel is awake

@@ -24,7 +24,7 @@ TCLK = 10e-6
 F_EXC = 1 / (256 * TCLK)
 BOLTZMANN = 1.380649e-23
 FAILED = 1e30
-LIBRARY_CELLS = {"bias", "ota", "integrator", "comparator", "refsrc", "clkgen"}
+LIBRARY_CELLS = {"bias", "ota", "integrator", "comparator", "refsrc", "clkgen", "inbuf"}
 COSIM = ROOT / "build" / "cosim" / "noniq_cosim.vvp"
 
 # Largest believable switching charge against a packet, beyond which the transient is broken
@@ -56,6 +56,12 @@ RAMP_SPAN = 0.4e-3
 RAMP_CLOCKS = 50
 
 NOISE_POINTS = 10
+
+# Pure capacitive electrodes of the tt rows, 12 mV with the excitation in steady state
+CAPACITIVE_CORNER = "tt"
+CAPACITIVE = (("cap2n", 2.037e-9), ("cap1n", 1e-9))
+CAPACITIVE_MODES = (("i", 0), ("q", 1))
+EXCITATION = 12e-3
 
 HEAD = """\
 {title}
@@ -404,6 +410,22 @@ def conv_i_deck(folder, header, netlist):
     return deck
 
 
+def capacitive_deck(folder, header, netlist, name, capacitance, mode):
+    """The conv_load deck set to a pure capacitor, one window of one period in steady state."""
+    body = expand(ROOT / "benches" / "conv_load.sp", ROOT)
+    settings = {"mode": mode, "rs": "1e-3", "rp": "1e15", "cp": f"{capacitance:.6g}",
+                "amp": f"{EXCITATION:g}", "steady": 1, "nper": 0}
+    for key, value in settings.items():
+        body, found = re.subn(rf"^\.param {key} = .*$", f".param {key} = {value}", body, flags=re.MULTILINE)
+        if found != 1:
+            raise RuntimeError(f"benches/conv_load.sp has no single .param {key} line")
+    lines = body.splitlines()
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    return deck
+
+
 def start(folder, deck):
     log = open(folder / f"{deck.stem}.log", "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
@@ -654,6 +676,20 @@ def conv_i_figures(text, vdd):
     return values
 
 
+def window_figures(text, vdd):
+    """COUNT and OVR of a conv_load run, with VALID high and every bit at a rail."""
+    names = ["window_count", "count", "valid", "ovr"] + [f"b{bit}" for bit in range(16)]
+    values = read_values(text, names)
+    if abs(values["valid"] - 1) > 0.1:
+        raise ValueError("VALID was low at the read-out")
+    for bit in range(16):
+        if 0.1 < values[f"b{bit}"] / vdd < 0.9:
+            raise ValueError(f"COUNT bit {bit} sat between the rails at the read-out")
+    if 0.1 < values["ovr"] < 0.9:
+        raise ValueError("OVR sat between the rails at the read-out")
+    return values
+
+
 def ktc(temp_c, capacitance):
     return math.sqrt(BOLTZMANN * (temp_c + 273.15) / capacitance)
 
@@ -863,29 +899,59 @@ def run(bench):
     if not COSIM.exists():
         raise RuntimeError(f"{COSIM} is missing; run make cosim")
 
-    # Start conv_i in the background
+    # Start conv_i in the background, and at tt the capacitive electrodes beside it
     conv_deck = conv_i_deck(bench.folder, bench.header, bench.netlist)
-    conv = start(bench.folder, conv_deck)
-    bench.say("conv_i transient started in the background (5 to 20 minutes on the extracted core)")
+    runs = [("conv_i", conv_deck, start(bench.folder, conv_deck))]
+    if bench.corner == CAPACITIVE_CORNER:
+        for name, capacitance in CAPACITIVE:
+            for suffix, mode in CAPACITIVE_MODES:
+                deck = capacitive_deck(bench.folder, bench.header, bench.netlist, f"{name}_{suffix}",
+                                       capacitance, mode)
+                runs.append((deck.stem, deck, start(bench.folder, deck)))
+    bench.say(f"{len(runs)} channel transients started in the background (1 to 20 minutes each)")
 
     # Simulate the blocks one after another
-    # A failed block stops conv_i too, so that no orphan run is left behind.
+    # A failed block stops the transients too, so that no orphan run is left behind.
     try:
         blocks = simulate_blocks(bench)
     except BaseException:
-        conv[0].terminate()
-        finish_quietly(*conv)
+        for _, _, (process, log) in runs:
+            process.terminate()
+            finish_quietly(process, log)
         raise
 
-    # Collect conv_i
-    bench.say("block simulations done, waiting for conv_i")
-    conv_values = conv_i_figures(finish(bench.folder, conv_deck, *conv), bench.vdd)
+    # Collect the transients
+    bench.say("block simulations done, waiting for the channel transients")
+    conv_values = conv_i_figures(finish(bench.folder, conv_deck, *runs[0][2]), bench.vdd)
     blocks["conv_i"] = {"real_count": conv_values["real_count"], "wake_us": conv_values["wake_us"],
                         "out_min": conv_values["out_min"], "out_max": conv_values["out_max"]}
     bench.say(f"conv_i real count {conv_values['real_count']:.0f}, wake-up {conv_values['wake_us']:.1f} us")
+    capacitive = {}
+    for name, deck, process in runs[1:]:
+        values = window_figures(finish(bench.folder, deck, *process), bench.vdd)
+        capacitive[name] = {"count": values["window_count"], "ovr": values["ovr"]}
+        bench.say(f"{name} count {values['window_count']:.0f}, OVR {values['ovr']:.0f}")
     (bench.folder / "blocks.json").write_text(json.dumps(blocks, indent=1) + "\n")
     bench.say("wrote blocks.json")
-    return blocks
+    return blocks, capacitive
+
+
+def capacitive_figures(bench, path, transistors):
+    """Model counts of the capacitive electrodes, beside the transistors' counts and OVR."""
+    from model import blocks as model_blocks, channel, loads
+
+    figures = model_blocks.load(path)
+    rows = {}
+    for name, capacitance in CAPACITIVE:
+        for suffix, mode in CAPACITIVE_MODES:
+            key = f"{name}_{suffix}"
+            bench.say(f"model: {key}, {1e9 * capacitance:g} nF in mode {mode}, steady excitation")
+            converted = channel.convert(figures, loads.Load.capacitor(capacitance), EXCITATION, nper=1, mode=mode,
+                                        excitation="steady")
+            rows[key] = {"count": transistors[key]["count"], "ovr": transistors[key]["ovr"],
+                         "model": float(converted.count), "model_ovr": float(converted.ovr),
+                         "ideal": float(converted.ideal.imag if mode else converted.ideal.real)}
+    return rows
 
 
 def model_figures(bench, path):
@@ -915,8 +981,9 @@ def main():
         return 1
 
     try:
-        blocks = run(bench)
+        blocks, transistors = run(bench)
         model_count, ratio, magnitude, noise_200k = model_figures(bench, bench.folder / "blocks.json")
+        capacitive = capacitive_figures(bench, bench.folder / "blocks.json", transistors) if transistors else {}
     except (RuntimeError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -933,6 +1000,15 @@ def main():
     print(f"count_error_ratio = {ratio:.4g}")
     print(f"rc_mag_err_pct = {abs(magnitude):.4g}")
     print(f"noise_200k_counts = {noise_200k:.4g}")
+    for key, row in capacitive.items():
+        print(f"{key}_count = {row['count']:.0f}")
+        print(f"{key}_error = {row['count'] - row['ideal']:.4g}")
+        print(f"{key}_ovr = {row['ovr']:.0f}")
+        print(f"{key}_model = {row['model']:.0f}")
+        print(f"{key}_agree = {abs(row['model'] - row['count']):.4g}")
+    if capacitive:
+        print(f"cap_ovr = {sum(row['ovr'] for row in capacitive.values()):.0f}")
+        print(f"cap_agree_counts = {max(abs(row['model'] - row['count']) for row in capacitive.values()):.4g}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     bench.say(f"ngspice took {children.ru_utime + children.ru_stime:.0f} s of CPU and the model "

@@ -1,6 +1,6 @@
 * noniq channel
 
-.subckt noniq vdd vss vcm in ibias iref clk pda az flip up dn rng cmp
+.subckt noniq vdd vss vcm in ibias iref clk pda az bz ba flip up dn rng cmp
 
 * logic drivers
 * Each control from the logic reaches the analog blocks through two inverters,
@@ -17,6 +17,10 @@ XDDN1 dnm dn vdd vss noniq_buf1
 XDDN2 dni dnm vdd vss noniq_buf1
 XDRG1 rgm rng vdd vss noniq_buf1
 XDRG2 rgi rgm vdd vss noniq_buf1
+XDBZ1 bzm bz vdd vss noniq_buf1
+XDBZ2 bzi bzm vdd vss noniq_buf1
+XDBA1 bam ba vdd vss noniq_buf1
+XDBA2 bai bam vdd vss noniq_buf1
 
 * comparator clock, stopped in power-down
 XDCK1 ckm clk vdd vss noniq_buf1
@@ -31,10 +35,11 @@ XTIE2 tieb pd tie vdd vss noniq_nor2_weak
 
 * blocks
 XBIAS ibias icmp ptail nbias ncas pcas pd vdd vss bias
-XINT in out out vcm p0 p0b p1 p1b aze azeb azs azsb ins insb pd tie ptail nbias ncas pcas vdd vss integrator
+XBUF in sum vcm ptail bzi bai pd vdd vss inbuf
+XINT sum out out vcm p0 p0b p1 p1b aze azeb azs azsb ins insb pd tie ptail nbias ncas pcas vdd vss integrator
 XCLK fli azi pd p0 p0b p1 p1b aze azeb azs azsb ins insb vdd vss clkgen
 XCMP out vcm cki pd icmp cmp vdd vss comparator
-XREF iref in vcm upi dni rgi pd vdd vss refsrc
+XREF iref sum vcm upi dni rgi pd vdd vss refsrc
 
 * wiring
 CWP0 p0 vss 10f
@@ -43,6 +48,7 @@ CWAZ azs vss 10f
 CWIN ins vss 5f
 CWTI tie vss 5f
 CWCK cki vss 10f
+CWSUM sum vss 20f
 CWPD pd vss 20f
 
 .ends noniq

@@ -314,3 +314,53 @@ def test_count_error_row_inputs_are_finite():
     print("checking the hold drift arithmetic")
     assert 19.3e-18 * bench.HOLD_TIME / 2.2e-12 == pytest.approx(1.44e-6, rel=1e-2)
     assert math.isfinite(bench.F_EXC) and bench.F_EXC == pytest.approx(390.625)
+
+
+def window_text(count=198, valid=1.8, ovr=0.0, bits=None, vdd=1.8):
+    bits = bits if bits is not None else [vdd * ((count >> bit) & 1) for bit in range(16)]
+    lines = [f"window_count = {count + 1e6 * (1 - valid / vdd):g}", f"count = {count}", f"valid = {valid / vdd:g}",
+             f"ovr = {ovr:g}"]
+    lines += [f"b{bit} = {level:g}" for bit, level in enumerate(bits)]
+    return "\n".join(lines)
+
+
+def test_window_figures():
+    print("checking the capacitive window reader")
+    values = bench.window_figures(window_text(), 1.8)
+    assert values["window_count"] == 198 and values["ovr"] == 0
+    assert bench.window_figures(window_text(ovr=1.0), 1.8)["ovr"] == 1
+
+
+def test_window_without_valid_or_with_a_level_between_rails_fails():
+    print("checking a low VALID, a bit between the rails and an OVR between the rails")
+    with pytest.raises(ValueError, match="VALID"):
+        bench.window_figures(window_text(valid=0.0), 1.8)
+    bits = [0.0] * 16
+    bits[5] = 0.8
+    with pytest.raises(ValueError, match="bit 5"):
+        bench.window_figures(window_text(bits=bits), 1.8)
+    with pytest.raises(ValueError, match="OVR"):
+        bench.window_figures(window_text(ovr=0.5), 1.8)
+    with pytest.raises(ValueError, match="ovr"):
+        bench.window_figures(window_text().replace("ovr = 0", ""), 1.8)
+
+
+def test_capacitive_deck_sets_the_electrode(tmp_path):
+    print("checking the capacitive deck")
+    deck = bench.capacitive_deck(tmp_path, "/h.spice", "/n.spice", "cap2n_q", 2.037e-9, 1)
+    text = deck.read_text()
+    lines = text.splitlines()
+    assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
+    for line in (".param mode = 1", ".param rs = 1e-3", ".param rp = 1e15", ".param cp = 2.037e-09",
+                 ".param amp = 0.012", ".param steady = 1", ".param nper = 0"):
+        assert line in lines
+    assert ".param rs = 200k" not in text and ".param cp = 0" not in text
+    assert ".subckt integrator" not in text
+
+
+def test_capacitive_deck_without_its_parameter_fails(tmp_path, monkeypatch):
+    print("checking that a deck without one of the parameters fails")
+    original = bench.expand
+    monkeypatch.setattr(bench, "expand", lambda path, root: original(path, root).replace(".param steady = 0\n", ""))
+    with pytest.raises(RuntimeError, match="steady"):
+        bench.capacitive_deck(tmp_path, "/h.spice", "/n.spice", "cap1n_i", 1e-9, 0)
