@@ -80,7 +80,7 @@ run at 400 sub-steps a clock gives the same counts.
 
 Only the buffer reads within 2 counts with OVR low on every electrode, with or without its 0.5 nA.
 Its worst case is +1.9 in quadrature on 10 kOhm + 2.037 nF, of which about 0.8 count is Zin's
-inductive part, which lowers the loop's impedance by 0.4%. The 0.5 nA changes no count over one
+inductive part, which cancels 0.4% of the electrode's reactance. The 0.5 nA changes no count over one
 period, because the window's weights sum to zero.
 
 Without a remedy the loop reads 12 and 210 on the pure 2.037 nF electrode, against 16 and 220 on
