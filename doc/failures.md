@@ -266,3 +266,63 @@ benches now start the held node at VCM with `.ic`, which converges by the first 
 (dynamic gmin stepping) at ss_cold. Power-down ties the node to VCM within the first
 microsecond, so no figure depends on it: the pd bench at ff_hot reads 3.807 nA against
 3.816 nA before.
+
+## Capacitive electrode on the summing node
+A pure 2.037 nF electrode read 16 in phase and 220 in quadrature with OVR high (extracted core,
+tt), against 0 and 195.55. The electrode's capacitance sat on SUM. In AZ the OTA carried the
+electrode's current, which a capacitive electrode has at its peak at phase 0, so Cos stored its
+I/Gm as offset and the window started inside the overload. At each flip edge SUM stood
+(I_e + I_p)/Gm off VCM, and the capacitance handed that charge back after the edge with the
+other weight. A behavioural loop of the integrator reads 12 and 210 with OVR high on the same
+electrode (sweeps/remedies), and no change of the OTA's Gm, however applied, brings it within
+2 counts with OVR low. An input current buffer now holds IN at VCM and hands the electrode's
+current to SUM, so SUM sees a current source of a few tens of femtofarads. With the buffer the
+same electrode reads 2 and 198 with OVR low (schematic buffer, extracted core, tt).
+
+## Input buffer: loop gain too low at 390 Hz
+The first loop amplifier, a plain L = 1 um pair, had about 1.3 MOhm at its output, so the
+buffer's loop gain at 390 Hz was 34 and |Zin| 12 kOhm. Each branch is now a self-cascode
+(a standard-Vt device under an lvt one on the same gate): |Zin| 565 to 613 Ohm.
+
+## Input buffer: common-gate gate near the rail at ss_cold
+The common-gate device's gate sat at 0.2 V at ss_cold because of its body effect, which left the
+amplifier's nmos side no room. The device is lvt in its own well, tied to its source.
+
+## Input buffer: offset storage took the tie's drop
+IN sat 1.6 mV above VCM at ss_cold. The offset capacitor's outer plate was on x while x was
+tied to VCM, so the tie's drop was stored as offset. The plate now sits on VCM itself while ba is
+high.
+
+## Input buffer: compensating source out of saturation
+The output's DC read 85 nA off at ss_cold, because the standard-Vt copier needed 1.2 V of Vsg,
+held its sampled level below y and turned the folding cascode off while sampling. It is lvt now,
+with more headroom from its cascode bias and a longer cascode (0.9 to 2.9 nA at ff_hot before).
+
+## Input buffer: held gate pulled at the end of sampling
+The output switch closed while the copier's gate switch was still on and pulled charge off the
+held gate. The sampling switch is a pfet alone and the output switch follows a delayed bz.
+
+## Input buffer: held gate leaking
+The copier drifted by 16.5 nA over 164 ms at ff_hot, because the switch and dummy junctions
+leaked 224 fA into its held gate. The power-down pull-up moved off that gate, the hold
+capacitor grew to 8 pF, and an n+ diode sized to cancel the junctions' leakage was added:
+0.027, 0.002 and 0.020 nA at tt, ss_cold and ff_hot.
+
+## Input buffer: replica out of step with the input source
+The amplifier's reference replica carried up to 11% more or less than the input source across
+the corners, and the PI loop's slow tail (about 36 us) carried the error through AZ. Both are
+stacks of unit devices now, and the residue at IN is 0.05 to 0.1 mV.
+
+## Input buffer: electrode charge through the tie
+With 60 nA flowing through AZ, the output read 0.9 nA off at ss_cold: the tie's drop put IN
+0.3 mV off VCM, and that charge on the electrode flowed through the buffer once IN joined x. The
+tie is now an lvt pair as strong as the input switch.
+
+## Input buffer: power-down leakage
+The buffer drew 61 nA in power-down at ff_hot through its L = 0.15 um inverters and its output
+switch. The inverters are L = 0.5 um and the output node is tied to VCM in power-down: 1.2 nA.
+
+## IBIAS at 29 V in power-down
+In power-down the bias cell opens its reference diode, so nothing sinks the bench source's 1 uA
+and the pin rose to 29.07 V at ff_hot. An nfet on pd from the pin to vss holds it at about
+2.2 mV at every corner, with 3 pA of leakage when awake.
