@@ -78,6 +78,12 @@ XRz11 rz10 rz11 vss sky130_fd_pr__res_high_po_0p35 l=100
 XRz12 rz11 c vss sky130_fd_pr__res_high_po_0p35 l=100
 XCc vdd c vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=9 $ about 30 pF
 
+* zero resistor shorted while ba is high
+* Cc then follows g during the offset phase. Through the 1.2 MOhm alone it lags g by 36 us, and
+* the amplifier's charging current was stored as about 1 mV of offset at the first window after
+* power-down.
+XSrz g ba c vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 10 kOhm against 1.2 MOhm; g and c sit near 0.5 V
+
 * amplifier reference input, a replica of XMcg from VCM
 XNr1 nr1 nb vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one fifth of XN0, the current of XIb
 XNr2 nr2 nb nr1 vss sky130_fd_pr__nfet_01v8 W=2.5 L=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ second of five
