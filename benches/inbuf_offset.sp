@@ -1,9 +1,10 @@
 Input buffer offset after auto-zero
 .option num_threads=1
 .param tclk = 10u
-.param tba = {9*tclk}
-.param tbz = {12*tclk}
-.param tend = {15*tclk}
+.param tpd = {2*tclk}
+.param tba = {tpd + 7*tclk}
+.param tbz = {tpd + 10*tclk}
+.param tend = {tpd + 13*tclk}
 
 * supplies
 VDDA vdda 0 {vdd}
@@ -14,11 +15,12 @@ RVCM vcms vcm 100
 IBIAS vddb ibias 1u
 RBIAS vddb ibias 1g
 
-* controls through kit inverters: six clocks of bias start and three of
-* amplifier offset with ba high, three more with bz alone, then connected
+* controls through kit inverters, as the logic wakes the channel: power-down, then four clocks
+* of bias start and three of amplifier offset with ba high, three more with bz alone, and the
+* window connected
 VBAI bain 0 PULSE(0 {vdd} {tba} 1n 1n 1 2)
 VBZI bzin 0 PULSE(0 {vdd} {tbz} 1n 1n 1 2)
-VPDI pdin 0 {vdd}
+VPDI pdin 0 PULSE(0 {vdd} {tpd} 1n 1n 1 2)
 XIBA ba bain vddb vss offset_inv
 XIBZ bz bzin vddb vss offset_inv
 XIPD pd pdin vddb vss offset_inv
