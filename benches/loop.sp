@@ -18,8 +18,10 @@ XMout out ref vbench vbench sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=1
 * Each loop is the integrator itself, opened between its amplifier output oa
 * and out by a 0 V source and a current source, driven in turn (Middlebrook's
 * double injection). The switch gates sit at DC, and the comparator, idle with
-* its clock low, loads out. IN carries the 200 kOhm electrode and 0.5 pF of
-* reference switches and pad.
+* its clock low, loads out. SUM carries 0.5 pF for the reference switches and the input
+* buffer's output, a current source. The 200 kOhm on SUM damps the DC-holding inductors of the
+* integrating loops, which ring near 2 Hz with Cf without it (31 deg at ss_cold, a false
+* crossing); at the crossings near 1 MHz it is open beside Cf.
 
 * loop a: unity feedback during offset sampling, p0 on
 XIa ibias_a vbench bench_ibias
