@@ -18,10 +18,10 @@ XMout out ref vbench vbench sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=1
 * Each loop is the integrator itself, opened between its amplifier output oa
 * and out by a 0 V source and a current source, driven in turn (Middlebrook's
 * double injection). The switch gates sit at DC, and the comparator, idle with
-* its clock low, loads out. SUM carries 0.5 pF for the reference switches and the input
-* buffer's output, a current source. The 200 kOhm on SUM damps the DC-holding inductors of the
-* integrating loops, which ring near 2 Hz with Cf without it (31 deg at ss_cold, a false
-* crossing); at the crossings near 1 MHz it is open beside Cf.
+* its clock low, loads out. SUM carries 0.5 pF for the reference switches and wires, and the
+* input buffer's output with its snubber. The buffer sits in its sampling state (bz and ba high),
+* where its output switch is open and SUM sees the snubber and the switch alone, as in AZ; in the
+* window the connected output adds a current source of a few tens of femtofarads.
 
 * loop a: unity feedback during offset sampling, p0 on
 XIa ibias_a vbench bench_ibias
@@ -31,7 +31,8 @@ Xcmp_a out_a vcmr 0 pd icmp_a cmp_a vdd 0 comparator
 Via out_a oa_a dc 0 ac 0
 Iia 0 oa_a dc 0 ac 0
 Csum_a sum_a 0 0.5p
-Rel_a sum_a vcm 200k
+Xbuf_a in_a sum_a vcmr ptail_a vdd vdd pd vdd 0 inbuf
+Rel_a in_a vcmr 200k
 
 * Loops b1 and b2 integrate, with p0 on (Cf bottom plate at OUT) and with p1 on
 * (bottom plate at SUM). The inductors hold the DC operating point that the
@@ -43,7 +44,8 @@ Xcmp_b1 out_b1 vcmr 0 pd icmp_b1 cmp_b1 vdd 0 comparator
 Vib1 out_b1 oa_b1 dc 0 ac 0
 Iib1 0 oa_b1 dc 0 ac 0
 Csum_b1 sum_b1 0 0.5p
-Rel_b1 sum_b1 vcm 200k
+Xbuf_b1 in_b1 sum_b1 vcmr ptail_b1 vdd vdd pd vdd 0 inbuf
+Rel_b1 in_b1 vcmr 200k
 Ldc_b1 out_b1 sum_b1 1e9
 Lcm_b1 vcmr xi_b1.pos 1e9
 
@@ -54,7 +56,8 @@ Xcmp_b2 out_b2 vcmr 0 pd icmp_b2 cmp_b2 vdd 0 comparator
 Vib2 out_b2 oa_b2 dc 0 ac 0
 Iib2 0 oa_b2 dc 0 ac 0
 Csum_b2 sum_b2 0 0.5p
-Rel_b2 sum_b2 vcm 200k
+Xbuf_b2 in_b2 sum_b2 vcmr ptail_b2 vdd vdd pd vdd 0 inbuf
+Rel_b2 in_b2 vcmr 200k
 Ldc_b2 out_b2 sum_b2 1e9
 Lcm_b2 vcmr xi_b2.pos 1e9
 

@@ -1,4 +1,4 @@
-* offset: integrator offset before and after correction, IN open
+* offset: integrator offset before and after correction, electrode at rest
 .option num_threads=1
 .param tclk = 10u
 .param taz = {8*tclk}
@@ -14,9 +14,13 @@ RBIAS vddb ibias 1g
 
 * controls through kit inverters: AZ for 8 clocks, then integrating
 VAZI azin 0 PULSE(0 {vdd} {taz} 2n 2n 1 2)
+VBAI bain 0 PULSE(0 {vdd} {3*tclk} 2n 2n 1 2)
+VBZI bzin 0 PULSE(0 {vdd} {6*tclk} 2n 2n 1 2)
 VFLI flin 0 {vdd}
 VPDI pdin 0 {vdd}
 XIAZ az azin vddb vss offset_inv
+XIBA ba bain vddb vss offset_inv
+XIBZ bz bzin vddb vss offset_inv
 XIFL flip flin vddb vss offset_inv
 XIPD pd pdin vddb vss offset_inv
 
@@ -26,11 +30,15 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=
 C1 y vss 5f
 .ends offset_inv
 
-* integrator with its phases, the comparator input as the output load
+* integrator with its phases, the input buffer on SUM and the comparator on OUT
+* The buffer zeroes itself in the first six AZ clocks as the logic runs it, and the electrode
+* rests at VCM, so SUM sees the buffer's output and its snubber.
 XBIAS ibias icmp ptail nbias ncas pcas pd vdda vss bias
 XCLK flip az pd p0 p0b p1 p1b aze azeb azs azsb ins insb vdda vss clkgen
 XI sum out out vcm p0 p0b p1 p1b aze azeb azs azsb ins insb pd pd ptail nbias ncas pcas vdda vss integrator
 XCMP out vcm vss pd icmp cmp vdda vss comparator
+XBUF in sum vcm ptail bz ba pd vdda vss inbuf
+RE in vcm 200k
 .include $ROOT/cells/integrator.spice
 
 * figures
