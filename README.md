@@ -9,10 +9,17 @@ The converter is a synchronous voltage-to-frequency converter around a multiplyi
 integrator. The feedback capacitor is flipped by a square wave in phase or in quadrature
 with the excitation. Every clock, a comparator decision steers a 50 nA (or 12.5 nA) packet
 into the summing node to hold the integrator at VCM, and an up/down counter weights each
-packet by the square wave. The clock is 100 kHz, 256 clocks per excitation period.
+packet by the square wave. The clock is 100 kHz, 256 clocks per excitation period. An input
+current buffer holds the electrode pin at VCM and hands its current to the summing node, so
+that a skin electrode's capacitance never loads the integrator.
 
 ```
- excitation --- Z --+ IN (virtual ground at VCM)
+ excitation --- Z --+ IN, held at VCM
+                    |
+               +----+-------------------------+
+               | inbuf: input current buffer  |  folded regulated cascode, gain 1;
+               | auto-zeroed in AZ (ba, bz)   |  electrode's capacitance kept off SUM
+               +----+-------------------------+
                     |          +-- Cf = 4 x 2 pF MIM, flipped by FLIP ---+
   refsrc +-Iref ----+-- SUM ---+ -                                        |
   (50 or 12.5 nA)   |   VCM -Cos-+ +   ota: folded cascode, PMOS input  OUT +--> comparator --> CMP
@@ -171,8 +178,8 @@ the last sign-off run's model benches and one `conv_wave` transistor run.
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V, analog blocks and logic |
 | VCM | input | 0.85 V from 100 Ohm or less at 390 Hz; virtual ground and dump node |
-| IN | analog | summing node, where the electrode connects |
-| IBIAS | input | 1 uA into the macro |
+| IN | analog | electrode input, held at VCM by the input buffer |
+| IBIAS | input | 1 uA into the macro; sunk to VSS in power-down (about 2 mV) |
 | IREF | input | 50 nA into the macro, the packet reference; keep it flowing in power-down |
 | CLK | input | 100 kHz conversion clock |
 | RST_N | input | asynchronous reset, active low |

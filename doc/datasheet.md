@@ -10,10 +10,17 @@ The converter is a synchronous voltage-to-frequency converter around a multiplyi
 A square wave in phase or in quadrature with the excitation flips the feedback capacitor, and
 every clock a comparator decision steers a 50 nA (or 12.5 nA) packet into the summing node to
 hold it at VCM. The logic counts the packets, each weighted by the square wave, scales the count
-by a gain trim found at test, and publishes it.
+by a gain trim found at test, and publishes it. An input current buffer between the pin IN and
+the summing node holds IN at VCM and hands the electrode's current on with a gain of 1, so that
+the electrode's capacitance, which dominates on skin, never loads the integrator.
 
 ```
- excitation --- Z --+ IN (virtual ground at VCM)
+ excitation --- Z --+ IN, held at VCM
+                    |
+               +----+-------------------------+
+               | inbuf: input current buffer  |  folded regulated cascode, gain 1;
+               | auto-zeroed in AZ (ba, bz)   |  electrode's capacitance kept off SUM
+               +----+-------------------------+
                     |          +-- Cf = 4 x 2 pF MIM, flipped by FLIP ---+
   refsrc +-Iref ----+-- SUM ---+ -                                        |
   (50 or 12.5 nA)   |   VCM -Cos-+ +   ota: folded cascode, PMOS input  OUT +--> comparator --> CMP
@@ -35,8 +42,8 @@ results also names.
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V, analog blocks and logic |
 | VCM | input | 0.85 V, virtual ground and dump node |
-| IN | analog | summing node, where the electrode connects |
-| IBIAS | input | 1 uA into the macro, bias for the OTA, the comparator and the cascodes |
+| IN | analog | electrode input, held at VCM by the input buffer |
+| IBIAS | input | 1 uA into the macro, bias for the OTA, the input buffer, the comparator and the cascodes; sunk to VSS in power-down |
 | IREF | input | 50 nA into the macro, the packet reference |
 | CLK | input | 100 kHz conversion clock |
 | RST_N | input | asynchronous reset, active low |
