@@ -19,9 +19,10 @@ XMout out ref vbench vbench sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=1
 * and out by a 0 V source and a current source, driven in turn (Middlebrook's
 * double injection). The switch gates sit at DC, and the comparator, idle with
 * its clock low, loads out. SUM carries 0.5 pF for the reference switches and wires, and the
-* input buffer's output with its snubber. The buffer sits in its sampling state (bz and ba high),
-* where its output switch is open and SUM sees the snubber and the switch alone, as in AZ; in the
-* window the connected output adds a current source of a few tens of femtofarads.
+* input buffer's output. The buffer sits in its sampling state (bz and ba high), where its output
+* switch is open and SUM sees the switch alone, as in AZ; in the
+* window the connected output adds a current source of a few tens of femtofarads. The top cell's
+* snubber is on SUM in the offset-sampling loop, as during AZ, and off in the integrating loops.
 
 * loop a: unity feedback during offset sampling, p0 on
 XIa ibias_a vbench bench_ibias
@@ -33,6 +34,7 @@ Iia 0 oa_a dc 0 ac 0
 Csum_a sum_a 0 0.5p
 Xbuf_a in_a sum_a vcmr ptail_a vdd vdd pd vdd 0 inbuf
 Rel_a in_a vcmr 200k
+Xsnb_a sum_a vdd vdd 0 noniq_snubber
 
 * Loops b1 and b2 integrate, with p0 on (Cf bottom plate at OUT) and with p1 on
 * (bottom plate at SUM). The inductors hold the DC operating point that the
@@ -46,6 +48,7 @@ Iib1 0 oa_b1 dc 0 ac 0
 Csum_b1 sum_b1 0 0.5p
 Xbuf_b1 in_b1 sum_b1 vcmr ptail_b1 vdd vdd pd vdd 0 inbuf
 Rel_b1 in_b1 vcmr 200k
+Xsnb_b1 sum_b1 0 vdd 0 noniq_snubber
 Ldc_b1 out_b1 sum_b1 1e9
 Lcm_b1 vcmr xi_b1.pos 1e9
 
@@ -58,10 +61,12 @@ Iib2 0 oa_b2 dc 0 ac 0
 Csum_b2 sum_b2 0 0.5p
 Xbuf_b2 in_b2 sum_b2 vcmr ptail_b2 vdd vdd pd vdd 0 inbuf
 Rel_b2 in_b2 vcmr 200k
+Xsnb_b2 sum_b2 0 vdd 0 noniq_snubber
 Ldc_b2 out_b2 sum_b2 1e9
 Lcm_b2 vcmr xi_b2.pos 1e9
 
 .include $ROOT/cells/integrator.spice
+.include $ROOT/cells/noniq.spice
 
 .control
 * results kept across analyses

@@ -32,14 +32,16 @@ C1 y vss 5f
 
 * integrator with its phases, the input buffer on SUM and the comparator on OUT
 * The buffer zeroes itself in the first six AZ clocks as the logic runs it, and the electrode
-* rests at VCM, so SUM sees the buffer's output and its snubber.
+* rests at VCM, so SUM sees the buffer's output and, during AZ, the top cell's snubber.
 XBIAS ibias icmp ptail nbias ncas pcas pd vdda vss bias
 XCLK flip az pd p0 p0b p1 p1b aze azeb azs azsb ins insb vdda vss clkgen
 XI sum out out vcm p0 p0b p1 p1b aze azeb azs azsb ins insb pd pd ptail nbias ncas pcas vdda vss integrator
 XCMP out vcm vss pd icmp cmp vdda vss comparator
 XBUF in sum vcm ptail bz ba pd vdda vss inbuf
 RE in vcm 200k
+XSNB sum az vdda vss noniq_snubber
 .include $ROOT/cells/integrator.spice
+.include $ROOT/cells/noniq.spice
 
 * figures
 .meas tran os_az avg par('v(sum)-v(vcm)') from={taz-2*tclk} to={taz-100n}

@@ -138,14 +138,6 @@ XDhp h bzd h vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.
 XNc vbc nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 200 nA
 XPbc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.45 V more Vsg than XPcc, left across XPc
 
-* summing-node snubber
-* SUM sees only the buffer's current output, so the OTA's offset-sampling loop lost the damping
-* that an electrode on SUM gave it: 31 deg at ss_cold with SUM loaded by capacitance alone. A
-* series RC to vss restores it at the loop's crossing near 0.4 MHz and passes no DC, so the
-* offset sampling is untouched. A flip's excursion on SUM returns through it within about 1 us.
-XRsn out snub vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm, as one unit of the zero resistor
-XCsn vss snub vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 $ gate capacitor, about 10 pF
-
 * output to SUM while bz is low
 * Driven from the delayed bzd, so that h is held before o leaves its sampled level.
 XSon o bzdb out vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -164,7 +156,6 @@ Cwx x vss 20f
 Cwy y vss 5f
 Cwys ys vss 2f
 Cwo o vss 10f
-Cwsn snub vss 2f
 Cwg g vss 5f
 Cwxa xa vss 3f
 Cwp p vss 3f

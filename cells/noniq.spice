@@ -40,6 +40,7 @@ XINT sum out out vcm p0 p0b p1 p1b aze azeb azs azsb ins insb pd tie ptail nbias
 XCLK fli azi pd p0 p0b p1 p1b aze azeb azs azsb ins insb vdd vss clkgen
 XCMP out vcm cki pd icmp cmp vdd vss comparator
 XREF iref sum vcm upi dni rgi pd vdd vss refsrc
+XSNB sum azi vdd vss noniq_snubber
 
 * wiring
 CWP0 p0 vss 10f
@@ -52,6 +53,20 @@ CWSUM sum vss 20f
 CWPD pd vss 20f
 
 .ends noniq
+
+.subckt noniq_snubber sum az vdd vss
+* SUM sees only current sources since the input buffer drives it, so the offset-sampling loop
+* lost the damping that an electrode on SUM gave it: 31 deg at ss_cold with SUM loaded by
+* capacitance alone. A series RC to vss restores it at the loop's crossing near 0.4 MHz and passes
+* no DC, so the offset sampling is untouched. It is switched in during AZ only, because in the
+* window it exchanged charge with SUM at every flip of the residue extension and raised OVR on
+* a 2.037 nF electrode.
+XSW sum az tap vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ about 10 kOhm at 0.85 V, small against the 100 kOhm
+XR tap damp vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm: 74 deg at ss_cold in the loop bench with 10 pF
+XC vss damp vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 $ gate capacitor, about 10 pF; the node rests near VCM, in inversion
+CWT tap vss 2f
+CWD damp vss 2f
+.ends noniq_snubber
 
 .subckt noniq_buf1 y a vdd vss
 XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 cuts the off current at ff_hot to well under 1 nA; edges stay near 1 ns
