@@ -33,7 +33,7 @@ XBIAS ibias icmp ptail nbias ncas pcas pd vdda vss bias
 * inductor from g to xa stands for the charge that offset sampling leaves on
 * the series capacitor. It closes the amplifier on itself at DC, so that x
 * finds the level where XMcg carries exactly XIb, and is open above 1 Hz.
-* The same holds the bias gates nbh and pbh on their references.
+* The same holds the bias gates nbh, pbh and nrh on their references.
 
 * bare pin
 Xp_c in_p_c out_p_c vcm ptail bz ba pd vdda vss inbuf
@@ -43,6 +43,7 @@ Cap_c ap_c xp_c.x 1
 Lp_c xp_c.g xp_c.xa 1g
 Lp_c_ns xp_c.ns xp_c.nbh 1g
 Lp_c_pb xp_c.pb xp_c.pbh 1g
+Lp_c_nr xp_c.nb xp_c.nrh 1g
 Vop_c out_p_c 0 {vcm}
 Xp_d in_p_d out_p_d vcm ptail bz ba pd vdda vss inbuf
 Cp_d in_p_d 0 5p
@@ -51,6 +52,7 @@ Cap_d ap_d xp_d.x 1
 Lp_d xp_d.g xp_d.xa 1g
 Lp_d_ns xp_d.ns xp_d.nbh 1g
 Lp_d_pb xp_d.pb xp_d.pbh 1g
+Lp_d_nr xp_d.nb xp_d.nrh 1g
 Cdp xp_d.g 0 1
 Vop_d out_p_d 0 {vcm}
 
@@ -62,6 +64,7 @@ Cam_c am_c xm_c.x 1
 Lm_c xm_c.g xm_c.xa 1g
 Lm_c_ns xm_c.ns xm_c.nbh 1g
 Lm_c_pb xm_c.pb xm_c.pbh 1g
+Lm_c_nr xm_c.nb xm_c.nrh 1g
 Vom_c out_m_c 0 {vcm}
 Xm_d in_m_d out_m_d vcm ptail bz ba pd vdda vss inbuf
 Cm_d in_m_d 0 47p
@@ -70,6 +73,7 @@ Cam_d am_d xm_d.x 1
 Lm_d xm_d.g xm_d.xa 1g
 Lm_d_ns xm_d.ns xm_d.nbh 1g
 Lm_d_pb xm_d.pb xm_d.pbh 1g
+Lm_d_nr xm_d.nb xm_d.nrh 1g
 Cdm xm_d.g 0 1
 Vom_d out_m_d 0 {vcm}
 
@@ -81,6 +85,7 @@ Can_c an_c xn_c.x 1
 Ln_c xn_c.g xn_c.xa 1g
 Ln_c_ns xn_c.ns xn_c.nbh 1g
 Ln_c_pb xn_c.pb xn_c.pbh 1g
+Ln_c_nr xn_c.nb xn_c.nrh 1g
 Von_c out_n_c 0 {vcm}
 Xn_d in_n_d out_n_d vcm ptail bz ba pd vdda vss inbuf
 Cn_d in_n_d 0 2.042n
@@ -89,6 +94,7 @@ Can_d an_d xn_d.x 1
 Ln_d xn_d.g xn_d.xa 1g
 Ln_d_ns xn_d.ns xn_d.nbh 1g
 Ln_d_pb xn_d.pb xn_d.pbh 1g
+Ln_d_nr xn_d.nb xn_d.nrh 1g
 Cdn xn_d.g 0 1
 Von_d out_n_d 0 {vcm}
 
@@ -99,6 +105,7 @@ Caz az in_z 1
 Lz xz.g xz.xa 1g
 Lz_ns xz.ns xz.nbh 1g
 Lz_pb xz.pb xz.pbh 1g
+Lz_nr xz.nb xz.nrh 1g
 Voz out_z 0 {vcm}
 
 * DC transfer, the pin fed by a current
@@ -108,6 +115,7 @@ Ct in_t 0 5p
 Lt xt.g xt.xa 1g
 Lt_ns xt.ns xt.nbh 1g
 Lt_pb xt.pb xt.pbh 1g
+Lt_nr xt.nb xt.nrh 1g
 Vot out_t 0 {vcm}
 
 .control

@@ -33,14 +33,15 @@ XBIAS ibias icmp ptail nbias ncas pcas pd vdda vss bias
 * (open at every noise frequency, as the hold capacitor is). The inductor from
 * g to xa stands for the charge on the series capacitor, as in the loop bench.
 * Its output current is read as a voltage by Hout.
-* The held bias gates nbh and pbh sit on their live references (ns, pb) through 1 GH, which
-* is the hold: their level at DC, open at every noise frequency.
+* The held bias gates nbh, pbh and nrh sit on their live references (ns, pb, nb)
+* through 1 GH, which is the hold: their level at DC, open at every noise frequency.
 Xs in_s out_s vcm ptail bzs ba pd vdda vss inbuf
 RE_s in_s vcm 200k
 VO_s out_s 0 {vcm}
 Ls xs.g xs.xa 1g
 LNSs xs.ns xs.nbh 1g
 LPBs xs.pb xs.pbh 1g
+LNRs xs.nb xs.nrh 1g
 Xn in out vcm ptail bz ba pd vdda vss inbuf
 VEXC exc 0 dc {vcm} ac 0
 RE in exc 200k
@@ -48,6 +49,7 @@ VO out 0 {vcm}
 Ln xn.g xn.xa 1g
 LNSn xn.ns xn.nbh 1g
 LPBn xn.pb xn.pbh 1g
+LNRn xn.nb xn.nrh 1g
 VHn hset 0 1
 LHn hset xn.h 1g
 Hout iout 0 VO 1
@@ -60,6 +62,7 @@ VO_m out_m 0 {vcm}
 Lm xm.g xm.xa 1g
 LNSm xm.ns xm.nbh 1g
 LPBm xm.pb xm.pbh 1g
+LNRm xm.nb xm.nrh 1g
 LHm hset xm.h 1g
 Hout_m iout_m 0 VO_m 1
 
