@@ -336,13 +336,131 @@ electrodes; they are listed here so that the table is whole.
      - The ordinary skin electrode reads wrong
      - The mechanism in the model, then an input current buffer between IN and SUM,
        auto-zeroed in AZ.
-     - With the input current buffer. What the extension does on a pure 2.037 nF electrode at
-       tt is recorded in doc/sweeps.md.
+     - The capacitive rows ``cap_2n_real``, ``cap_2n_imag``, ``cap_1n_real``, ``cap_1n_imag``
+       and ``cap_ovr_low`` (model bench at tt, transistors); the buffer's rows; the comparison
+       of remedies below.
    * - R-9
      - In power-down the bias cell opens its reference diode, and the benches' IBIAS source, an
        ideal 1 uA in parallel with 1 GOhm, then drives the pin to about 29 V (pd bench at
        ff_hot).
      - Bench realism; on the chip the source saturates at its own supply
-     - Not mended. A bench source with a real compliance, or a sink on IBIAS in power-down,
-       would give the pin a defined level; either changes every channel bench's bias start.
-     - None yet; found while reading the pd bench's waveforms.
+     - Mended as DR-36 below.
+     - ``pd`` (``ibias_pd_level``).
+
+Capacitive electrodes and the input buffer
+-------------------------------------------
+
+A fourth review read the channel after the residue measurement and converted capacitive
+electrodes on the extracted core (DR-31 to DR-36). A reading of the work order for the input
+buffer found DR-37 to DR-41. R-10 and R-11 were found while the buffer was brought into the
+channel.
+
+Before the transistors, the remedies were compared in a behavioural loop of the integrator
+(sweeps/remedies, its README gives the table): one period, 12 mV, steady excitation, tt block
+figures, on pure 2.037 nF, 1 nF and 470 pF, 10 kOhm and 100 kOhm in series with 2.037 nF, and
+200 kOhm, both modes. With the electrode on SUM the loop reads 12 and 210 on 2.037 nF with OVR
+high (the transistors 16 and 220). 71 uS of Gm, ten times the Gm for 1 or 3 us after each flip
+edge and at the end of AZ, a quiet clock before each flip, and parking the electrode on a tie
+during AZ each leave 2 to 17 counts or OVR high on one of them. Even 250 uS everywhere, which the
+offset-sampling loop's margin rules out, leaves OVR high on 2.037 nF. The input current buffer
+(Zin of 100 Ohm + j 0.8 kOhm, 5 pF on SUM) reads within 2 counts with OVR low on every electrode
+in both modes, worst +1.94 in quadrature on 10 kOhm + 2.037 nF, with or without 0.5 nA of DC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-31
+     - The model's flip kick drove the electrode through 1/Rs with no bound, so a few ohms in
+       series read up to 200 counts off and put a NaN into OUT.
+     - The model wrong on the electrode it exists for
+     - The flip's excursion reaches the electrode through its whole impedance, and a capacitor
+       takes no more than C times the excursion.
+     - Model tests on 0, 1, 10, 100 Ohm and 1 kOhm in front of 2.037 nF and of 10 MOhm || 2 nF,
+       each within 1 count of its neighbour, warnings as errors.
+   * - DR-32
+     - The extension's unresolved flag fired on in-range capacitive electrodes (2.037 nF set OVR
+       in both modes).
+     - A false overrange on the main use
+     - The input buffer takes the capacitance off SUM, so the extension walks the residue down.
+     - ``cap_ovr_low`` (four capacitive windows at tt, OVR low on each).
+   * - DR-33
+     - The model counted OVR's 112-decision run one clock apart from the logic.
+     - Model against logic at the threshold
+     - The model counts the run on the packet, seeded by the AZ decision, as the logic does.
+     - Model tests on runs of 111 and 112 decisions at each end of the window.
+   * - DR-34
+     - The electrode's current keeps flowing through the 23 extension clocks, and a flip every
+       clock cancels only its constant part.
+     - Up to a third of a count at full scale
+     - Sized in the model for both modes and every load phase (doc/sweeps.md).
+     - Model figure in doc/sweeps.md.
+   * - DR-35
+     - The buffer's bias current noise enters SUM undivided, and the model's noise had no
+       current term.
+     - The count error at the bottom of the range
+     - The buffer's bias gates are held on capacitors sampled in AZ and its sink is
+       degenerated: 0.25 pA/rtHz at 390 Hz instead of 1.77. The model carries the buffer's
+       current noise from its .noise.
+     - ``inbuf_bias_noise``; ``count_error``; the count noise at 40 pA in the model bench.
+   * - DR-36
+     - In power-down the IBIAS pin rose to 29 V with the benches' source.
+     - Bench realism; the pin's level undefined on silicon
+     - An nfet sinks the pin's current to VSS in power-down: about 2.2 mV at every corner.
+     - ``pd`` (``ibias_pd_level``, 0.2 V or less); ``wake`` reports the level at the first
+       window.
+   * - DR-37
+     - In AZ the IN tie and the buffer's input sat in parallel, so the compensating source would
+       sample the electrode's current as DC.
+     - The sink stores the signal
+     - An input switch parts the buffer from IN while bz is high, and IN is tied to VCM on its
+       own side.
+     - ``inbuf_out_dc_load`` (60 nA through AZ, tt, ss_cold, ff_hot).
+   * - DR-38
+     - The buffer's loop is loaded by a bare pin to 2.04 nF, and an amplifier-dominant loop
+       needs about 4 uA of bias, whose noise breaks the count error.
+     - Stability against the count error
+     - A PI-compensated amplifier and 80 pF of gate capacitance at the buffer's input node, with
+       about 200 nA of bias in the folded path.
+     - ``inbuf_margin_pin``, ``inbuf_margin_47p``, ``inbuf_margin_2n`` at every corner.
+   * - DR-39
+     - IN and SUM both sit at VCM, and a folding mirror's ratio would multiply every count.
+     - The gain budget
+     - A folded regulated cascode with no ratio: the electrode's current leaves the output with
+       a gain of 1 less the conductances at the fold.
+     - ``inbuf_gain`` (within 0.05% at every corner).
+   * - DR-40
+     - The capacitive rows and the buffer add transients to a CI near its budget.
+     - CI over its time
+     - The buffer stays schematic, the capacitive rows run inside the model bench at tt, and
+       CI's CPU is measured on a clean clone.
+     - .ci/run under /usr/bin/time; the CPU figure in the README.
+   * - DR-41
+     - The compensating source holds its level on a capacitor with no hold row.
+     - The count floor
+     - A hold row over 164 ms for every held gate of the buffer together; the kT/C and the
+       switch's charge are estimated beside the output DC row.
+     - ``inbuf_hold`` (0.16 nA or less at every corner).
+   * - R-10
+     - At the first window after power-down IN sat 0.8 to 1 mV below VCM, which a 2.037 nF
+       electrode turned into 2 counts and a 200 kOhm one into a DC that took OUT to 0.2 V. The
+       buffer's compensation capacitor lags its amplifier through the 1.3 MOhm zero resistor by
+       about 39 us, and the charging current was stored as offset.
+     - Capacitive counts off by about 1 count, OUT near its swing limit
+     - The zero resistor is shorted while ba is high; the buffer's offset bench now starts from
+       power-down, as the logic wakes the channel.
+     - ``inbuf_in_offset`` (40 samples, from power-down); ``cap_2n_real``; ``conv_i``
+       out_min.
+   * - R-11
+     - With SUM driven by the buffer, nothing resistive damps the offset-sampling loop: 31 deg
+       at ss_cold in the loop bench with SUM loaded by capacitance alone. A snubber kept on
+       SUM in the window exchanged charge with it at every flip of the extension and raised OVR
+       on a 2.037 nF electrode.
+     - The locked loop margin, and the capacitive rows
+     - A 100 kOhm and 10 pF snubber in the top cell, switched onto SUM during AZ only.
+     - ``loop`` (the offset-sampling loop with the snubber and the buffer); ``cap_ovr_low``.
