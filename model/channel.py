@@ -15,6 +15,8 @@ DRIFT_PERIODS = 64
 TRIM_AMPLITUDE = 40e-9
 TRIM_RESISTOR = 200e3
 NOISE_REALIZATIONS = 8
+# Electrode of the model bench's flip deck, on which flip_area is measured
+FLIP_RESISTOR = 200e3
 
 
 @dataclass
@@ -100,9 +102,9 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
     leaves VCM by the VCM source's drop, the stored offset and its drift, the
     noise, what OUT leaves through the OTA, and the steps r_packet I_packet and
     r_input I_in. The electrode current is the excitation less SUM across the
-    load. At every flip edge SUM recovers from a kick in proportion to q, whose
-    area passes through the electrode, and the plates share q with their own
-    capacitance. amplitude is the excitation's peak (V) about VCM, phase its
+    load. At every flip edge SUM recovers from a kick in proportion to q, which
+    drives the electrode through its whole impedance, and the plates share q
+    with their own capacitance. amplitude is the excitation's peak (V) about VCM, phase its
     phase (rad) at the window start. "sync" starts the excitation with the
     window and the load from rest; "steady" has the load in steady state. load
     and amplitude may be sequences, converted side by side. gmin emulates the
@@ -171,10 +173,6 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
             raise ValueError("loads of one conversion must all have a time constant, or none")
     r_input_step = blocks.r_input_real / step
 
-    # The flip's excursion on SUM lasts well under a microsecond, so it reaches the electrode
-    # through its series resistance alone, and a bare capacitor takes back what it gave.
-    with np.errstate(divide="ignore"):
-        through = np.where(own_rs > 0, 1 / np.where(own_rs > 0, own_rs, 1.0), 0.0)
 
     # noise and the resets' kT/C
     draws = None
@@ -191,20 +189,20 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
         draws = noise.draw(blocks, total * substeps, step, rng, int(pick.max()) + 1)
         cos_ktc, cf_ktc = noise.ktc_draw(blocks, rng, lanes)
 
-    # state at the end of AZ: Cf reset, SUM at VCM, the load at rest or in steady state
+    # state at the end of AZ: Cf reset, the load at rest, or through AZ from steady state
     q = blocks.cf * cf_ktc.copy()
-    sum_v = np.zeros(lanes)
-    offset = terms["vos_residual"] + cos_ktc
     if excitation == "steady":
-        cap = np.array([item.cap_voltage(a, phase / omega) for item, a in zip(loads, amplitude)])
+        cap, sum_v = auto_zero(blocks, loads, amplitude, phase, substeps)
     else:
-        cap = np.zeros(lanes)
+        cap, sum_v = np.zeros(lanes), np.zeros(lanes)
+
+    # Cos stores what the electrode's current left on SUM in AZ, so SUM then sits that far below VCM
+    offset = terms["vos_residual"] + cos_ktc - sum_v
     decision = 0.0 > terms["cmp_offset"]
     up = decision.copy()
 
     counter = np.zeros(lanes, dtype=np.int64)
-    run = np.zeros(lanes, dtype=np.int64)
-    ovr = np.zeros(lanes, dtype=bool)
+    run = logic.DecisionRun(lanes)
     out_min = np.full(lanes, np.inf)
     out_max = np.full(lanes, -np.inf)
     weighted = np.zeros(lanes)
@@ -220,13 +218,10 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
         clock = k - clocks
         weight = int(logic.phi(k, mode)) if window else int(logic.extension_phi(last_weight, clock))
 
-        # flip edge: the plates share q, and SUM's excursion drives the electrode
+        # flip edge: the plates share q, and SUM's excursion waits for the first sub-step
+        excursion = None
         if previous is not None and weight != previous:
-            q, kick = flip_edge(blocks, q, weight, through)
-            if reactive:
-                cap = cap + kick / cp
-            if window:
-                weighted += weight * kick
+            q, excursion = flip_edge(blocks, q, weight)
         previous = weight
         out = sum_v - weight * q / blocks.cf
 
@@ -257,9 +252,13 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
             if draws is not None:
                 others += draws[pick, k * substeps + j]
 
+            # The flip's excursion is over within the first sub-step, so only its area reaches
+            # the load, through the load's own R and C and the OTA's r_input behind SUM.
+            kick = excursion / step if excursion is not None and j == 0 else 0.0
+
             # charge from the electrode over the sub-step
             if reactive:
-                drive = amplitude * math.sin(omega * (start + step / 2) + phase) - others
+                drive = amplitude * math.sin(omega * (start + step / 2) + phase) - others - kick
                 target = drive * ratio
                 if exponential:
                     charge = (drive * step - target * step - (cap - target) * settle) / rs
@@ -271,8 +270,16 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
             else:
                 swing = (math.cos(omega * start + phase) - math.cos(omega * (start + step) + phase)) / omega
                 charge = (amplitude * swing - others * step) / rs
+
+            # Keep the excursion's own charge off SUM, so that OUT holds the level the flip settles to
+            if reactive:
+                flip_charge = -kick * ((step * (1 - ratio) + ratio * settle) / rs if exponential else leak * step)
+            else:
+                flip_charge = -kick * step / rs
+                charge = charge + flip_charge
+
             # SUM - VCM = others + r_input I_in
-            sum_v = others + r_input_step * charge
+            sum_v = others + r_input_step * (charge - flip_charge)
 
             # dq = phi (I_in + I_packet) dt, OUT = SUM - phi q / Cf
             q += weight * (charge + packet * step)
@@ -293,11 +300,10 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
                     record["sum"].append(sum_v[0])
                     record["kind"].append(kinds if window else str(kinds[0]))
 
-        # run of equal decisions inside the window
+        # run of equal decisions, counted as the logic does up to the window's last clock
         if window:
-            same = decision == up
-            run = (run + 1) * same + ~same if k > 0 else np.ones(lanes, dtype=np.int64)
-            ovr |= run >= logic.OVR_RUN
+            if k < clocks - 1:
+                run.edge(decision, up)
             up = decision
         elif clock < logic.EXTENSION_CLOCKS - 1:
             extension.edge(logic.residue_sign(decision, weight))
@@ -311,7 +317,7 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
                       for item, a in zip(loads, amplitude)])
     result = Conversion(
         count=count, counter=counter, value=value, ideal=exact,
-        ovr=ovr | unresolved | saturated, unresolved=unresolved,
+        ovr=run.overrange | unresolved | saturated, unresolved=unresolved,
         out_min=blocks.vcm + out_min, out_max=blocks.vcm + out_max,
         charge=weighted / charge_unit,
         trace={name: np.array(values, dtype=object if name in ("up", "kind") else None)
@@ -324,15 +330,47 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
     return result
 
 
-def flip_edge(blocks, q, weight, conductance):
-    """q after a flip edge into the phase of the given weight, and the charge that the excursion drove into SUM.
+def auto_zero(blocks, loads, amplitude, phase, substeps):
+    """Voltage on the load's capacitor and SUM - VCM at the end of AZ, from steady state at its start.
 
-    SUM's excursion has the area flip_area q, so the electrode's series
-    conductance passes -flip_area q G into SUM, and the plates share flip_gain q.
+    In AZ the OTA in unity feedback sinks the electrode's current, so SUM
+    stands I_in / gm above the OTA's offset, behind the load's own time
+    constant. The excitation runs on, so a capacitive electrode carries its
+    peak current then.
+    """
+    omega = 2 * math.pi * excitation_frequency(blocks)
+    step = blocks.tclk / substeps
+    start = -logic.AZ_CLOCKS * blocks.tclk
+    r_az = 1 / blocks.gm
+    rs = np.array([item.rs for item in loads]) + r_az
+    if not loads[0].reactive:
+        return np.zeros(len(loads)), r_az * amplitude * math.sin(phase) / rs
+
+    # the load from its steady state at AZ's start, one sub-step at a time
+    rp = np.array([item.rp for item in loads])
+    cp = np.array([item.cp for item in loads])
+    ratio = np.where(np.isinf(rp), 1.0, rp / (rs + np.where(np.isinf(rp), 0.0, rp)))
+    decay = np.exp(-step / (cp * rs * ratio))
+    cap = np.array([item.cap_voltage(a, start + phase / omega) for item, a in zip(loads, amplitude)])
+    for index in range(logic.AZ_CLOCKS * substeps):
+        drive = amplitude * math.sin(omega * (start + (index + 0.5) * step) + phase)
+        target = drive * ratio
+        cap = target + (cap - target) * decay
+    current = (amplitude * math.sin(phase) - cap) / rs
+    return cap, r_az * current
+
+
+def flip_edge(blocks, q, weight):
+    """q after a flip edge into the phase of the given weight, and the area (V s) of SUM's open-circuit excursion.
+
+    The plates share flip_gain q. The flip deck measures SUM's excursion
+    (flip_area q) with FLIP_RESISTOR on SUM, behind the OTA's r_input, so the
+    excursion that drives an electrode of any impedance has the area
+    flip_area q (1 + r_input / FLIP_RESISTOR).
     """
     landing = "p0" if weight > 0 else "p1"
-    kick = -blocks.flip_area[landing] * q * conductance
-    return q * (1 + blocks.flip_gain[landing]) + weight * kick, kick
+    area = blocks.flip_area[landing] * q * (1 + blocks.r_input_real / FLIP_RESISTOR)
+    return q * (1 + blocks.flip_gain[landing]), area
 
 
 def round_half_away(value):

@@ -11,6 +11,7 @@ TRIM_MAX = 255
 COUNT_MIN = -(1 << 15)
 COUNT_MAX = (1 << 15) - 1
 OVR_RUN = 112
+AZ_CLOCKS = 8
 NPERS = (1, 4, 16, 64)
 
 # Residue extension after the window
@@ -69,6 +70,36 @@ def residue_sign(decision, weight):
 def packet_is_up(steer, weight):
     """UP packet (dn low) for a steering sign in a clock of the given flip: w = (dn ^ flip) ? +1 : -1."""
     return np.asarray(steer) != weight
+
+
+class DecisionRun:
+    """The logic's run of equal decisions over lanes, from the window's start.
+
+    The AZ decision, which steers the window's first packet, seeds the run at
+    1. Each later edge compares the decision with the packet it follows. The
+    window's last decision is never counted, because the run only steps on
+    edges that start a window clock.
+    """
+
+    def __init__(self, lanes):
+        self.run = np.ones(lanes, dtype=np.int64)
+        self.overrange = np.zeros(lanes, dtype=bool)
+
+    def edge(self, decision, packet_up):
+        same = np.asarray(decision) == np.asarray(packet_up)
+        self.run = np.where(same, np.minimum(self.run + 1, OVR_RUN), 1)
+        self.overrange |= self.run == OVR_RUN
+
+
+def overrange(decisions):
+    """OVR of one window from its decisions: the AZ decision first, then one for every window clock."""
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 1 or decisions.dtype != bool or decisions.size < 2:
+        raise ValueError("decisions must be the AZ decision and the window's, as booleans")
+    run = DecisionRun(1)
+    for index in range(1, decisions.size - 1):
+        run.edge(decisions[index], decisions[index - 1])
+    return bool(run.overrange[0])
 
 
 class Extension:

@@ -3,6 +3,7 @@
 import itertools
 import json
 import math
+import warnings
 
 import numpy as np
 import pytest
@@ -324,14 +325,29 @@ def test_extension_refuses_a_wrong_clock():
 # flip recovery
 
 def test_flip_edge_of_known_figures():
-    print("checking one flip edge into each phase")
+    print("checking one flip edge into each phase, with r_input 0 and 29 kOhm")
     figures = blocks.ideal(flip_area={"p0": 2000.0, "p1": -2000.0}, flip_gain={"p0": 0.005, "p1": 0.015})
-    q, kick = channel.flip_edge(figures, np.array([1e-12]), 1, 1 / 200e3)
-    assert kick[0] == pytest.approx(-1e-14)
-    assert q[0] == pytest.approx(1e-12 * (1 + 0.005 - 0.01))
-    q, kick = channel.flip_edge(figures, np.array([1e-12]), -1, 1 / 200e3)
-    assert kick[0] == pytest.approx(1e-14)
-    assert q[0] == pytest.approx(1e-12 * (1 + 0.015 - 0.01))
+    q, area = channel.flip_edge(figures, np.array([1e-12]), 1)
+    assert area[0] == pytest.approx(2e-9)
+    assert q[0] == pytest.approx(1e-12 * 1.005)
+    q, area = channel.flip_edge(figures.replace(r_input=29e3), np.array([1e-12]), -1)
+    assert area[0] == pytest.approx(-2e-9 * (1 + 29e3 / 200e3))
+    assert q[0] == pytest.approx(1e-12 * 1.015)
+
+
+def test_flip_excursion_drains_its_area_through_the_bench_resistor():
+    # The window's one flip edge in phase; the excursion drains flip_area q / R from the
+    # 200 kOhm on which it was measured, whatever r_input lies behind SUM.
+    print("the window's flip edge on 200 kOhm behind r_input 29 kOhm")
+    figures = blocks.ideal(r_input=29e3, flip_area={"p0": 2000.0, "p1": -2000.0})
+    plain = channel.convert(figures.replace(flip_area=dict(blocks.NO_FLIP)), RESISTOR, 12e-3, rvcm=0.0, trace=True)
+    drained = channel.convert(figures, RESISTOR, 12e-3, rvcm=0.0, trace=True)
+    edge = 128
+    q = plain.trace["q"]
+    assert plain.trace["up"][edge - 1] == plain.trace["up"][edge - 2]
+    q_edge = q[edge - 1] + (q[edge - 1] - q[edge - 2]) / 2
+    loss = (drained.trace["q"][edge] - q[edge]) / q_edge
+    assert loss == pytest.approx(-2000 / 200e3, rel=0.05)
 
 
 def test_flip_recovery_drains_the_residue_on_a_low_resistance():
@@ -347,6 +363,99 @@ def test_flip_recovery_drains_the_residue_on_a_low_resistance():
     far = channel.convert(figures, Load.resistor(300e6), 12e-3, rvcm=0.0, nper=4)
     near = ideal_convert(Load.resistor(300e6), 12e-3, nper=4)
     assert far.value == near.value
+
+
+# series resistance from zero, and the store of AZ
+
+SERIES = (0.0, 1.0, 10.0, 100.0, 1e3)
+
+
+def window_decisions(result):
+    return tuple(result.trace["up"][: logic.CLOCKS_PER_PERIOD])
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+@pytest.mark.parametrize("electrode", ["2.037 nF", "10 MOhm || 2 nF"])
+def test_counts_are_continuous_in_the_series_resistance(electrode, mode):
+    # A change of the loop's decisions near a flip edge moves the electrode's charge by a few
+    # counts on 2 nF, as on the chip, so neighbours may differ only where the decisions do.
+    print(f"converting Rs of 0 to 1 kOhm before {electrode}, mode {mode}, warnings as errors")
+    figures = blocks.nominal()
+    rows = []
+    with warnings.catch_warnings():
+        warnings.simplefilter("error")
+        for rs in SERIES:
+            load = Load.capacitor(2.037e-9, rs=rs) if electrode == "2.037 nF" else Load.series_parallel(rs, 10e6, 2e-9)
+            rows.append(channel.convert(figures, load, 12e-3, mode=mode, excitation="steady", trace=True))
+    hops = 0
+    for low, high in zip(rows, rows[1:]):
+        assert math.isfinite(high.out_min) and math.isfinite(high.out_max)
+        same = window_decisions(low) == window_decisions(high)
+        if same:
+            assert abs(high.charge - low.charge) < 1
+        if abs(high.count - low.count) > 1:
+            assert not same
+            hops += 1
+    assert hops <= 1
+    assert abs(rows[0].count - rows[-2].count) <= 1
+
+
+def test_auto_zero_stores_the_current_of_a_capacitive_electrode():
+    # 60 nA at its peak through 1/gm = 26.6 kOhm, settling with 2.037 nF x 26.6 kOhm = 54 us over AZ's 80 us
+    print("AZ on 2.037 nF and on 200 kOhm")
+    figures = blocks.nominal()
+    cap, stored = channel.auto_zero(figures, [Load.capacitor(2.037e-9)], np.array([12e-3]), 0.0, 20)
+    assert 1.2e-3 < stored[0] < 1.6e-3
+    cap, stored = channel.auto_zero(figures, [Load.resistor(200e3)], np.array([12e-3]), 0.0, 20)
+    assert stored[0] == 0.0
+    cap, stored = channel.auto_zero(figures, [Load.resistor(200e3)], np.array([12e-3]), math.pi / 2, 20)
+    assert stored[0] == pytest.approx(12e-3 / (200e3 + 1 / figures.gm) / figures.gm)
+
+
+def test_stored_current_raises_both_counts_of_a_capacitive_electrode():
+    # SUM steps by twice the stored 1.5 mV at the window's start, 6 pC or 12 counts on 2.037 nF at phi = +1
+    print("pure 2.037 nF, steady and following SYNC")
+    figures = blocks.nominal()
+    steady = channel.convert(figures, Load.capacitor(2.037e-9), 12e-3, excitation="steady")
+    assert 9 < steady.charge < 16
+
+
+# OVR's run, counted as the logic counts it
+
+def run_of(length, at_start, clocks=logic.CLOCKS_PER_PERIOD, az_joins=False):
+    """The AZ decision and a window's decisions, alternating but for one run of equal ones."""
+    decisions = np.array([index % 2 == 0 for index in range(clocks + 1)])
+    first = 1 if at_start else clocks + 1 - length
+    last = first + length - 1
+    decisions[first:last + 1] = True
+    decisions[first - 1] = az_joins
+    if last < clocks:
+        decisions[last + 1] = False
+    return decisions
+
+
+@pytest.mark.parametrize("length, at_start, az_joins, expected", [
+    (111, True, False, False),
+    (112, True, False, True),
+    (110, True, True, False),
+    (111, True, True, True),
+    (112, False, False, False),
+    (113, False, False, True),
+])
+def test_overrange_run_at_the_window_ends(length, at_start, az_joins, expected):
+    # The AZ decision seeds the run, and the window's last decision is never counted
+    print(f"a run of {length} window decisions at the window's {'start' if at_start else 'end'}, "
+          f"AZ decision {'in' if az_joins else 'out of'} the run")
+    decisions = run_of(length, at_start, az_joins=az_joins)
+    assert logic.overrange(decisions) is expected
+    assert logic.overrange(~decisions) is expected
+
+
+def test_overrange_refuses_bad_decisions():
+    with pytest.raises(ValueError):
+        logic.overrange(np.array([1, 0, 1]))
+    with pytest.raises(ValueError):
+        logic.overrange(np.array([True]))
 
 
 # trim

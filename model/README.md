@@ -29,14 +29,24 @@ closed form over two half clocks. A reactive load (Rs + (Rp || Cp), or Rs + Cp) 
 exactly over 20 sub-steps a clock, with the excitation at each sub-step's middle. With
 `excitation="sync"` the load starts from rest at the window start, as after wake-up with the
 excitation following SYNC. With `"steady"` it starts from the steady-state phasor of the bare
-load, as the conv_rc benches do.
+load 8 clocks before the window, as the conv_rc benches do, and runs through AZ. In AZ the OTA
+in unity feedback sinks the electrode's current, so SUM stands I_in / gm off VCM behind the
+load's time constant, and Cos stores that with the offset. SUM then sits as far below VCM
+through the window. A resistor's current crosses zero at phase 0 and leaves nothing, while a
+pure 2.037 nF carries its 60 nA peak and stores 1.4 mV, so SUM steps by 2.8 mV at the window's
+start and the electrode adds about 11 counts at phi = +1 in both modes.
 
 A flip edge swaps the plates of Cf between SUM and OUT. SUM is kicked in proportion to q and
-recovers with the OTA within a fraction of a microsecond, and the area of that excursion passes
-through the electrode: -flip_area x q / Rs reaches SUM, where Rs is the load's own series
-resistance (a bare capacitor gives back what it took). The plate that arrives on SUM also brings
-the charge of its own parasitic capacitance, which changes q by flip_gain x q with no electrode
-current. The model applies both at every flip edge, in the window and in the extension. At tt
+recovers with the OTA within a fraction of a microsecond. The excursion is measured on 200 kOhm,
+behind the OTA's r_input, so its open-circuit area is flip_area x q x (1 + r_input / 200 kOhm).
+The model puts that area on SUM's source in the first sub-step after the edge, and it drives the
+electrode through the load's own R and C and r_input, as every other term on SUM does. A resistor
+takes flip_area x q / Rs, and a capacitor no more than C times the excursion, which it hands back
+over C (Rs + r_input). The charge is continuous in Rs from 0 up. On a bare 2 nF the kick takes
+7.7% of q, against the 8.4% that the charge sharing between Cf (8.43 pF) and OUT's 0.37 pF gives
+by hand. The plate that arrives on SUM also brings the charge of its own parasitic capacitance,
+which changes q by flip_gain x q with no electrode current. The model applies both at every flip
+edge, in the window and in the extension. At tt
 the excursion drains 0.98% of q per edge through 200 kOhm, and the plates add 0.46% at an edge
 into p0 and 1.43% at an edge into p1 (the model bench's flip deck on the extracted core, run on
 7d4c9eb). The difference between the two matches the 0.08 pF more on SUM that the caps deck
