@@ -1,6 +1,7 @@
 """Sweeps of the model"""
 
 import itertools
+import math
 
 import numpy as np
 
@@ -138,3 +139,26 @@ def first_window_error(blocks, taus, nper=1, rs=500e3, rp=10e6, amplitude=12e-3,
             "count_error_pct": 100 * (first.count[index] / ideal - 1),
         })
     return rows
+
+
+def extension_leftover(blocks, current, phases, mode=0, nper=1, range_=0):
+    """Phi-weighted charge, in counts, that a current I sin(omega t + phase) puts on Cf from the window's end to the last strobe.
+
+    Clock n of the extension has the flip w (-1)^n, with w that of the
+    window's last clock, and the last strobe falls half way through clock 22.
+    The estimate of the residue carries this charge into the count.
+    """
+    logic.check_nper(nper)
+    phases = np.asarray(phases, dtype=float)
+    period = blocks.tclk
+    omega = 2 * math.pi / (logic.CLOCKS_PER_PERIOD * period)
+    last = int(logic.phi(logic.CLOCKS_PER_PERIOD * nper - 1, mode))
+
+    # integral of the sine over each clock, the last one to its strobe
+    starts = np.arange(logic.EXTENSION_CLOCKS) * period
+    ends = starts + period
+    ends[-1] = starts[-1] + period / 2
+    weights = logic.extension_phi(last, np.arange(logic.EXTENSION_CLOCKS))
+    angle = phases[:, None]
+    charge = current * (np.cos(omega * starts + angle) - np.cos(omega * ends + angle)) / omega
+    return (charge * weights).sum(axis=1) / (blocks.iref_of(range_) * period)

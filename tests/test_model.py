@@ -458,6 +458,32 @@ def test_overrange_refuses_bad_decisions():
         logic.overrange(np.array([True]))
 
 
+# the electrode's current through the extension
+
+def test_extension_leftover_is_half_a_clock_of_the_end_current():
+    # 60 nA for half a clock is 0.6 count, weighted by the window's last flip; a ramp
+    # through zero leaves only an eighth of its slope's charge per clock
+    print("current through the extension at 60 nA, phases 0 and 90 deg")
+    figures = blocks.ideal()
+    peak = sweep.extension_leftover(figures, 60e-9, [math.pi / 2], mode=0)[0]
+    assert peak == pytest.approx(-0.6, abs=0.005)
+    assert sweep.extension_leftover(figures, 60e-9, [math.pi / 2], mode=1)[0] == pytest.approx(0.6, abs=0.005)
+    slope = 60e-9 * 2 * math.pi * 390.625 * 10e-6
+    zero = sweep.extension_leftover(figures, 60e-9, [0.0], mode=0)[0]
+    assert zero == pytest.approx(-slope * 10e-6 / 8 / 0.5e-12, rel=0.25)
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+@pytest.mark.parametrize("degrees", [0, 45, 90, 180, 225])
+def test_extension_leftover_is_what_the_ideal_loop_publishes(mode, degrees):
+    print(f"200 kOhm at 12 mV, excitation at {degrees} deg, mode {mode}")
+    phase = math.radians(degrees)
+    result = ideal_convert(RESISTOR, 12e-3, mode=mode, phase=phase)
+    leftover = sweep.extension_leftover(blocks.ideal(), 60e-9, [phase], mode=mode)[0]
+    assert not result.ovr
+    assert abs(result.value / 16 - result.charge - leftover) <= RESOLUTION + 0.01
+
+
 # trim
 
 @pytest.mark.parametrize("gain, expected", [(1.01, 41), (0.99, -41)])
