@@ -94,7 +94,7 @@ def adverse_terms(blocks, adverse, lanes):
 
 def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitation="sync",
             seed=None, adverse=None, rvcm=100.0, phase=0.0, substeps=None, trace=False, gmin=0.0,
-            realization=None):
+            realization=None, az_clocks=logic.WAKE_AZ_CLOCKS):
     """One window of the channel and its residue extension: the published COUNT and what led to it.
 
     The integrator holds the charge q on the Cf plate that FLIP = 0 puts on
@@ -192,7 +192,7 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
     # state at the end of AZ: Cf reset, the load at rest, or through AZ from steady state
     q = blocks.cf * cf_ktc.copy()
     if excitation == "steady":
-        cap, sum_v = auto_zero(blocks, loads, amplitude, phase, substeps)
+        cap, sum_v = auto_zero(blocks, loads, amplitude, phase, substeps, az_clocks)
     else:
         cap, sum_v = np.zeros(lanes), np.zeros(lanes)
 
@@ -330,7 +330,7 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
     return result
 
 
-def auto_zero(blocks, loads, amplitude, phase, substeps):
+def auto_zero(blocks, loads, amplitude, phase, substeps, clocks=logic.AZ_CLOCKS):
     """Voltage on the load's capacitor and SUM - VCM at the end of AZ, from steady state at its start.
 
     In AZ the OTA in unity feedback sinks the electrode's current, so SUM
@@ -340,7 +340,9 @@ def auto_zero(blocks, loads, amplitude, phase, substeps):
     """
     omega = 2 * math.pi * excitation_frequency(blocks)
     step = blocks.tclk / substeps
-    start = -logic.AZ_CLOCKS * blocks.tclk
+    if clocks not in (logic.AZ_CLOCKS, logic.WAKE_AZ_CLOCKS):
+        raise ValueError(f"AZ lasts {logic.AZ_CLOCKS} clocks, or {logic.WAKE_AZ_CLOCKS} after wake-up, not {clocks!r}")
+    start = -clocks * blocks.tclk
     r_az = 1 / blocks.gm
     rs = np.array([item.rs for item in loads]) + r_az
     if not loads[0].reactive:
@@ -352,7 +354,7 @@ def auto_zero(blocks, loads, amplitude, phase, substeps):
     ratio = np.where(np.isinf(rp), 1.0, rp / (rs + np.where(np.isinf(rp), 0.0, rp)))
     decay = np.exp(-step / (cp * rs * ratio))
     cap = np.array([item.cap_voltage(a, start + phase / omega) for item, a in zip(loads, amplitude)])
-    for index in range(logic.AZ_CLOCKS * substeps):
+    for index in range(clocks * substeps):
         drive = amplitude * math.sin(omega * (start + (index + 0.5) * step) + phase)
         target = drive * ratio
         cap = target + (cap - target) * decay

@@ -12,6 +12,8 @@ COUNT_MIN = -(1 << 15)
 COUNT_MAX = (1 << 15) - 1
 OVR_RUN = 112
 AZ_CLOCKS = 8
+# After wake-up the reset's 4 clocks hold the OTA in unity feedback too
+WAKE_AZ_CLOCKS = 12
 NPERS = (1, 4, 16, 64)
 
 # Residue extension after the window

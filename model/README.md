@@ -29,12 +29,14 @@ closed form over two half clocks. A reactive load (Rs + (Rp || Cp), or Rs + Cp) 
 exactly over 20 sub-steps a clock, with the excitation at each sub-step's middle. With
 `excitation="sync"` the load starts from rest at the window start, as after wake-up with the
 excitation following SYNC. With `"steady"` it starts from the steady-state phasor of the bare
-load 8 clocks before the window, as the conv_rc benches do, and runs through AZ. In AZ the OTA
-in unity feedback sinks the electrode's current, so SUM stands I_in / gm off VCM behind the
-load's time constant, and Cos stores that with the offset. SUM then sits as far below VCM
-through the window. A resistor's current crosses zero at phase 0 and leaves nothing, while a
-pure 2.037 nF carries its 60 nA peak and stores 1.4 mV, so SUM steps by 2.8 mV at the window's
-start and the electrode adds about 11 counts at phi = +1 in both modes.
+load 12 clocks before the window and runs through them with the OTA in unity feedback, as after
+wake-up in the benches, where the reset's 4 clocks precede AZ's 8 (`az_clocks=8` gives the AZ
+of a later window). In AZ the OTA sinks the electrode's current, so SUM stands I_in / gm off VCM
+behind the load's time constant, and Cos stores that with the offset. SUM then sits as far below
+VCM through the window. A resistor's current crosses zero at phase 0 and leaves nothing, while a
+pure 2.037 nF carries its 60 nA peak and stores 1.41 mV (1.48 mV on the extracted core), so SUM
+falls by about 2.8 mV at the window's start and the electrode adds about 11 counts at phi = +1
+in both modes.
 
 A flip edge swaps the plates of Cf between SUM and OUT. SUM is kicked in proportion to q and
 recovers with the OTA within a fraction of a microsecond. The excursion is measured on 200 kOhm,
@@ -74,7 +76,9 @@ and its counter weight is the residue sign of the decision that steered it. The 
 is the 12.5 nA range's measured packet with the trim residual, a quarter count on the 50 nA
 range. On the 12.5 nA range there is no smaller unit and every extension packet counts one. When
 every steering decision of the small phase has one sign, the residue was beyond reach (about
-6 counts) and OVR is set.
+6 counts) and OVR is set. OVR's run of 112 equal decisions is counted as the logic counts it
+(`model.logic.DecisionRun`): the AZ decision, which steers the window's first packet, starts
+the run, and the window's last decision is never counted.
 
 The published count follows the logic's rule, in `model.logic.sixteenths` and
 `model.logic.publish`. In sixteenths of a count, V = 16 x counter + 16 x (full-packet weights) +
@@ -86,18 +90,23 @@ rounds half up. At TRIM = 0 no value is an exact half. With an ideal loop the es
 
 What the extension leaves is carried by the model and not corrected by the logic:
 
-- Every strobe of the extension sees the electrode's charge over the tail's first half clock,
-  eps0 x I(0) x T/2. It is zero on a resistor, whose current crosses zero at phase 0, and
-  0.6 count at 60 nA on a pure capacitor.
+- The electrode's current flows on through the 23 clocks. The flip every clock cancels its
+  constant part pairwise, and its slope s moves q by s T^2 every two clocks (0.3 count by
+  clock 21 on 200 kOhm at 60 nA). The last half clock up to the final strobe takes that back,
+  so what is left is I(end) x T/2 with the window's last flip, plus s T^2 / 8. That is zero
+  on a resistor, whose current crosses zero at phase 0, and 0.60 count at 60 nA where the
+  current peaks at the window's end, of which the slope's part is 0.004 at most
+  (`sweep.extension_leftover`). No order of the flips removes the half clock, because the
+  last strobe falls half a clock after a flip edge and 22 whole clocks of weight +-1 never
+  sum to a half.
 - The flip recovery changes the residue at every edge, uncounted (see above).
 - The comparator offset theta shifts the estimate by up to theta x Cf, 0.1 count at 6 mV.
 
 A bare capacitor on SUM takes a packet's charge itself at the clock's frequencies, because SUM's
 time constant with 2 nF is several clocks, so the extension cannot walk the residue and OVR is
-raised. On a pure 2.037 nF electrode at 12 mV, steady, one period at tt, the model reads 0 and
-204 (ideal 0 and 195.55) and the extracted core 16 and 220, both with OVR (`python3
-tools/convert.py --load 2.037n --amplitude 12m --steady`, with `--transistors` for the core,
-on 7d4c9eb).
+raised. On a pure 2.037 nF electrode at 12 mV, steady, one period at tt, the model reads 12 and
+212 (ideal 0 and 195.55) and the extracted core 14 and 214, both with OVR. doc/sweeps.md has
+these and the other capacitive electrodes, with the runs that made them.
 
 ## Using it
 
