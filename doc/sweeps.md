@@ -400,11 +400,12 @@ peaks during AZ.
 
 The model now runs the load through the 12 clocks of unity feedback before the window (I_in / gm
 on SUM, stored by Cos), and the flip's excursion drives the electrode through the load's own R
-and C and r_input instead of 1/Rs. With 0, 1, 10 and 100 Ohm in front of 2.037 nF or
-10 MOhm || 2 nF it reads 12, 12, 12, 12 and 212, 212, 212, 212 on 2.037 nF, and 16 and 218 at
-every one of them on 10 MOhm || 2 nF, with no warning. At 1 kOhm the 2.037 nF reads 12 and
-220, because the loop's decisions change near the edge at clock 64, as above. Over the
-previous model's 0, 2, 4, 6 and 204, 156, 186, 194 the change is continuous. The kick takes
+and C and r_input instead of 1/Rs. With 0, 1, 10 and 100 Ohm in front of 2.037 nF it reads 12 and
+212 at each, and in front of 10 MOhm || 2 nF 16 and 218 at each, with no warning. The previous
+model read 0, 2, 4, 6 and 204, 156, 186, 194 on 2.037 nF over the same resistors. At 1 kOhm the
+2.037 nF reads 16 and 212, and 10 MOhm || 2 nF reads 18 and 208, because the loop's decisions
+change near a flip edge, as above. The electrode's phi-weighted charge of 10 MOhm || 2 nF in
+quadrature falls by 9.8 counts there, while the in-phase charges move by 1 count or less. The kick takes
 7.7% of q into a bare 2 nF, where the charge shared between Cf (8.43 pF) and OUT's 0.37 pF
 gives 8.4% by hand. On resistors the drain through the 200 kOhm of the flip deck is unchanged,
 and above it 14% larger than the old flip_area x q / Rs, because the excursion measured on
