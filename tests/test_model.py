@@ -412,12 +412,19 @@ def test_auto_zero_stores_the_current_of_a_capacitive_electrode():
     assert stored[0] == pytest.approx(12e-3 / (200e3 + 1 / figures.gm) / figures.gm)
 
 
-def test_stored_current_raises_both_counts_of_a_capacitive_electrode():
-    # SUM steps by twice the stored 1.5 mV at the window's start, 6 pC or 12 counts on 2.037 nF at phi = +1
-    print("pure 2.037 nF, steady and following SYNC")
-    figures = blocks.nominal()
-    steady = channel.convert(figures, Load.capacitor(2.037e-9), 12e-3, excitation="steady")
-    assert 9 < steady.charge < 16
+@pytest.mark.parametrize("mode", [0, 1])
+def test_stored_current_adds_twice_its_charge_at_the_window_start(mode):
+    # With no r_input SUM steps from +I/gm to -I/gm at the window's start, where phi = +1 in
+    # both modes, so 2.037 nF takes 2 C I/gm on top of its ideal charge: about 11.5 counts
+    print(f"pure 2.037 nF on an ideal loop with gm 37.55 uS, mode {mode}")
+    figures = blocks.ideal(gm=37.55e-6)
+    _, stored = channel.auto_zero(figures, [Load.capacitor(2.037e-9)], np.array([12e-3]), 0.0, 20,
+                                  logic.WAKE_AZ_CLOCKS)
+    result = channel.convert(figures, Load.capacitor(2.037e-9), 12e-3, mode=mode, excitation="steady", rvcm=0.0)
+    exact = result.ideal.imag if mode else result.ideal.real
+    added = 2 * 2.037e-9 * stored[0] / 0.5e-12
+    assert 10 < added < 13
+    assert result.charge - exact == pytest.approx(added, abs=0.1)
 
 
 # OVR's run, counted as the logic counts it
