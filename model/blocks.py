@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import frontend
+
 FOLDER = Path(__file__).resolve().parent / "blocks"
 RANGES = ("50", "12")
 
@@ -53,6 +55,7 @@ class Blocks:
     c_pos: float = 2.15e-12
     flip_area: dict = field(default_factory=lambda: dict(NO_FLIP))
     flip_gain: dict = field(default_factory=lambda: dict(NO_FLIP))
+    front_end: frontend.FrontEnd = None
     extra: dict = field(default_factory=dict)
 
     def iref_of(self, range_):
@@ -205,11 +208,13 @@ def parse(data):
     for phase, share in values.get("flip_gain", NO_FLIP).items():
         if not -0.5 < share < 0.5:
             raise ValueError(f"blocks: flip_gain[{phase}] must lie between -0.5 and 0.5, got {share}")
+    if data.get("front_end") is not None:
+        values["front_end"] = frontend.parse(data["front_end"])
     if "r_input_phase_deg" in data:
         phase = number(data, "r_input_phase_deg")
         if not -90 < phase < 90:
             raise ValueError(f"blocks: r_input_phase_deg must lie between -90 and 90, got {phase}")
-    known = set(values) | {"source", "sources", "note"}
+    known = set(values) | {"source", "sources", "note", "front_end"}
     values["extra"] = {name: value for name, value in data.items() if name not in known}
     return Blocks(**values)
 

@@ -5,12 +5,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import ideal, logic, noise
+from model import frontend, ideal, logic, noise
 from model.blocks import check_range
 from model.loads import Load
 
 EXCITATIONS = ("sync", "steady")
-ADVERSE = ("trim_residual", "drift", "cmp_offset", "vos_residual")
+ADVERSE = ("trim_residual", "drift", "cmp_offset", "vos_residual", "buffer_dc")
 DRIFT_PERIODS = 64
 TRIM_AMPLITUDE = 40e-9
 TRIM_RESISTOR = 200e3
@@ -81,7 +81,7 @@ def adverse_terms(blocks, adverse, lanes):
     if unknown:
         raise ValueError(f"unknown adverse terms {sorted(unknown)}; known: {', '.join(ADVERSE)}")
     terms = {"trim_residual": 0.0, "drift": blocks.drift, "cmp_offset": blocks.cmp_offset,
-             "vos_residual": blocks.vos_residual}
+             "vos_residual": blocks.vos_residual, "buffer_dc": 0.0}
     terms.update(adverse)
     result = {}
     for name, value in terms.items():
@@ -173,6 +173,11 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
             raise ValueError("loads of one conversion must all have a time constant, or none")
     r_input_step = blocks.r_input_real / step
 
+    # Behind the buffer the electrode sees IN held at VCM, and SUM only the buffer's output and c_out
+    buffer = blocks.front_end
+    if buffer is not None:
+        electrode = frontend.Electrode(buffer, loads, amplitude, phase, omega, step, excitation == "steady")
+        sum_decay = math.exp(-step / (buffer.c_out * blocks.r_input_real)) if buffer.c_out * blocks.r_input_real > 0 else 0.0
 
     # noise and the resets' kT/C
     draws = None
@@ -188,16 +193,22 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
                 raise ValueError(f"realization must lie from 0 to {NOISE_REALIZATIONS - 1}")
         draws = noise.draw(blocks, total * substeps, step, rng, int(pick.max()) + 1)
         cos_ktc, cf_ktc = noise.ktc_draw(blocks, rng, lanes)
+        if buffer is not None:
+            out_draws = noise.shaped(lambda f: frontend.density(buffer.noise_out, "in", f), total * substeps, step,
+                                     rng, int(pick.max()) + 1)
+            in_draws = noise.shaped(lambda f: frontend.density(buffer.noise_in, "vn", f), total * substeps, step,
+                                    rng, int(pick.max()) + 1)
 
     # state at the end of AZ: Cf reset, the load at rest, or through AZ from steady state
     q = blocks.cf * cf_ktc.copy()
-    if excitation == "steady":
+    if excitation == "steady" and buffer is None:
         cap, sum_v = auto_zero(blocks, loads, amplitude, phase, substeps, az_clocks)
     else:
         cap, sum_v = np.zeros(lanes), np.zeros(lanes)
 
     # Cos stores what the electrode's current left on SUM in AZ, so SUM then sits that far below VCM
     offset = terms["vos_residual"] + cos_ktc - sum_v
+    node = sum_v.copy()
     decision = 0.0 > terms["cmp_offset"]
     up = decision.copy()
 
@@ -257,35 +268,50 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
             kick = excursion / step if excursion is not None and j == 0 else 0.0
 
             # charge from the electrode over the sub-step
-            if reactive:
-                drive = amplitude * math.sin(omega * (start + step / 2) + phase) - others - kick
-                target = drive * ratio
-                if exponential:
-                    charge = (drive * step - target * step - (cap - target) * settle) / rs
-                    cap = target + (cap - target) * decay
+            if buffer is not None:
+                index = k * substeps + j
+                through = electrode.charge(start, in_draws[pick, index] if draws is not None else 0.0)
+                output = buffer.gain * through + terms["buffer_dc"] * step
+                if draws is not None:
+                    output = output + out_draws[pick, index] * step
+
+                # SUM settles through r_input onto c_out, which takes its own charge
+                target = others + kick + r_input_step * output
+                settled = target + (node - target) * sum_decay
+                charge = output - buffer.c_out * (settled - node)
+                node = settled
+                sum_v = settled - kick
+            else:
+                if reactive:
+                    drive = amplitude * math.sin(omega * (start + step / 2) + phase) - others - kick
+                    target = drive * ratio
+                    if exponential:
+                        charge = (drive * step - target * step - (cap - target) * settle) / rs
+                        cap = target + (cap - target) * decay
+                    else:
+                        end = amplitude * math.sin(omega * (start + step) + phase) - others
+                        charge = cp * (end - cap) + leak * drive * step
+                        cap = end
                 else:
-                    end = amplitude * math.sin(omega * (start + step) + phase) - others
-                    charge = cp * (end - cap) + leak * drive * step
-                    cap = end
-            else:
-                swing = (math.cos(omega * start + phase) - math.cos(omega * (start + step) + phase)) / omega
-                charge = (amplitude * swing - others * step) / rs
+                    swing = (math.cos(omega * start + phase) - math.cos(omega * (start + step) + phase)) / omega
+                    charge = (amplitude * swing - others * step) / rs
 
-            # Keep the excursion's own charge off SUM, so that OUT holds the level the flip settles to
-            if reactive:
-                flip_charge = -kick * ((step * (1 - ratio) + ratio * settle) / rs if exponential else leak * step)
-            else:
-                flip_charge = -kick * step / rs
-                charge = charge + flip_charge
+                # Keep the excursion's own charge off SUM, so that OUT holds the level the flip settles to
+                if reactive:
+                    flip_charge = -kick * ((step * (1 - ratio) + ratio * settle) / rs if exponential else leak * step)
+                else:
+                    flip_charge = -kick * step / rs
+                    charge = charge + flip_charge
 
-            # SUM - VCM = others + r_input I_in
-            sum_v = others + r_input_step * (charge - flip_charge)
+                # SUM - VCM = others + r_input I_in
+                sum_v = others + r_input_step * (charge - flip_charge)
+                through = charge
 
             # dq = phi (I_in + I_packet) dt, OUT = SUM - phi q / Cf
             q += weight * (charge + packet * step)
             out = sum_v - weight * q / blocks.cf
             if window:
-                weighted += weight * charge
+                weighted += weight * through
                 np.minimum(out_min, out, out=out_min)
                 np.maximum(out_max, out, out=out_max)
 
@@ -381,10 +407,12 @@ def round_half_away(value):
 
 def trim_code(blocks, range_=0, rvcm=100.0):
     """TRIM as the test finds it: 40 nA (10 nA on the 12.5 nA range) on 200 kOhm,
-    64 periods, TRIM = 0, with the packets at 27 C and 1.8 V; TRIM = round(4096 e)
+    64 periods, TRIM = 0, with the packets and the buffer's gain at 27 C and 1.8 V; TRIM = round(4096 e)
     with e = ideal / count - 1, clipped to the code's range."""
     check_range(range_)
     at_test = blocks.replace(q_up=blocks.q_up_trim, q_dn=blocks.q_dn_trim)
+    if blocks.front_end is not None:
+        at_test = at_test.replace(front_end=blocks.front_end.at_trim())
     current = TRIM_AMPLITUDE if range_ == 0 else TRIM_AMPLITUDE / 4
     result = convert(at_test, Load.resistor(TRIM_RESISTOR), current * TRIM_RESISTOR, nper=64,
                      range_=range_, trim=0, rvcm=rvcm)

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from model import logic
+from model import frontend, logic
 
 BOLTZMANN = 1.380649e-23
 
@@ -35,10 +35,15 @@ def draw(blocks, steps, step_time, rng, realizations=1):
     generator, shaped to the .noise density up to the sub-step's Nyquist
     frequency. trnoise is never used.
     """
+    return shaped(lambda f: density(blocks, f), steps, step_time, rng, realizations)
+
+
+def shaped(spectral, steps, step_time, rng, realizations=1):
+    """White Gaussian draws shaped to the density spectral(f), shape (realizations, steps)."""
     size = int(steps)
     white = rng.standard_normal((realizations, size))
     frequency = np.fft.rfftfreq(size, step_time)
-    scale = density(blocks, frequency) * math.sqrt(0.5 / step_time)
+    scale = spectral(frequency) * math.sqrt(0.5 / step_time)
 
     # drop the mean, which whole periods cancel anyway
     scale[0] = 0.0
@@ -66,7 +71,9 @@ def estimate(blocks, load, nper=64, mode=0, range_=0, substeps=20):
 
     The OTA part is (1/Q) sqrt(integral of S(f) |Y(f)|^2 |PHI(f)|^2 df), where
     PHI is the spectrum of the window's phi and Y the admittance that the noise
-    at SUM sees (the load, with r_input in series). A constant on SUM gives no
+    at SUM sees (the load, with r_input in series, or the buffer's c_out). The
+    buffer's output current noise enters with Y = 1, and its amplifier's
+    voltage noise at IN with Y = gain / (Z + Zin). A constant on SUM gives no
     weighted charge over whole periods, so the kT/C of Cos enters only through
     the decisions; the Cf reset leaves its charge as a start error.
     """
@@ -82,16 +89,25 @@ def estimate(blocks, load, nper=64, mode=0, range_=0, substeps=20):
     frequency = np.fft.rfftfreq(padded, step_time)
     spacing = frequency[1]
 
-    # admittance seen from SUM
-    admittance = np.zeros_like(frequency, dtype=complex)
+    # admittance that the OTA's noise at SUM drives: the electrode, or c_out behind the buffer
     positive = frequency > 0
-    impedance = load.impedance(frequency[positive]) + blocks.r_input_real
-    admittance[positive] = 1 / impedance
+    f = frequency[positive]
+    weight = np.abs(spectrum[positive]) ** 2
+    buffer = blocks.front_end
+    if buffer is None:
+        admittance = 1 / (load.impedance(f) + blocks.r_input_real)
+    else:
+        admittance = 2j * math.pi * f * buffer.c_out
+    ota = math.sqrt(np.sum(density(blocks, f) ** 2 * np.abs(admittance) ** 2 * weight) * spacing) / charge
 
-    ota = math.sqrt(np.sum(density(blocks, frequency[positive]) ** 2
-                           * np.abs(admittance[positive]) ** 2
-                           * np.abs(spectrum[positive]) ** 2) * spacing) / charge
+    # The buffer's output noise enters SUM undivided, and its amplifier's noise at IN drives the electrode
+    parts = {"ota": ota, "buffer_current": 0.0, "buffer_voltage": 0.0}
+    if buffer is not None:
+        current = frontend.density(buffer.noise_out, "in", f)
+        parts["buffer_current"] = math.sqrt(np.sum(current ** 2 * weight) * spacing) / charge
+        through = buffer.gain / (load.impedance(f) + buffer.zin(f))
+        voltage = frontend.density(buffer.noise_in, "vn", f)
+        parts["buffer_voltage"] = math.sqrt(np.sum(voltage ** 2 * np.abs(through) ** 2 * weight) * spacing) / charge
     cf_reset = blocks.cf * blocks.ktc["cf_reset"] / charge
-    total = math.hypot(ota, cf_reset)
-    return {"total": total, "ota": ota, "cf_reset": cf_reset, "cos": 0.0,
-            "bandwidth_hz": 0.5 / step_time}
+    total = math.sqrt(sum(value ** 2 for value in parts.values()) + cf_reset ** 2)
+    return {"total": total, **parts, "cf_reset": cf_reset, "cos": 0.0, "bandwidth_hz": 0.5 / step_time}

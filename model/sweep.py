@@ -19,6 +19,8 @@ DRIFT_LIMIT = 0.03e-3
 # A constant comparator offset cancels over whole periods but shifts the end residue.
 CMP_OFFSET_ADVERSE = 6e-3
 NOISE_SEED = 1
+# The buffer's output DC left after its auto-zero, at its row's limit
+BUFFER_DC = 0.5e-9
 FLOOR_COUNTS = 2.0
 READING = 0.01
 
@@ -51,8 +53,9 @@ def count_error(blocks, currents=None, amplitude=EXCITATION, trim_residual=TRIM_
 
     Each current is the excitation amplitude across a resistor of amplitude /
     current, 200 kOhm at 60 nA to 300 MOhm at 40 pA for 12 mV. Every
-    combination of signs of the trim residual, the offset drift and the
-    comparator offset is converted, and the worst stands. The noise comes from
+    combination of signs of the trim residual, the offset drift, the
+    comparator offset and, behind a buffer, its output DC is converted, and
+    the worst stands. The noise comes from
     one fixed seed. TRIM is found as at test unless given. Returns (ratio,
     worst current, table).
     """
@@ -65,13 +68,13 @@ def count_error(blocks, currents=None, amplitude=EXCITATION, trim_residual=TRIM_
         trim = channel.trim_code(blocks, rvcm=rvcm)
 
     # every sign of every adverse term, side by side
-    signs = list(itertools.product((1, -1), repeat=3))
+    sizes = {"trim_residual": trim_residual, "drift": drift, "cmp_offset": cmp_offset}
+    if blocks.front_end is not None:
+        sizes["buffer_dc"] = BUFFER_DC
+    signs = list(itertools.product((1, -1), repeat=len(sizes)))
     electrodes = [loads.Load.resistor(amplitude / current) for current in currents]
-    adverse = {
-        "trim_residual": np.repeat([row[0] for row in signs], currents.size) * trim_residual,
-        "drift": np.repeat([row[1] for row in signs], currents.size) * drift,
-        "cmp_offset": np.repeat([row[2] for row in signs], currents.size) * cmp_offset,
-    }
+    adverse = {name: np.repeat([row[index] for row in signs], currents.size) * size
+               for index, (name, size) in enumerate(sizes.items())}
     if progress:
         progress(f"count error: {currents.size} currents x {len(signs)} sign sets at {1e3 * amplitude:g} mV, "
                  f"TRIM = {trim}")
@@ -92,7 +95,7 @@ def count_error(blocks, currents=None, amplitude=EXCITATION, trim_residual=TRIM_
         table.append({
             "current": float(current), "resistance": electrodes[index].rs, "ideal": float(ideals[index]),
             "count": int(counts[binding, index]), "ratio": float(ratios[binding, index]),
-            "signs": dict(zip(("trim_residual", "drift", "cmp_offset"), signs[binding])),
+            "signs": dict(zip(sizes, signs[binding])),
         })
     top = worst([row["ratio"] for row in table])
     return table[top]["ratio"], table[top]["current"], table

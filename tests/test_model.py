@@ -8,7 +8,7 @@ import warnings
 import numpy as np
 import pytest
 
-from model import blocks, channel, ideal, logic, noise, sweep
+from model import blocks, channel, frontend, ideal, logic, noise, sweep
 from model.loads import Load
 
 RESISTOR = Load.resistor(200e3)
@@ -489,6 +489,142 @@ def test_extension_leftover_is_what_the_ideal_loop_publishes(mode, degrees):
     leftover = sweep.extension_leftover(blocks.ideal(), 60e-9, [phase], mode=mode)[0]
     assert not result.ovr
     assert abs(result.value / 16 - result.charge - leftover) <= RESOLUTION + 0.01
+
+
+# the input buffer
+
+def buffered(**changes):
+    return blocks.ideal(front_end=frontend.ideal(**changes))
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+def test_ideal_front_end_on_a_pure_capacitor(mode):
+    # What is left is the extension's half clock of the 60 nA peak, 0.6 count, and its 1/16
+    print(f"pure 2.037 nF behind an ideal buffer, mode {mode}")
+    result = channel.convert(buffered(), Load.capacitor(2.037e-9), 12e-3, mode=mode, excitation="steady", rvcm=0.0)
+    exact = result.ideal.imag if mode else result.ideal.real
+    assert not result.ovr
+    assert result.charge == pytest.approx(exact, abs=0.01)
+    assert abs(result.value / 16 - exact) <= 0.6 + RESOLUTION
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+@pytest.mark.parametrize("electrode", [Load.capacitor(470e-12), Load.capacitor(1e-9), RESISTOR])
+def test_five_picofarads_on_sum_at_todays_gm(electrode, mode):
+    print(f"{electrode.describe()} behind an ideal buffer with 5 pF on SUM, r_input 29 kOhm, mode {mode}")
+    figures = blocks.ideal(gm=37.55e-6, r_input=29.15e3, r_packet=29.04e3, front_end=frontend.ideal(c_out=5e-12))
+    result = channel.convert(figures, electrode, 12e-3, mode=mode, excitation="steady", rvcm=0.0)
+    ending = abs(electrode.impedance())
+    leftover = sweep.extension_leftover(figures, 12e-3 / ending, [np.angle(1 / electrode.impedance())], mode=mode)[0]
+    assert abs(result.value / 16 - result.charge - leftover) <= 0.1
+
+
+def test_five_picofarads_on_sum_through_the_extension():
+    # Each extension packet steps SUM by r_packet I at one flip edge and back at the next, so
+    # 5 pF hands 2 C r I back with the other weight: 0.029 count for each of up to 5 full
+    # packets and 0.007 for each of 6 small ones, about 0.19 count with the 1/16
+    print("pure 2.037 nF behind an ideal buffer, 5 pF on SUM against none, both modes")
+    plain = blocks.ideal(gm=37.55e-6, r_input=29.15e3, r_packet=29.04e3, front_end=frontend.ideal())
+    loaded = plain.replace(front_end=frontend.ideal(c_out=5e-12))
+    bound = 5 * 2 * 5e-12 * 29.04e3 * 50e-9 / 0.5e-12 + 6 * 2 * 5e-12 * 29.04e3 * 12.5e-9 / 0.5e-12 + RESOLUTION
+    for mode in (0, 1):
+        options = dict(mode=mode, excitation="steady", rvcm=0.0)
+        shift = channel.convert(loaded, Load.capacitor(2.037e-9), 12e-3, **options).value / 16
+        shift -= channel.convert(plain, Load.capacitor(2.037e-9), 12e-3, **options).value / 16
+        assert abs(shift) <= bound
+
+
+def test_input_impedance_of_the_buffer_turns_a_resistor():
+    # 1 kOhm + j omega 0.3 H in series with 200 kOhm: -0.5% in phase and -0.368% in quadrature
+    print("200 kOhm behind 1 kOhm and 0.3 H")
+    figures = buffered(zin_r=1e3, zin_l=0.3)
+    real = channel.convert(figures, RESISTOR, 12e-3, rvcm=0.0)
+    imaginary = channel.convert(figures, RESISTOR, 12e-3, mode=1, rvcm=0.0)
+    turn = 1 / (1 + complex(1e3, 2 * math.pi * 390.625 * 0.3) / 200e3)
+    assert real.charge == pytest.approx(195.57 * turn.real, abs=0.02)
+    assert imaginary.charge == pytest.approx(195.57 * turn.imag, abs=0.02)
+    assert imaginary.charge < -0.6
+
+
+def test_buffer_gain_and_dc_reach_the_count():
+    print("a buffer gain of 0.99, and 0.5 nA of output DC, on 200 kOhm")
+    low = channel.convert(buffered(gain=0.99), RESISTOR, 12e-3, rvcm=0.0)
+    assert low.value / 16 == pytest.approx(0.99 * 195.57, abs=0.1)
+    plain = channel.convert(buffered(), RESISTOR, 12e-3, rvcm=0.0)
+    shifted = channel.convert(buffered(), RESISTOR, 12e-3, rvcm=0.0, adverse={"buffer_dc": 0.5e-9})
+    assert abs(shifted.value - plain.value) / 16 < 0.2
+
+
+def test_trim_takes_the_buffer_gain_at_the_trim_point():
+    print("TRIM with the buffer 1% low at the corner, and at the trim point too")
+    corner_only = channel.trim_code(blocks.ideal(front_end=frontend.ideal(gain=0.99)), rvcm=0.0)
+    both = channel.trim_code(blocks.ideal(front_end=frontend.ideal(gain=0.99, gain_trim=0.99)), rvcm=0.0)
+    assert corner_only == channel.trim_code(blocks.ideal(), rvcm=0.0)
+    assert both - corner_only == pytest.approx(41, abs=2)
+
+
+def test_buffer_noise_estimate_of_known_densities():
+    # White 1 pA/rtHz into SUM over 64 periods: 1e-12 sqrt(0.16384 s / 2) / 0.5 pC = 0.572 count.
+    # White 100 nV/rtHz at IN through 200 kOhm is 0.5 pA/rtHz, half that.
+    print("white buffer noise over 64 periods on 200 kOhm")
+    current = buffered(noise_out={"f": [1.0, 1e6], "in": [1e-12, 1e-12]})
+    estimate = noise.estimate(current, RESISTOR, nper=64)
+    assert estimate["buffer_current"] == pytest.approx(0.572, rel=0.03)
+    assert estimate["buffer_voltage"] == 0.0
+    voltage = buffered(noise_in={"f": [1.0, 1e6], "vn": [1e-7, 1e-7]})
+    estimate = noise.estimate(voltage, RESISTOR, nper=64)
+    assert estimate["buffer_voltage"] == pytest.approx(0.286, rel=0.03)
+    far = noise.estimate(voltage, Load.resistor(300e6), nper=64)
+    assert far["buffer_voltage"] == pytest.approx(0.286 * 200e3 / 300e6, rel=0.03)
+
+
+def test_buffer_noise_draws_have_their_density():
+    print("seeded buffer noise on 300 MOhm at 40 pA, 64 periods, 64 draws")
+    figures = buffered(noise_out={"f": [1.0, 1e6], "in": [1e-12, 1e-12]})
+    counts = []
+    for seed in range(1, 9):
+        result = channel.convert(figures, [Load.resistor(300e6)] * 8, 12e-3, nper=64, seed=seed, rvcm=0.0)
+        counts += list(result.value / 16)
+    assert np.std(counts) == pytest.approx(0.572, rel=0.3)
+
+
+def test_blocks_without_a_front_end_run_as_before():
+    figures = blocks.nominal()
+    assert figures.front_end is None
+    assert channel.convert(figures, RESISTOR, 12e-3).count == 195
+
+
+def front_end_object():
+    return {"zin_r": 300.0, "zin_l": 0.3, "gain": 0.999, "gain_trim": 0.9995, "c_out": 3e-12,
+            "noise_out": {"f": [10.0, 1e5], "in": [1e-13, 1e-14]},
+            "noise_in": {"f": [10.0, 1e5], "vn": [1e-6, 1e-7]}}
+
+
+def test_blocks_with_a_front_end_load(tmp_path):
+    data = json.loads((blocks.FOLDER / "nominal.json").read_text())
+    data["front_end"] = front_end_object()
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(data))
+    assert blocks.load(path).front_end.zin_l == 0.3
+
+
+@pytest.mark.parametrize("field, value", [
+    ("zin_l", None), ("gain", "1"), ("gain", 2.0), ("c_out", -1e-12), ("zin_r", float("nan")),
+    ("noise_out", {"f": [10.0], "in": [1e-13]}), ("noise_in", {"f": [100.0, 10.0], "vn": [1e-6, 1e-7]}),
+    ("noise_out", {"f": [10.0, 1e5], "vn": [1e-13, 1e-14]}),
+])
+def test_blocks_with_a_garbled_front_end_fail(tmp_path, field, value):
+    print(f"front_end with {field} = {value!r}")
+    data = json.loads((blocks.FOLDER / "nominal.json").read_text())
+    data["front_end"] = front_end_object()
+    if value is None:
+        del data["front_end"][field]
+    else:
+        data["front_end"][field] = value
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        blocks.load(path)
 
 
 # trim
