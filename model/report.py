@@ -11,6 +11,7 @@ CONV_I = (Load.resistor(200e3), 12e-3)
 CONV_RC = (Load.series_parallel(500e3, 10e6, 2e-9), 12e-3)
 CONV_C = (Load.capacitor(47e-12, rs=4.7e3), 0.4)
 DR6_TAUS = (0.1e-3, 0.3e-3, 0.952e-3, 2e-3, 5e-3)
+NOISE_40PA = Load.resistor(300e6)
 
 # The channel benches run with gmin at 1e-18 S, so the held node sees no simulator leakage
 BENCH_GMIN = 0.0
@@ -30,6 +31,13 @@ def benches(figures, rvcm=100.0, gmin=BENCH_GMIN):
             result[f"{name}_{suffix}"] = channel.convert(
                 figures, load, amplitude, mode=mode, excitation="steady", rvcm=rvcm, gmin=gmin).count
     return result
+
+def noise_cases(figures):
+    """The figures with their buffer and, when they have one, without it."""
+    if figures.front_end is None:
+        return [("without a buffer", figures)]
+    return [("with the buffer", figures), ("without the buffer", figures.replace(front_end=None))]
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model figures for one corner's block figures")
@@ -58,12 +66,17 @@ def main(argv=None):
     print(f"count_error_ratio = {ratio:.4f}")
     print(f"rc_mag_err_pct = {sweep.rc_magnitude_error(figures, rvcm=args.rvcm):.3f}")
 
-    # noise estimate and the first window
-    load, _ = CONV_I
-    estimate = noise.estimate(figures, load, nper=64)
-    print(f"progress: noise estimate on 200 kOhm over 64 periods: OTA {estimate['ota']:.3f}, "
-          f"Cf reset {estimate['cf_reset']:.4f} counts rms, to {estimate['bandwidth_hz'] / 1e3:.0f} kHz")
-    print(f"noise_200k_counts = {estimate['total']:.4f}")
+    # noise estimate on 200 kOhm and at 40 pA, with the buffer and without it
+    for load, name in ((CONV_I[0], "noise_200k_counts"), (NOISE_40PA, "noise_40pa_counts")):
+        for label, chosen in noise_cases(figures):
+            estimate = noise.estimate(chosen, load, nper=64)
+            print(f"progress: noise estimate on {load.describe()} over 64 periods {label}: OTA {estimate['ota']:.3f}, "
+                  f"buffer output {estimate['buffer_current']:.3f}, buffer input {estimate['buffer_voltage']:.3f}, "
+                  f"Cf reset {estimate['cf_reset']:.4f} counts rms, to {estimate['bandwidth_hz'] / 1e3:.0f} kHz")
+        print(f"{name} = {noise.estimate(figures, load, nper=64)['total']:.4f}")
+        if figures.front_end is not None:
+            bare = figures.replace(front_end=None)
+            print(f"{name.replace('_counts', '_bare_counts')} = {noise.estimate(bare, load, nper=64)['total']:.4f}")
     for nper in (1, 4):
         for row in sweep.first_window_error(figures, DR6_TAUS, nper=nper, rvcm=args.rvcm):
             print(f"progress: first window, NPER {nper}, tau {row['tau'] * 1e3:.3g} ms: "
