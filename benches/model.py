@@ -57,6 +57,11 @@ RAMP_CLOCKS = 50
 
 NOISE_POINTS = 10
 
+# Input buffer: output capacitance read at 10 kHz, the trim point at 27 C and 1.8 V
+BUFFER_CAP_FREQ = 10e3
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+
 # Pure capacitive electrodes of the tt rows, 12 mV with the excitation in steady state
 CAPACITIVE_CORNER = "tt"
 CAPACITIVE = (("cap2n", 2.037e-9), ("cap1n", 1e-9))
@@ -270,6 +275,110 @@ tran 10n {stop} 0 50n
 let dsum = v(sum) - v(vcm)
 let dout = v(out) - v(sum)
 {measures}
+.endc
+.end
+"""
+
+# The 1 GH inductors hold the levels that the buffer's own sampling would leave and open above a few hertz.
+BUFFER_DECK = HEAD + """\
+* Sparse in place of KLU, because KLU breaks .noise
+.option sparse
+""" + BIAS_AND_SUPPLIES + """
+* buffer controls: copy s samples its compensating source, the others are connected
+VBZS bzs 0 {{vdd}}
+VBZ bz 0 0
+VBA ba 0 0
+
+* Copy s gives the held gate level of the compensating source, which copies z and n
+* then hold through 1 GH. The 1 GH from g to xa stands for the charge that offset
+* sampling leaves on the series capacitor.
+Xs ins outs vcm ptail bzs ba pd vdd 0 inbuf
+CINS ins 0 5p
+VOS outs 0 {{vcm}}
+LS xs.g xs.xa 1g
+VHOLD hset 0 {{vcm}}
+
+* copy z: IN driven through 1 F for the input impedance and the current gain, OUT on VCM
+Xz inz outz vcm ptail bz ba pd vdd 0 inbuf
+VZ az 0 dc 0 ac 1
+CZ az inz 1
+LZ xz.g xz.xa 1g
+LHZ hset xz.h 1g
+VOZ outz 0 {{vcm}}
+
+* copy n: a bare pin of 5 pF, OUT on VCM through a source whose current HOUT reads as a voltage
+Xn inn outn vcm ptail bz ba pd vdd 0 inbuf
+CINN inn 0 5p
+LN xn.g xn.xa 1g
+LHN hset xn.h 1g
+VON outn 0 dc {{vcm}} ac 0
+HOUT iout 0 VON 1
+
+.control
+let held = 1e30
+let zin_re = 1e30
+let zin_im = 1e30
+let gain_re = 1e30
+let gain_im = 1e30
+let cap_out = 1e30
+let gain_trim = 1e30
+
+* held level of the compensating source
+op
+let const.held = v(xs.h)
+alter vhold dc = $&held
+destroy all
+
+* input impedance and current gain at the excitation frequency
+ac lin 1 {fexc} {fexc}
+let yin = -vz#branch
+let zin = 1 / yin
+let gain = voz#branch / yin
+let const.zin_re = real(zin)
+let const.zin_im = imag(zin)
+let const.gain_re = real(gain)
+let const.gain_im = imag(gain)
+destroy all
+
+* output capacitance
+alter von acmag = 1
+ac lin 1 {cap_freq} {cap_freq}
+let const.cap_out = imag(-von#branch) / (2 * pi * {cap_freq})
+destroy all
+alter von acmag = 0
+
+* output current noise, and the amplifier's voltage noise at a bare IN
+noise v(iout) vz dec {points} 10 10meg
+setplot previous
+wrdata {out_file} onoise_spectrum
+destroy all
+noise v(inn) vz dec {points} 10 10meg
+setplot previous
+wrdata {in_file} onoise_spectrum
+destroy all
+
+echo "buffer_held = $&held"
+echo "buffer_zin_re = $&zin_re"
+echo "buffer_zin_im = $&zin_im"
+echo "buffer_gain_re = $&gain_re"
+echo "buffer_gain_im = $&gain_im"
+echo "buffer_cap_out = $&cap_out"
+
+* current gain at the trim point, with the held level found again there
+option temp={trim_temp}
+alter vdda dc={trim_vdd}
+alter vddb dc={trim_vdd}
+alter vbzs dc={trim_vdd}
+op
+let const.held = v(xs.h)
+alter vhold dc = $&held
+destroy all
+ac lin 1 {fexc} {fexc}
+let yin = -vz#branch
+let gain = voz#branch / yin
+let const.gain_trim = real(gain)
+destroy all
+echo "buffer_gain_trim = $&gain_trim"
 .endc
 .end
 """
@@ -607,6 +716,26 @@ def capacitances(values):
     return {"cf": cf, "c_sum": c_sum, "c_out": c_out, "c_pos": c_pos, "gm": gm}
 
 
+def buffer_figures(values, out_noise, in_noise, frequency=F_EXC):
+    """The model's front_end: Zin at the excitation frequency as R and L, gains, c_out and the noise tables."""
+    omega = 2 * math.pi * frequency
+    if values["buffer_zin_re"] < 0 or values["buffer_zin_im"] < 0:
+        raise ValueError(f"the buffer's input impedance is {values['buffer_zin_re']:.4g} "
+                         f"{values['buffer_zin_im']:+.4g}j Ohm, not resistive and inductive")
+    for name in ("buffer_gain_re", "buffer_gain_trim"):
+        if not 0.5 < values[name] < 1.5:
+            raise ValueError(f"{name} is {values[name]:.4g}, no current buffer's gain")
+    if values["buffer_cap_out"] < 0:
+        raise ValueError(f"the buffer's output capacitance is negative ({values['buffer_cap_out']:g} F)")
+    return {
+        "zin_r": values["buffer_zin_re"], "zin_l": values["buffer_zin_im"] / omega,
+        "gain": values["buffer_gain_re"], "gain_trim": values["buffer_gain_trim"],
+        "c_out": values["buffer_cap_out"],
+        "noise_out": {"f": out_noise["f"], "in": out_noise["vn"]},
+        "noise_in": {"f": in_noise["f"], "vn": in_noise["vn"]},
+    }
+
+
 def noise_spectrum(path):
     """Frequencies and densities written by wrdata, two columns, every one finite."""
     frequencies = []
@@ -783,6 +912,23 @@ class Bench:
                 "r_input_phase_deg": math.degrees(math.atan2(values["input_im"], values["input_re"])),
                 "noise": noise_spectrum(noise_file)}
 
+    def buffer(self):
+        out_file = self.folder / "buffer_out_noise.txt"
+        in_file = self.folder / "buffer_in_noise.txt"
+        for path in (out_file, in_file):
+            if path.exists():
+                path.unlink()
+        deck = write_deck(self.folder, "buffer", BUFFER_DECK,
+                          **self.head("buffer: input impedance, current gain, output capacitance and noise"),
+                          fexc=f"{F_EXC:.6f}", cap_freq=f"{BUFFER_CAP_FREQ:g}", points=NOISE_POINTS,
+                          out_file=out_file.name, in_file=in_file.name, trim_temp=f"{TRIM_TEMP:g}",
+                          trim_vdd=f"{TRIM_VDD:g}")
+        names = ["buffer_held", "buffer_zin_re", "buffer_zin_im", "buffer_gain_re", "buffer_gain_im",
+                 "buffer_cap_out", "buffer_gain_trim"]
+        values = read_values(simulate(self.folder, deck), names)
+        figures = buffer_figures(values, noise_spectrum(out_file), noise_spectrum(in_file))
+        return figures, values
+
     def hold(self, c_pos):
         deck = write_deck(self.folder, "hold", HOLD_DECK, **self.head("hold: leakage of the held node"))
         current = read_values(simulate(self.folder, deck), ["hold_current"])["hold_current"]
@@ -891,6 +1037,15 @@ def simulate_blocks(bench):
     bench.say(f"comparator offset {1e6 * compared['cmp_offset']:.1f} uV and hysteresis "
               f"{1e6 * compared['cmp_hysteresis']:.1f} uV, read in steps of {1e6 * compared['cmp_offset_step']:.0f} uV")
 
+    # Drive the input buffer
+    front_end, raw = bench.buffer()
+    blocks["front_end"] = front_end
+    bench.say("buffer: Zin {:.0f} Ohm + {:.4g} H at {:.1f} Hz, gain {:.5f} {:+.5f}j and {:.5f} at 27 C 1.8 V, "
+              "output {:.3f} pF, output noise at {:g} Hz {:.1f} fA/rtHz, input noise {:.1f} nV/rtHz".format(
+                  front_end["zin_r"], front_end["zin_l"], F_EXC, front_end["gain"], raw["buffer_gain_im"],
+                  front_end["gain_trim"], 1e12 * front_end["c_out"], front_end["noise_out"]["f"][0],
+                  1e15 * front_end["noise_out"]["in"][0], 1e9 * front_end["noise_in"]["vn"][0]))
+
     blocks["ktc"] = {"cos": ktc(bench.temp, caps["c_pos"]), "cf_reset": ktc(bench.temp, caps["cf"])}
     return blocks
 
@@ -968,9 +1123,13 @@ def model_figures(bench, path):
               f"count {row['count']} against {row['ideal']:.2f}")
     bench.say("model: magnitude of the series-parallel load")
     magnitude = sweep.rc_magnitude_error(figures)
-    noise_200k = float(sweep.count_noise(figures, [sweep.ELECTRODE])[0])
-    bench.say(f"model: count noise over 64 periods on {sweep.ELECTRODE / 1e3:g} kOhm, {noise_200k:.3f} counts rms")
-    return converted.count, ratio, magnitude, noise_200k
+    noise = {}
+    for name, resistance in (("noise_200k", sweep.ELECTRODE), ("noise_40pa", sweep.EXCITATION / sweep.LOWEST)):
+        for suffix, chosen in (("", figures), ("_bare", figures.replace(front_end=None))):
+            noise[name + suffix] = float(sweep.count_noise(chosen, [resistance])[0])
+        bench.say(f"model: count noise over 64 periods on {resistance / 1e3:g} kOhm, {noise[name]:.3f} counts rms "
+                  f"with the buffer and {noise[name + '_bare']:.3f} without it")
+    return converted.count, ratio, magnitude, noise
 
 
 def main():
@@ -982,7 +1141,7 @@ def main():
 
     try:
         blocks, transistors = run(bench)
-        model_count, ratio, magnitude, noise_200k = model_figures(bench, bench.folder / "blocks.json")
+        model_count, ratio, magnitude, noise = model_figures(bench, bench.folder / "blocks.json")
         capacitive = capacitive_figures(bench, bench.folder / "blocks.json", transistors) if transistors else {}
     except (RuntimeError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -990,7 +1149,7 @@ def main():
 
     transistor_count = blocks["conv_i"]["real_count"]
     for name, value in (("ratio", ratio), ("model count", model_count), ("magnitude error", magnitude),
-                        ("count noise", noise_200k)):
+                        *((f"{name} count noise", value) for name, value in noise.items())):
         if not math.isfinite(value):
             print(f"error: the model's {name} is not a number", file=sys.stderr)
             return 1
@@ -999,7 +1158,8 @@ def main():
     print(f"agree_counts = {abs(model_count - transistor_count):.4g}")
     print(f"count_error_ratio = {ratio:.4g}")
     print(f"rc_mag_err_pct = {abs(magnitude):.4g}")
-    print(f"noise_200k_counts = {noise_200k:.4g}")
+    for name, value in noise.items():
+        print(f"{name}_counts = {value:.4g}")
     for key, row in capacitive.items():
         print(f"{key}_count = {row['count']:.0f}")
         print(f"{key}_error = {row['count'] - row['ideal']:.4g}")

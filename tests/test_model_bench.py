@@ -364,3 +364,51 @@ def test_capacitive_deck_without_its_parameter_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "expand", lambda path, root: original(path, root).replace(".param steady = 0\n", ""))
     with pytest.raises(RuntimeError, match="steady"):
         bench.capacitive_deck(tmp_path, "/h.spice", "/n.spice", "cap1n_i", 1e-9, 0)
+
+
+# ---- input buffer ----
+
+def buffer_values(**changes):
+    values = {"buffer_held": 1.16, "buffer_zin_re": 300.0, "buffer_zin_im": 500.0, "buffer_gain_re": 0.9995,
+              "buffer_gain_im": -1e-4, "buffer_cap_out": 30e-15, "buffer_gain_trim": 0.9990}
+    values.update(changes)
+    return values
+
+
+SPECTRUM = {"f": [10.0, 100.0], "vn": [9e-12, 3e-12]}
+VOLTAGE = {"f": [10.0, 100.0], "vn": [2e-6, 7e-7]}
+
+
+def test_buffer_figures_of_known_values():
+    # 500 Ohm of reactance at 390.625 Hz is 0.2037 H
+    print("checking the buffer's figures from printed values")
+    figures = bench.buffer_figures(buffer_values(), SPECTRUM, VOLTAGE)
+    assert figures["zin_r"] == 300.0
+    assert figures["zin_l"] == pytest.approx(500 / (2 * math.pi * 390.625), rel=1e-6)
+    assert figures["zin_l"] == pytest.approx(0.2037, abs=1e-4)
+    assert (figures["gain"], figures["gain_trim"]) == (0.9995, 0.9990)
+    assert figures["noise_out"] == {"f": [10.0, 100.0], "in": [9e-12, 3e-12]}
+    assert figures["noise_in"] == {"f": [10.0, 100.0], "vn": [2e-6, 7e-7]}
+    from model import frontend
+    assert frontend.parse(figures).c_out == 30e-15
+
+
+@pytest.mark.parametrize("changes", [
+    {"buffer_zin_im": -100.0}, {"buffer_zin_re": -1.0}, {"buffer_gain_re": 0.1}, {"buffer_gain_trim": 2.0},
+    {"buffer_cap_out": -1e-15},
+])
+def test_buffer_figures_out_of_reason_fail(changes):
+    print(f"checking that the buffer's figures refuse {changes}")
+    with pytest.raises(ValueError):
+        bench.buffer_figures(buffer_values(**changes), SPECTRUM, VOLTAGE)
+
+
+def test_buffer_deck_prints_every_figure(tmp_path):
+    print("checking the buffer deck's names and gates")
+    text = bench.BUFFER_DECK.format(title="t", header="/h", netlist="/n", fexc="390.625", cap_freq="10000",
+                                    points=10, out_file="o.txt", in_file="i.txt", trim_temp="27", trim_vdd="1.8")
+    for name in ("buffer_held", "buffer_zin_re", "buffer_zin_im", "buffer_gain_re", "buffer_gain_im",
+                 "buffer_cap_out", "buffer_gain_trim"):
+        assert f'echo "{name} = $&' in text
+    assert "Xn inn outn vcm ptail bz ba pd vdd 0 inbuf" in text
+    assert "VBZ bz 0 0" in text and "VBZS bzs 0 {vdd}" in text
