@@ -108,6 +108,40 @@ raised. On a pure 2.037 nF electrode at 12 mV, steady, one period at tt, the mod
 212 (ideal 0 and 195.55) and the extracted core 14 and 214, both with OVR. doc/sweeps.md has
 these and the other capacitive electrodes, with the runs that made them.
 
+## Input buffer
+
+The channel with its input buffer (cells/inbuf.spice) holds IN at VCM and hands the electrode's
+current to SUM with a gain of about 1. When the block figures carry a `front_end` object, the
+model puts the buffer between the electrode and SUM. Without it the model converts the channel
+before the buffer, with the electrode on SUM as described above.
+
+Behind the buffer the electrode sees IN = VCM + Zin I + v_n, where Zin is the buffer's input
+impedance at 390 Hz taken as a series R and L, and v_n the voltage noise of its amplifier. The
+electrode's current no longer depends on SUM, so the flip's excursion, the packet steps and the
+store of AZ no longer reach it. A resistor's current is its steady-state phasor through
+R + Zin, because zin_l / R is a microsecond or less. A reactive load is integrated exactly over
+each sub-step with its capacitor voltage and the current in zin_l as states, and it starts from
+its steady state through Zin with `excitation="steady"`. SUM receives gain x I, the buffer's DC
+left after its auto-zero (the adverse term `buffer_dc`, 0 unless set) and its output current
+noise, and SUM drives c_out through r_input. The trim takes the gain at 27 C and 1.8 V, so what
+remains at a corner is the gain's drift. The count-error sweep adds the DC at +-0.5 nA, the
+limit of its row, as a fourth sign.
+
+| field | meaning | from the model bench's buffer deck |
+|---|---|---|
+| `zin_r`, `zin_l` | input impedance at 390.625 Hz as R (Ohm) and L (H) | IN driven through 1 F |
+| `gain`, `gain_trim` | in-phase current gain at 390.625 Hz, at the corner and at 27 C 1.8 V | the same, with OUT on VCM |
+| `c_out` | capacitance that the buffer's output adds on SUM | OUT driven at 10 kHz |
+| `noise_out` | output current noise density, `f` and `in` (A/rtHz) | .noise of OUT's current, bare 5 pF pin |
+| `noise_in` | the amplifier's input voltage noise at IN, `f` and `vn` (V/rtHz) | .noise of the bare pin |
+
+The deck holds the compensating source's gate at the level that a sampling copy of the buffer
+finds, and the amplifier's offset capacitor through 1 GH, as the buffer's own noise and loop
+benches do. The buffer's output current noise enters SUM undivided by the electrode, and the
+amplifier's voltage noise drives the electrode through Z + Zin, so the noise estimate adds
+(1/Q) sqrt(integral of S_i |PHI|^2 df) and (1/Q) sqrt(integral of S_v |gain / (Z + Zin)|^2
+|PHI|^2 df). Its figures are in doc/sweeps.md with the runs that made them.
+
 ## Using it
 
 ```
