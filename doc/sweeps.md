@@ -439,3 +439,77 @@ and 345 deg, in both modes. At 105 to 135 deg and 285 to 315 deg the window ends
 the overload lobe, the whole lobe (3.17 pC, 6.3 counts) is left on Cf with the ordinary residue,
 and the ideal loop sets OVR. No passive electrode has its current there while the excitation
 follows SYNC, because its current leads the excitation by 0 to 90 deg.
+
+## The channel with the input buffer
+
+The model carries the buffer as the block figures' `front_end` (model/README.md). Its figures
+come from the model bench's buffer deck, the schematic of cells/inbuf.spice with the schematic
+bias cell. At ss_cold they are from the whole model bench, `signoff sim signoff/noniq.toml model
+--corner ss_cold` on commit 6b77d34. At tt they are from the same deck run alone, because the
+model bench at tt starts five channel transients at once. The other tt block figures are those
+of model/blocks/tt.json (7d4c9eb).
+
+| figure | tt | ss_cold |
+|---|---|---|
+| input impedance at 390.625 Hz | 273 + 495j Ohm (0.2015 H) | 392 + 470j Ohm (0.1917 H) |
+| current gain at 390.625 Hz, in phase, at the corner and at 27 C 1.8 V | 0.99993, 0.99993 | 0.99993, 0.99992 |
+| output capacitance | 27 fF | 27 fF |
+| output current noise at 390.625 Hz and at 10 kHz | 1.78 and 1.01 pA/rtHz | 1.68 and 0.97 pA/rtHz |
+| amplifier's voltage noise at IN at 390.625 Hz | 0.59 uV/rtHz | 0.57 uV/rtHz |
+
+The buffer's own noise bench (inbuf_noise) reads 1.77 pA/rtHz and 589 nV/rtHz at tt, the same.
+
+### Count noise and count error
+
+The count noise over 64 periods, from the model's noise estimate with these figures and with the
+same figures less the buffer:
+
+| electrode | tt, with the buffer | tt, without | ss_cold, with the buffer | ss_cold, without |
+|---|---|---|---|---|
+| 200 kOhm | 1.87 | 2.37 | 1.81 | 2.35 |
+| 300 MOhm (40 pA at 12 mV, ideal count 8.34) | 0.996 | 0.0018 | 0.951 | 0.0018 |
+
+On 200 kOhm the buffer takes the OTA's voltage noise off the electrode, and its own amplifier's
+noise (1.58 counts at tt) and output noise (1.00) take its place. At 40 pA the output noise
+enters SUM undivided and is 12% of the reading.
+
+count_error_ratio over the 12 mV sweep, with the buffer's DC at +-0.5 nA as a fourth sign
+(model.sweep.count_error; the ss_cold figure is the model bench's own):
+
+| case | tt | ss_cold |
+|---|---|---|
+| with the buffer | 1.519 (0.968 nA, 205 against 201.93) | 1.547 (0.872 nA, 185 against 181.91) |
+| the buffer without its output current noise | 0.899 | 0.899 |
+| the buffer without any noise | 0.969 | 0.982 |
+| without the buffer | 0.802 | 0.802 |
+
+The row's limit is 1 at ss_cold, so the buffer as drawn fails count_error by its output current
+noise alone. Its DC, its gain and its input resistance (the trim on 200 kOhm takes 273 to 392 Ohm
+in as gain, which lifts the count on 10 MOhm and more by 0.14 to 0.2%) cost 0.1 to 0.2 of the
+ratio. The noise must fall by a factor of about 3 at 390 Hz for the ratio to come back near 0.9.
+
+### Capacitive electrodes with the buffer
+
+One period at 12 mV with the excitation in steady state, tt. The transistors are the channel
+with the buffer at commit 7b7b445 (`make convert ARGS="--transistors --corner tt --load LOAD
+--amplitude 12m --steady"`). The model is noiseless with the tt figures above.
+
+| load | ideal | transistors | model |
+|---|---|---|---|
+| 2.037 nF | 0 and 195.55 | 2 and 198 | -1 and 197 |
+| 1 nF | 0 and 96.00 | 1 and 97 | 0 and 96 |
+| 470 pF | 0 and 45.12 | 0 and 45 | 0 and 45 |
+| 10 kOhm + 2.037 nF | 9.75 and 195.06 | 13 and 199 | 9 and 196 |
+| 10 MOhm \|\| 2 nF | 3.91 and 192.00 | 6 and 195 | 3 and 193 |
+
+OVR is low in every window on both sides, and every count is within 4 of ideal. The model is
+within 2 counts of the transistors on 470 pF and 1 nF, and up to 4 counts low on the
+electrodes of about 2 nF. Two runs of 2.037 nF printed clock by clock (the conv_load deck with
+IN, SUM, OUT, the phases and the packets printed, both modes, 2 and 198 again) show why. The buffer
+joins IN at phase 253, while the electrode's current is near its 60 nA peak. IN then settles
+from VCM to 0.97 mV below it with a time constant of about 2 clocks, and stays there through the
+window. It is still 0.47 mV above that level at phase 0, so the 2.037 nF hands about 1 pC into
+the window at phi = +1, and the electrode's phi-weighted charge reads 2.33 and 197.99 counts. The
+same buffer with the same capacitor and no current settles at +0.13 mV (the inbuf_offset deck with
+2.037 nF in place of 200 kOhm, tt, 28 clocks after the buffer joins IN), so the 0.97 mV comes
+with the electrode's current. The model holds IN at VCM + Zin I from steady state and misses it.
