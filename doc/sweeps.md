@@ -486,7 +486,8 @@ count_error_ratio over the 12 mV sweep, with the buffer's DC at +-0.5 nA as a fo
 The row's limit is 1 at ss_cold, so the buffer as drawn fails count_error by its output current
 noise alone. Its DC, its gain and its input resistance (the trim on 200 kOhm takes 273 to 392 Ohm
 in as gain, which lifts the count on 10 MOhm and more by 0.14 to 0.2%) cost 0.1 to 0.2 of the
-ratio. The noise must fall by a factor of about 3 at 390 Hz for the ratio to come back near 0.9.
+ratio. With the output current noise scaled down by 3 the ratio at ss_cold is 1.044, and scaled
+down by 10 it is 0.875, so the bias sources' noise must fall about tenfold.
 
 ### Capacitive electrodes with the buffer
 
