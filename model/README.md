@@ -220,6 +220,11 @@ extracted integrator and the schematic blocks):
 | without the flip recovery | 0.663 | 0.681 | 0.644 |
 | TRIM found as at test | 6 | 5 | 6 |
 
+The table is from the model before the flip's excursion drove the electrode through r_input.
+With that change the same tt figures give 0.802 (worst 1.070 nA). With the input buffer the
+model bench at ss_cold (commit 6b77d34) gives 0.802 without the buffer and 1.547 with it, the
+buffer's output current noise taking most of it (doc/sweeps.md).
+
 The error binds near 1 nA, where 200 counts meet the 2-count floor. There the packets 0.25% from
 their trimmed value make half a count. TRIM is found on 200 kOhm, where the VCM source, the
 finite gain and the packet step lower the count by about 0.15%, so on an electrode of 10 MOhm or
