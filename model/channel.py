@@ -5,16 +5,18 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import ideal, logic, noise
+from model import frontend, ideal, logic, noise
 from model.blocks import check_range
 from model.loads import Load
 
 EXCITATIONS = ("sync", "steady")
-ADVERSE = ("trim_residual", "drift", "cmp_offset", "vos_residual")
+ADVERSE = ("trim_residual", "drift", "cmp_offset", "vos_residual", "buffer_dc")
 DRIFT_PERIODS = 64
 TRIM_AMPLITUDE = 40e-9
 TRIM_RESISTOR = 200e3
 NOISE_REALIZATIONS = 8
+# Electrode of the model bench's flip deck, on which flip_area is measured
+FLIP_RESISTOR = 200e3
 
 
 @dataclass
@@ -79,7 +81,7 @@ def adverse_terms(blocks, adverse, lanes):
     if unknown:
         raise ValueError(f"unknown adverse terms {sorted(unknown)}; known: {', '.join(ADVERSE)}")
     terms = {"trim_residual": 0.0, "drift": blocks.drift, "cmp_offset": blocks.cmp_offset,
-             "vos_residual": blocks.vos_residual}
+             "vos_residual": blocks.vos_residual, "buffer_dc": 0.0}
     terms.update(adverse)
     result = {}
     for name, value in terms.items():
@@ -92,7 +94,7 @@ def adverse_terms(blocks, adverse, lanes):
 
 def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitation="sync",
             seed=None, adverse=None, rvcm=100.0, phase=0.0, substeps=None, trace=False, gmin=0.0,
-            realization=None):
+            realization=None, az_clocks=logic.WAKE_AZ_CLOCKS):
     """One window of the channel and its residue extension: the published COUNT and what led to it.
 
     The integrator holds the charge q on the Cf plate that FLIP = 0 puts on
@@ -100,9 +102,9 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
     leaves VCM by the VCM source's drop, the stored offset and its drift, the
     noise, what OUT leaves through the OTA, and the steps r_packet I_packet and
     r_input I_in. The electrode current is the excitation less SUM across the
-    load. At every flip edge SUM recovers from a kick in proportion to q, whose
-    area passes through the electrode, and the plates share q with their own
-    capacitance. amplitude is the excitation's peak (V) about VCM, phase its
+    load. At every flip edge SUM recovers from a kick in proportion to q, which
+    drives the electrode through its whole impedance, and the plates share q
+    with their own capacitance. amplitude is the excitation's peak (V) about VCM, phase its
     phase (rad) at the window start. "sync" starts the excitation with the
     window and the load from rest; "steady" has the load in steady state. load
     and amplitude may be sequences, converted side by side. gmin emulates the
@@ -171,10 +173,11 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
             raise ValueError("loads of one conversion must all have a time constant, or none")
     r_input_step = blocks.r_input_real / step
 
-    # The flip's excursion on SUM lasts well under a microsecond, so it reaches the electrode
-    # through its series resistance alone, and a bare capacitor takes back what it gave.
-    with np.errstate(divide="ignore"):
-        through = np.where(own_rs > 0, 1 / np.where(own_rs > 0, own_rs, 1.0), 0.0)
+    # Behind the buffer the electrode sees IN held at VCM, and SUM only the buffer's output and c_out
+    buffer = blocks.front_end
+    if buffer is not None:
+        electrode = frontend.Electrode(buffer, loads, amplitude, phase, omega, step, excitation == "steady")
+        sum_decay = math.exp(-step / (buffer.c_out * blocks.r_input_real)) if buffer.c_out * blocks.r_input_real > 0 else 0.0
 
     # noise and the resets' kT/C
     draws = None
@@ -190,21 +193,27 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
                 raise ValueError(f"realization must lie from 0 to {NOISE_REALIZATIONS - 1}")
         draws = noise.draw(blocks, total * substeps, step, rng, int(pick.max()) + 1)
         cos_ktc, cf_ktc = noise.ktc_draw(blocks, rng, lanes)
+        if buffer is not None:
+            out_draws = noise.shaped(lambda f: frontend.density(buffer.noise_out, "in", f), total * substeps, step,
+                                     rng, int(pick.max()) + 1)
+            in_draws = noise.shaped(lambda f: frontend.density(buffer.noise_in, "vn", f), total * substeps, step,
+                                    rng, int(pick.max()) + 1)
 
-    # state at the end of AZ: Cf reset, SUM at VCM, the load at rest or in steady state
+    # state at the end of AZ: Cf reset, the load at rest, or through AZ from steady state
     q = blocks.cf * cf_ktc.copy()
-    sum_v = np.zeros(lanes)
-    offset = terms["vos_residual"] + cos_ktc
-    if excitation == "steady":
-        cap = np.array([item.cap_voltage(a, phase / omega) for item, a in zip(loads, amplitude)])
+    if excitation == "steady" and buffer is None:
+        cap, sum_v = auto_zero(blocks, loads, amplitude, phase, substeps, az_clocks)
     else:
-        cap = np.zeros(lanes)
+        cap, sum_v = np.zeros(lanes), np.zeros(lanes)
+
+    # Cos stores what the electrode's current left on SUM in AZ, so SUM then sits that far below VCM
+    offset = terms["vos_residual"] + cos_ktc - sum_v
+    node = sum_v.copy()
     decision = 0.0 > terms["cmp_offset"]
     up = decision.copy()
 
     counter = np.zeros(lanes, dtype=np.int64)
-    run = np.zeros(lanes, dtype=np.int64)
-    ovr = np.zeros(lanes, dtype=bool)
+    run = logic.DecisionRun(lanes)
     out_min = np.full(lanes, np.inf)
     out_max = np.full(lanes, -np.inf)
     weighted = np.zeros(lanes)
@@ -220,13 +229,10 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
         clock = k - clocks
         weight = int(logic.phi(k, mode)) if window else int(logic.extension_phi(last_weight, clock))
 
-        # flip edge: the plates share q, and SUM's excursion drives the electrode
+        # flip edge: the plates share q, and SUM's excursion waits for the first sub-step
+        excursion = None
         if previous is not None and weight != previous:
-            q, kick = flip_edge(blocks, q, weight, through)
-            if reactive:
-                cap = cap + kick / cp
-            if window:
-                weighted += weight * kick
+            q, excursion = flip_edge(blocks, q, weight)
         previous = weight
         out = sum_v - weight * q / blocks.cf
 
@@ -257,28 +263,55 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
             if draws is not None:
                 others += draws[pick, k * substeps + j]
 
+            # The flip's excursion is over within the first sub-step, so only its area reaches
+            # the load, through the load's own R and C and the OTA's r_input behind SUM.
+            kick = excursion / step if excursion is not None and j == 0 else 0.0
+
             # charge from the electrode over the sub-step
-            if reactive:
-                drive = amplitude * math.sin(omega * (start + step / 2) + phase) - others
-                target = drive * ratio
-                if exponential:
-                    charge = (drive * step - target * step - (cap - target) * settle) / rs
-                    cap = target + (cap - target) * decay
-                else:
-                    end = amplitude * math.sin(omega * (start + step) + phase) - others
-                    charge = cp * (end - cap) + leak * drive * step
-                    cap = end
+            if buffer is not None:
+                index = k * substeps + j
+                through = electrode.charge(start, in_draws[pick, index] if draws is not None else 0.0)
+                output = buffer.gain * through + terms["buffer_dc"] * step
+                if draws is not None:
+                    output = output + out_draws[pick, index] * step
+
+                # SUM settles through r_input onto c_out, which takes its own charge
+                target = others + kick + r_input_step * output
+                settled = target + (node - target) * sum_decay
+                charge = output - buffer.c_out * (settled - node)
+                node = settled
+                sum_v = settled - kick
             else:
-                swing = (math.cos(omega * start + phase) - math.cos(omega * (start + step) + phase)) / omega
-                charge = (amplitude * swing - others * step) / rs
-            # SUM - VCM = others + r_input I_in
-            sum_v = others + r_input_step * charge
+                if reactive:
+                    drive = amplitude * math.sin(omega * (start + step / 2) + phase) - others - kick
+                    target = drive * ratio
+                    if exponential:
+                        charge = (drive * step - target * step - (cap - target) * settle) / rs
+                        cap = target + (cap - target) * decay
+                    else:
+                        end = amplitude * math.sin(omega * (start + step) + phase) - others
+                        charge = cp * (end - cap) + leak * drive * step
+                        cap = end
+                else:
+                    swing = (math.cos(omega * start + phase) - math.cos(omega * (start + step) + phase)) / omega
+                    charge = (amplitude * swing - others * step) / rs
+
+                # Keep the excursion's own charge off SUM, so that OUT holds the level the flip settles to
+                if reactive:
+                    flip_charge = -kick * ((step * (1 - ratio) + ratio * settle) / rs if exponential else leak * step)
+                else:
+                    flip_charge = -kick * step / rs
+                    charge = charge + flip_charge
+
+                # SUM - VCM = others + r_input I_in
+                sum_v = others + r_input_step * (charge - flip_charge)
+                through = charge
 
             # dq = phi (I_in + I_packet) dt, OUT = SUM - phi q / Cf
             q += weight * (charge + packet * step)
             out = sum_v - weight * q / blocks.cf
             if window:
-                weighted += weight * charge
+                weighted += weight * through
                 np.minimum(out_min, out, out=out_min)
                 np.maximum(out_max, out, out=out_max)
 
@@ -293,11 +326,10 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
                     record["sum"].append(sum_v[0])
                     record["kind"].append(kinds if window else str(kinds[0]))
 
-        # run of equal decisions inside the window
+        # run of equal decisions, counted as the logic does up to the window's last clock
         if window:
-            same = decision == up
-            run = (run + 1) * same + ~same if k > 0 else np.ones(lanes, dtype=np.int64)
-            ovr |= run >= logic.OVR_RUN
+            if k < clocks - 1:
+                run.edge(decision, up)
             up = decision
         elif clock < logic.EXTENSION_CLOCKS - 1:
             extension.edge(logic.residue_sign(decision, weight))
@@ -311,7 +343,7 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
                       for item, a in zip(loads, amplitude)])
     result = Conversion(
         count=count, counter=counter, value=value, ideal=exact,
-        ovr=ovr | unresolved | saturated, unresolved=unresolved,
+        ovr=run.overrange | unresolved | saturated, unresolved=unresolved,
         out_min=blocks.vcm + out_min, out_max=blocks.vcm + out_max,
         charge=weighted / charge_unit,
         trace={name: np.array(values, dtype=object if name in ("up", "kind") else None)
@@ -324,15 +356,49 @@ def convert(blocks, load, amplitude, nper=1, mode=0, range_=0, trim=0, excitatio
     return result
 
 
-def flip_edge(blocks, q, weight, conductance):
-    """q after a flip edge into the phase of the given weight, and the charge that the excursion drove into SUM.
+def auto_zero(blocks, loads, amplitude, phase, substeps, clocks=logic.AZ_CLOCKS):
+    """Voltage on the load's capacitor and SUM - VCM at the end of AZ, from steady state at its start.
 
-    SUM's excursion has the area flip_area q, so the electrode's series
-    conductance passes -flip_area q G into SUM, and the plates share flip_gain q.
+    In AZ the OTA in unity feedback sinks the electrode's current, so SUM
+    stands I_in / gm above the OTA's offset, behind the load's own time
+    constant. The excitation runs on, so a capacitive electrode carries its
+    peak current then.
+    """
+    omega = 2 * math.pi * excitation_frequency(blocks)
+    step = blocks.tclk / substeps
+    if clocks not in (logic.AZ_CLOCKS, logic.WAKE_AZ_CLOCKS):
+        raise ValueError(f"AZ lasts {logic.AZ_CLOCKS} clocks, or {logic.WAKE_AZ_CLOCKS} after wake-up, not {clocks!r}")
+    start = -clocks * blocks.tclk
+    r_az = 1 / blocks.gm
+    rs = np.array([item.rs for item in loads]) + r_az
+    if not loads[0].reactive:
+        return np.zeros(len(loads)), r_az * amplitude * math.sin(phase) / rs
+
+    # the load from its steady state at AZ's start, one sub-step at a time
+    rp = np.array([item.rp for item in loads])
+    cp = np.array([item.cp for item in loads])
+    ratio = np.where(np.isinf(rp), 1.0, rp / (rs + np.where(np.isinf(rp), 0.0, rp)))
+    decay = np.exp(-step / (cp * rs * ratio))
+    cap = np.array([item.cap_voltage(a, start + phase / omega) for item, a in zip(loads, amplitude)])
+    for index in range(clocks * substeps):
+        drive = amplitude * math.sin(omega * (start + (index + 0.5) * step) + phase)
+        target = drive * ratio
+        cap = target + (cap - target) * decay
+    current = (amplitude * math.sin(phase) - cap) / rs
+    return cap, r_az * current
+
+
+def flip_edge(blocks, q, weight):
+    """q after a flip edge into the phase of the given weight, and the area (V s) of SUM's open-circuit excursion.
+
+    The plates share flip_gain q. The flip deck measures SUM's excursion
+    (flip_area q) with FLIP_RESISTOR on SUM, behind the OTA's r_input, so the
+    excursion that drives an electrode of any impedance has the area
+    flip_area q (1 + r_input / FLIP_RESISTOR).
     """
     landing = "p0" if weight > 0 else "p1"
-    kick = -blocks.flip_area[landing] * q * conductance
-    return q * (1 + blocks.flip_gain[landing]) + weight * kick, kick
+    area = blocks.flip_area[landing] * q * (1 + blocks.r_input_real / FLIP_RESISTOR)
+    return q * (1 + blocks.flip_gain[landing]), area
 
 
 def round_half_away(value):
@@ -341,10 +407,12 @@ def round_half_away(value):
 
 def trim_code(blocks, range_=0, rvcm=100.0):
     """TRIM as the test finds it: 40 nA (10 nA on the 12.5 nA range) on 200 kOhm,
-    64 periods, TRIM = 0, with the packets at 27 C and 1.8 V; TRIM = round(4096 e)
+    64 periods, TRIM = 0, with the packets and the buffer's gain at 27 C and 1.8 V; TRIM = round(4096 e)
     with e = ideal / count - 1, clipped to the code's range."""
     check_range(range_)
     at_test = blocks.replace(q_up=blocks.q_up_trim, q_dn=blocks.q_dn_trim)
+    if blocks.front_end is not None:
+        at_test = at_test.replace(front_end=blocks.front_end.at_trim())
     current = TRIM_AMPLITUDE if range_ == 0 else TRIM_AMPLITUDE / 4
     result = convert(at_test, Load.resistor(TRIM_RESISTOR), current * TRIM_RESISTOR, nper=64,
                      range_=range_, trim=0, rvcm=rvcm)

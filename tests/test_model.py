@@ -3,11 +3,12 @@
 import itertools
 import json
 import math
+import warnings
 
 import numpy as np
 import pytest
 
-from model import blocks, channel, ideal, logic, noise, sweep
+from model import blocks, channel, frontend, ideal, logic, noise, sweep
 from model.loads import Load
 
 RESISTOR = Load.resistor(200e3)
@@ -324,14 +325,29 @@ def test_extension_refuses_a_wrong_clock():
 # flip recovery
 
 def test_flip_edge_of_known_figures():
-    print("checking one flip edge into each phase")
+    print("checking one flip edge into each phase, with r_input 0 and 29 kOhm")
     figures = blocks.ideal(flip_area={"p0": 2000.0, "p1": -2000.0}, flip_gain={"p0": 0.005, "p1": 0.015})
-    q, kick = channel.flip_edge(figures, np.array([1e-12]), 1, 1 / 200e3)
-    assert kick[0] == pytest.approx(-1e-14)
-    assert q[0] == pytest.approx(1e-12 * (1 + 0.005 - 0.01))
-    q, kick = channel.flip_edge(figures, np.array([1e-12]), -1, 1 / 200e3)
-    assert kick[0] == pytest.approx(1e-14)
-    assert q[0] == pytest.approx(1e-12 * (1 + 0.015 - 0.01))
+    q, area = channel.flip_edge(figures, np.array([1e-12]), 1)
+    assert area[0] == pytest.approx(2e-9)
+    assert q[0] == pytest.approx(1e-12 * 1.005)
+    q, area = channel.flip_edge(figures.replace(r_input=29e3), np.array([1e-12]), -1)
+    assert area[0] == pytest.approx(-2e-9 * (1 + 29e3 / 200e3))
+    assert q[0] == pytest.approx(1e-12 * 1.015)
+
+
+def test_flip_excursion_drains_its_area_through_the_bench_resistor():
+    # The window's one flip edge in phase; the excursion drains flip_area q / R from the
+    # 200 kOhm on which it was measured, whatever r_input lies behind SUM.
+    print("the window's flip edge on 200 kOhm behind r_input 29 kOhm")
+    figures = blocks.ideal(r_input=29e3, flip_area={"p0": 2000.0, "p1": -2000.0})
+    plain = channel.convert(figures.replace(flip_area=dict(blocks.NO_FLIP)), RESISTOR, 12e-3, rvcm=0.0, trace=True)
+    drained = channel.convert(figures, RESISTOR, 12e-3, rvcm=0.0, trace=True)
+    edge = 128
+    q = plain.trace["q"]
+    assert plain.trace["up"][edge - 1] == plain.trace["up"][edge - 2]
+    q_edge = q[edge - 1] + (q[edge - 1] - q[edge - 2]) / 2
+    loss = (drained.trace["q"][edge] - q[edge]) / q_edge
+    assert loss == pytest.approx(-2000 / 200e3, rel=0.05)
 
 
 def test_flip_recovery_drains_the_residue_on_a_low_resistance():
@@ -347,6 +363,268 @@ def test_flip_recovery_drains_the_residue_on_a_low_resistance():
     far = channel.convert(figures, Load.resistor(300e6), 12e-3, rvcm=0.0, nper=4)
     near = ideal_convert(Load.resistor(300e6), 12e-3, nper=4)
     assert far.value == near.value
+
+
+# series resistance from zero, and the store of AZ
+
+SERIES = (0.0, 1.0, 10.0, 100.0, 1e3)
+
+
+def window_decisions(result):
+    return tuple(result.trace["up"][: logic.CLOCKS_PER_PERIOD])
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+@pytest.mark.parametrize("electrode", ["2.037 nF", "10 MOhm || 2 nF"])
+def test_counts_are_continuous_in_the_series_resistance(electrode, mode):
+    # A change of the loop's decisions near a flip edge moves the electrode's charge by a few
+    # counts on 2 nF, as on the chip, so neighbours may differ only where the decisions do.
+    print(f"converting Rs of 0 to 1 kOhm before {electrode}, mode {mode}, warnings as errors")
+    figures = blocks.nominal()
+    rows = []
+    with warnings.catch_warnings():
+        warnings.simplefilter("error")
+        for rs in SERIES:
+            load = Load.capacitor(2.037e-9, rs=rs) if electrode == "2.037 nF" else Load.series_parallel(rs, 10e6, 2e-9)
+            rows.append(channel.convert(figures, load, 12e-3, mode=mode, excitation="steady", trace=True))
+    hops = 0
+    for low, high in zip(rows, rows[1:]):
+        assert math.isfinite(high.out_min) and math.isfinite(high.out_max)
+        same = window_decisions(low) == window_decisions(high)
+        if same:
+            assert abs(high.charge - low.charge) < 1
+        if abs(high.count - low.count) > 1:
+            assert not same
+            hops += 1
+    assert hops <= 1
+    assert abs(rows[0].count - rows[-2].count) <= 1
+
+
+def test_auto_zero_stores_the_current_of_a_capacitive_electrode():
+    # 60 nA at its peak through 1/gm = 26.6 kOhm, settling with 2.037 nF x 26.6 kOhm = 54 us over AZ's 80 us
+    print("AZ on 2.037 nF and on 200 kOhm")
+    figures = blocks.nominal()
+    cap, stored = channel.auto_zero(figures, [Load.capacitor(2.037e-9)], np.array([12e-3]), 0.0, 20)
+    assert 1.2e-3 < stored[0] < 1.6e-3
+    cap, stored = channel.auto_zero(figures, [Load.resistor(200e3)], np.array([12e-3]), 0.0, 20)
+    assert stored[0] == 0.0
+    cap, stored = channel.auto_zero(figures, [Load.resistor(200e3)], np.array([12e-3]), math.pi / 2, 20)
+    assert stored[0] == pytest.approx(12e-3 / (200e3 + 1 / figures.gm) / figures.gm)
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+def test_stored_current_adds_twice_its_charge_at_the_window_start(mode):
+    # With no r_input SUM steps from +I/gm to -I/gm at the window's start, where phi = +1 in
+    # both modes, so 2.037 nF takes 2 C I/gm on top of its ideal charge: about 11.5 counts
+    print(f"pure 2.037 nF on an ideal loop with gm 37.55 uS, mode {mode}")
+    figures = blocks.ideal(gm=37.55e-6)
+    _, stored = channel.auto_zero(figures, [Load.capacitor(2.037e-9)], np.array([12e-3]), 0.0, 20,
+                                  logic.WAKE_AZ_CLOCKS)
+    result = channel.convert(figures, Load.capacitor(2.037e-9), 12e-3, mode=mode, excitation="steady", rvcm=0.0)
+    exact = result.ideal.imag if mode else result.ideal.real
+    added = 2 * 2.037e-9 * stored[0] / 0.5e-12
+    assert 10 < added < 13
+    assert result.charge - exact == pytest.approx(added, abs=0.1)
+
+
+# OVR's run, counted as the logic counts it
+
+def run_of(length, at_start, clocks=logic.CLOCKS_PER_PERIOD, az_joins=False):
+    """The AZ decision and a window's decisions, alternating but for one run of equal ones."""
+    decisions = np.array([index % 2 == 0 for index in range(clocks + 1)])
+    first = 1 if at_start else clocks + 1 - length
+    last = first + length - 1
+    decisions[first:last + 1] = True
+    decisions[first - 1] = az_joins
+    if last < clocks:
+        decisions[last + 1] = False
+    return decisions
+
+
+@pytest.mark.parametrize("length, at_start, az_joins, expected", [
+    (111, True, False, False),
+    (112, True, False, True),
+    (110, True, True, False),
+    (111, True, True, True),
+    (112, False, False, False),
+    (113, False, False, True),
+])
+def test_overrange_run_at_the_window_ends(length, at_start, az_joins, expected):
+    # The AZ decision seeds the run, and the window's last decision is never counted
+    print(f"a run of {length} window decisions at the window's {'start' if at_start else 'end'}, "
+          f"AZ decision {'in' if az_joins else 'out of'} the run")
+    decisions = run_of(length, at_start, az_joins=az_joins)
+    assert logic.overrange(decisions) is expected
+    assert logic.overrange(~decisions) is expected
+
+
+def test_overrange_refuses_bad_decisions():
+    with pytest.raises(ValueError):
+        logic.overrange(np.array([1, 0, 1]))
+    with pytest.raises(ValueError):
+        logic.overrange(np.array([True]))
+
+
+# the electrode's current through the extension
+
+def test_extension_leftover_is_half_a_clock_of_the_end_current():
+    # 60 nA for half a clock is 0.6 count, weighted by the window's last flip; a ramp
+    # through zero leaves only an eighth of its slope's charge per clock
+    print("current through the extension at 60 nA, phases 0 and 90 deg")
+    figures = blocks.ideal()
+    peak = sweep.extension_leftover(figures, 60e-9, [math.pi / 2], mode=0)[0]
+    assert peak == pytest.approx(-0.6, abs=0.005)
+    assert sweep.extension_leftover(figures, 60e-9, [math.pi / 2], mode=1)[0] == pytest.approx(0.6, abs=0.005)
+    slope = 60e-9 * 2 * math.pi * 390.625 * 10e-6
+    zero = sweep.extension_leftover(figures, 60e-9, [0.0], mode=0)[0]
+    assert zero == pytest.approx(-slope * 10e-6 / 8 / 0.5e-12, rel=0.25)
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+@pytest.mark.parametrize("degrees", [0, 45, 90, 180, 225])
+def test_extension_leftover_is_what_the_ideal_loop_publishes(mode, degrees):
+    print(f"200 kOhm at 12 mV, excitation at {degrees} deg, mode {mode}")
+    phase = math.radians(degrees)
+    result = ideal_convert(RESISTOR, 12e-3, mode=mode, phase=phase)
+    leftover = sweep.extension_leftover(blocks.ideal(), 60e-9, [phase], mode=mode)[0]
+    assert not result.ovr
+    assert abs(result.value / 16 - result.charge - leftover) <= RESOLUTION + 0.01
+
+
+# the input buffer
+
+def buffered(**changes):
+    return blocks.ideal(front_end=frontend.ideal(**changes))
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+def test_ideal_front_end_on_a_pure_capacitor(mode):
+    # What is left is the extension's half clock of the 60 nA peak, 0.6 count, and its 1/16
+    print(f"pure 2.037 nF behind an ideal buffer, mode {mode}")
+    result = channel.convert(buffered(), Load.capacitor(2.037e-9), 12e-3, mode=mode, excitation="steady", rvcm=0.0)
+    exact = result.ideal.imag if mode else result.ideal.real
+    assert not result.ovr
+    assert result.charge == pytest.approx(exact, abs=0.01)
+    assert abs(result.value / 16 - exact) <= 0.6 + RESOLUTION
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+@pytest.mark.parametrize("electrode", [Load.capacitor(470e-12), Load.capacitor(1e-9), RESISTOR])
+def test_five_picofarads_on_sum_at_todays_gm(electrode, mode):
+    print(f"{electrode.describe()} behind an ideal buffer with 5 pF on SUM, r_input 29 kOhm, mode {mode}")
+    figures = blocks.ideal(gm=37.55e-6, r_input=29.15e3, r_packet=29.04e3, front_end=frontend.ideal(c_out=5e-12))
+    result = channel.convert(figures, electrode, 12e-3, mode=mode, excitation="steady", rvcm=0.0)
+    ending = abs(electrode.impedance())
+    leftover = sweep.extension_leftover(figures, 12e-3 / ending, [np.angle(1 / electrode.impedance())], mode=mode)[0]
+    assert abs(result.value / 16 - result.charge - leftover) <= 0.1
+
+
+def test_five_picofarads_on_sum_through_the_extension():
+    # Each extension packet steps SUM by r_packet I at one flip edge and back at the next, so
+    # 5 pF hands 2 C r I back with the other weight: 0.029 count for each of up to 5 full
+    # packets and 0.007 for each of 6 small ones, about 0.19 count with the 1/16
+    print("pure 2.037 nF behind an ideal buffer, 5 pF on SUM against none, both modes")
+    plain = blocks.ideal(gm=37.55e-6, r_input=29.15e3, r_packet=29.04e3, front_end=frontend.ideal())
+    loaded = plain.replace(front_end=frontend.ideal(c_out=5e-12))
+    bound = 5 * 2 * 5e-12 * 29.04e3 * 50e-9 / 0.5e-12 + 6 * 2 * 5e-12 * 29.04e3 * 12.5e-9 / 0.5e-12 + RESOLUTION
+    for mode in (0, 1):
+        options = dict(mode=mode, excitation="steady", rvcm=0.0)
+        shift = channel.convert(loaded, Load.capacitor(2.037e-9), 12e-3, **options).value / 16
+        shift -= channel.convert(plain, Load.capacitor(2.037e-9), 12e-3, **options).value / 16
+        assert abs(shift) <= bound
+
+
+def test_input_impedance_of_the_buffer_turns_a_resistor():
+    # 1 kOhm + j omega 0.3 H in series with 200 kOhm: -0.5% in phase and -0.368% in quadrature
+    print("200 kOhm behind 1 kOhm and 0.3 H")
+    figures = buffered(zin_r=1e3, zin_l=0.3)
+    real = channel.convert(figures, RESISTOR, 12e-3, rvcm=0.0)
+    imaginary = channel.convert(figures, RESISTOR, 12e-3, mode=1, rvcm=0.0)
+    turn = 1 / (1 + complex(1e3, 2 * math.pi * 390.625 * 0.3) / 200e3)
+    assert real.charge == pytest.approx(195.57 * turn.real, abs=0.02)
+    assert imaginary.charge == pytest.approx(195.57 * turn.imag, abs=0.02)
+    assert imaginary.charge < -0.6
+
+
+def test_buffer_gain_and_dc_reach_the_count():
+    print("a buffer gain of 0.99, and 0.5 nA of output DC, on 200 kOhm")
+    low = channel.convert(buffered(gain=0.99), RESISTOR, 12e-3, rvcm=0.0)
+    assert low.value / 16 == pytest.approx(0.99 * 195.57, abs=0.1)
+    plain = channel.convert(buffered(), RESISTOR, 12e-3, rvcm=0.0)
+    shifted = channel.convert(buffered(), RESISTOR, 12e-3, rvcm=0.0, adverse={"buffer_dc": 0.5e-9})
+    assert abs(shifted.value - plain.value) / 16 < 0.2
+
+
+def test_trim_takes_the_buffer_gain_at_the_trim_point():
+    print("TRIM with the buffer 1% low at the corner, and at the trim point too")
+    corner_only = channel.trim_code(blocks.ideal(front_end=frontend.ideal(gain=0.99)), rvcm=0.0)
+    both = channel.trim_code(blocks.ideal(front_end=frontend.ideal(gain=0.99, gain_trim=0.99)), rvcm=0.0)
+    assert corner_only == channel.trim_code(blocks.ideal(), rvcm=0.0)
+    assert both - corner_only == pytest.approx(41, abs=2)
+
+
+def test_buffer_noise_estimate_of_known_densities():
+    # White 1 pA/rtHz into SUM over 64 periods: 1e-12 sqrt(0.16384 s / 2) / 0.5 pC = 0.572 count.
+    # White 100 nV/rtHz at IN through 200 kOhm is 0.5 pA/rtHz, half that.
+    print("white buffer noise over 64 periods on 200 kOhm")
+    current = buffered(noise_out={"f": [1.0, 1e6], "in": [1e-12, 1e-12]})
+    estimate = noise.estimate(current, RESISTOR, nper=64)
+    assert estimate["buffer_current"] == pytest.approx(0.572, rel=0.03)
+    assert estimate["buffer_voltage"] == 0.0
+    voltage = buffered(noise_in={"f": [1.0, 1e6], "vn": [1e-7, 1e-7]})
+    estimate = noise.estimate(voltage, RESISTOR, nper=64)
+    assert estimate["buffer_voltage"] == pytest.approx(0.286, rel=0.03)
+    far = noise.estimate(voltage, Load.resistor(300e6), nper=64)
+    assert far["buffer_voltage"] == pytest.approx(0.286 * 200e3 / 300e6, rel=0.03)
+
+
+def test_buffer_noise_draws_have_their_density():
+    print("seeded buffer noise on 300 MOhm at 40 pA, 64 periods, 64 draws")
+    figures = buffered(noise_out={"f": [1.0, 1e6], "in": [1e-12, 1e-12]})
+    counts = []
+    for seed in range(1, 9):
+        result = channel.convert(figures, [Load.resistor(300e6)] * 8, 12e-3, nper=64, seed=seed, rvcm=0.0)
+        counts += list(result.value / 16)
+    assert np.std(counts) == pytest.approx(0.572, rel=0.3)
+
+
+def test_blocks_without_a_front_end_run_as_before():
+    figures = blocks.nominal()
+    assert figures.front_end is None
+    assert channel.convert(figures, RESISTOR, 12e-3).count == 195
+
+
+def front_end_object():
+    return {"zin_r": 300.0, "zin_l": 0.3, "gain": 0.999, "gain_trim": 0.9995, "c_out": 3e-12,
+            "noise_out": {"f": [10.0, 1e5], "in": [1e-13, 1e-14]},
+            "noise_in": {"f": [10.0, 1e5], "vn": [1e-6, 1e-7]}}
+
+
+def test_blocks_with_a_front_end_load(tmp_path):
+    data = json.loads((blocks.FOLDER / "nominal.json").read_text())
+    data["front_end"] = front_end_object()
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(data))
+    assert blocks.load(path).front_end.zin_l == 0.3
+
+
+@pytest.mark.parametrize("field, value", [
+    ("zin_l", None), ("gain", "1"), ("gain", 2.0), ("c_out", -1e-12), ("zin_r", float("nan")),
+    ("noise_out", {"f": [10.0], "in": [1e-13]}), ("noise_in", {"f": [100.0, 10.0], "vn": [1e-6, 1e-7]}),
+    ("noise_out", {"f": [10.0, 1e5], "vn": [1e-13, 1e-14]}),
+])
+def test_blocks_with_a_garbled_front_end_fail(tmp_path, field, value):
+    print(f"front_end with {field} = {value!r}")
+    data = json.loads((blocks.FOLDER / "nominal.json").read_text())
+    data["front_end"] = front_end_object()
+    if value is None:
+        del data["front_end"][field]
+    else:
+        data["front_end"][field] = value
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        blocks.load(path)
 
 
 # trim

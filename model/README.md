@@ -29,14 +29,26 @@ closed form over two half clocks. A reactive load (Rs + (Rp || Cp), or Rs + Cp) 
 exactly over 20 sub-steps a clock, with the excitation at each sub-step's middle. With
 `excitation="sync"` the load starts from rest at the window start, as after wake-up with the
 excitation following SYNC. With `"steady"` it starts from the steady-state phasor of the bare
-load, as the conv_rc benches do.
+load 12 clocks before the window and runs through them with the OTA in unity feedback, as after
+wake-up in the benches, where the reset's 4 clocks precede AZ's 8 (`az_clocks=8` gives the AZ
+of a later window). In AZ the OTA sinks the electrode's current, so SUM stands I_in / gm off VCM
+behind the load's time constant, and Cos stores that with the offset. SUM then sits as far below
+VCM through the window. A resistor's current crosses zero at phase 0 and leaves nothing, while a
+pure 2.037 nF carries its 60 nA peak and stores 1.41 mV (1.48 mV on the extracted core), so SUM
+falls by about 2.8 mV at the window's start and the electrode adds about 11 counts at phi = +1
+in both modes.
 
 A flip edge swaps the plates of Cf between SUM and OUT. SUM is kicked in proportion to q and
-recovers with the OTA within a fraction of a microsecond, and the area of that excursion passes
-through the electrode: -flip_area x q / Rs reaches SUM, where Rs is the load's own series
-resistance (a bare capacitor gives back what it took). The plate that arrives on SUM also brings
-the charge of its own parasitic capacitance, which changes q by flip_gain x q with no electrode
-current. The model applies both at every flip edge, in the window and in the extension. At tt
+recovers with the OTA within a fraction of a microsecond. The excursion is measured on 200 kOhm,
+behind the OTA's r_input, so its open-circuit area is flip_area x q x (1 + r_input / 200 kOhm).
+The model puts that area on SUM's source in the first sub-step after the edge, and it drives the
+electrode through the load's own R and C and r_input, as every other term on SUM does. A resistor
+takes flip_area x q / Rs, and a capacitor no more than C times the excursion, which it hands back
+over C (Rs + r_input). The charge is continuous in Rs from 0 up. On a bare 2 nF the kick takes
+7.7% of q, against the 8.4% that the charge sharing between Cf (8.43 pF) and OUT's 0.37 pF gives
+by hand. The plate that arrives on SUM also brings the charge of its own parasitic capacitance,
+which changes q by flip_gain x q with no electrode current. The model applies both at every flip
+edge, in the window and in the extension. At tt
 the excursion drains 0.98% of q per edge through 200 kOhm, and the plates add 0.46% at an edge
 into p0 and 1.43% at an edge into p1 (the model bench's flip deck on the extracted core, run on
 7d4c9eb). The difference between the two matches the 0.08 pF more on SUM that the caps deck
@@ -64,7 +76,9 @@ and its counter weight is the residue sign of the decision that steered it. The 
 is the 12.5 nA range's measured packet with the trim residual, a quarter count on the 50 nA
 range. On the 12.5 nA range there is no smaller unit and every extension packet counts one. When
 every steering decision of the small phase has one sign, the residue was beyond reach (about
-6 counts) and OVR is set.
+6 counts) and OVR is set. OVR's run of 112 equal decisions is counted as the logic counts it
+(`model.logic.DecisionRun`): the AZ decision, which steers the window's first packet, starts
+the run, and the window's last decision is never counted.
 
 The published count follows the logic's rule, in `model.logic.sixteenths` and
 `model.logic.publish`. In sixteenths of a count, V = 16 x counter + 16 x (full-packet weights) +
@@ -76,18 +90,57 @@ rounds half up. At TRIM = 0 no value is an exact half. With an ideal loop the es
 
 What the extension leaves is carried by the model and not corrected by the logic:
 
-- Every strobe of the extension sees the electrode's charge over the tail's first half clock,
-  eps0 x I(0) x T/2. It is zero on a resistor, whose current crosses zero at phase 0, and
-  0.6 count at 60 nA on a pure capacitor.
+- The electrode's current flows on through the 23 clocks. The flip every clock cancels its
+  constant part pairwise, and its slope s moves q by s T^2 every two clocks (0.3 count by
+  clock 21 on 200 kOhm at 60 nA). The last half clock up to the final strobe takes that back,
+  so what is left is I(end) x T/2 with the window's last flip, plus s T^2 / 8. That is zero
+  on a resistor, whose current crosses zero at phase 0, and 0.60 count at 60 nA where the
+  current peaks at the window's end, of which the slope's part is 0.004 at most
+  (`sweep.extension_leftover`). No order of the flips removes the half clock, because the
+  last strobe falls half a clock after a flip edge and 22 whole clocks of weight +-1 never
+  sum to a half.
 - The flip recovery changes the residue at every edge, uncounted (see above).
 - The comparator offset theta shifts the estimate by up to theta x Cf, 0.1 count at 6 mV.
 
 A bare capacitor on SUM takes a packet's charge itself at the clock's frequencies, because SUM's
 time constant with 2 nF is several clocks, so the extension cannot walk the residue and OVR is
-raised. On a pure 2.037 nF electrode at 12 mV, steady, one period at tt, the model reads 0 and
-204 (ideal 0 and 195.55) and the extracted core 16 and 220, both with OVR (`python3
-tools/convert.py --load 2.037n --amplitude 12m --steady`, with `--transistors` for the core,
-on 7d4c9eb).
+raised. On a pure 2.037 nF electrode at 12 mV, steady, one period at tt, the model reads 12 and
+212 (ideal 0 and 195.55) and the extracted core 14 and 214, both with OVR. doc/sweeps.md has
+these and the other capacitive electrodes, with the runs that made them.
+
+## Input buffer
+
+The channel with its input buffer (cells/inbuf.spice) holds IN at VCM and hands the electrode's
+current to SUM with a gain of about 1. When the block figures carry a `front_end` object, the
+model puts the buffer between the electrode and SUM. Without it the model converts the channel
+before the buffer, with the electrode on SUM as described above.
+
+Behind the buffer the electrode sees IN = VCM + Zin I + v_n, where Zin is the buffer's input
+impedance at 390 Hz taken as a series R and L, and v_n the voltage noise of its amplifier. The
+electrode's current no longer depends on SUM, so the flip's excursion, the packet steps and the
+store of AZ no longer reach it. A resistor's current is its steady-state phasor through
+R + Zin, because zin_l / R is a microsecond or less. A reactive load is integrated exactly over
+each sub-step with its capacitor voltage and the current in zin_l as states, and it starts from
+its steady state through Zin with `excitation="steady"`. SUM receives gain x I, the buffer's DC
+left after its auto-zero (the adverse term `buffer_dc`, 0 unless set) and its output current
+noise, and SUM drives c_out through r_input. The trim takes the gain at 27 C and 1.8 V, so what
+remains at a corner is the gain's drift. The count-error sweep adds the DC at +-0.5 nA, the
+limit of its row, as a fourth sign.
+
+| field | meaning | from the model bench's buffer deck |
+|---|---|---|
+| `zin_r`, `zin_l` | input impedance at 390.625 Hz as R (Ohm) and L (H) | IN driven through 1 F |
+| `gain`, `gain_trim` | in-phase current gain at 390.625 Hz, at the corner and at 27 C 1.8 V | the same, with OUT on VCM |
+| `c_out` | capacitance that the buffer's output adds on SUM | OUT driven at 10 kHz |
+| `noise_out` | output current noise density, `f` and `in` (A/rtHz) | .noise of OUT's current, bare 5 pF pin |
+| `noise_in` | the amplifier's input voltage noise at IN, `f` and `vn` (V/rtHz) | .noise of the bare pin |
+
+The deck holds the compensating source's gate at the level that a sampling copy of the buffer
+finds, and the amplifier's offset capacitor through 1 GH, as the buffer's own noise and loop
+benches do. The buffer's output current noise enters SUM undivided by the electrode, and the
+amplifier's voltage noise drives the electrode through Z + Zin, so the noise estimate adds
+(1/Q) sqrt(integral of S_i |PHI|^2 df) and (1/Q) sqrt(integral of S_v |gain / (Z + Zin)|^2
+|PHI|^2 df). Its figures are in doc/sweeps.md with the runs that made them.
 
 ## Using it
 
@@ -166,6 +219,11 @@ extracted integrator and the schematic blocks):
 | the same sweep without the noise estimate | 0.820 | 0.802 | 0.920 |
 | without the flip recovery | 0.663 | 0.681 | 0.644 |
 | TRIM found as at test | 6 | 5 | 6 |
+
+The table is from the model before the flip's excursion drove the electrode through r_input.
+With that change the same tt figures give 0.802 (worst 1.070 nA). With the input buffer the
+model bench at ss_cold (commit 6b77d34) gives 0.802 without the buffer and 1.547 with it, the
+buffer's output current noise taking most of it (doc/sweeps.md).
 
 The error binds near 1 nA, where 200 counts meet the 2-count floor. There the packets 0.25% from
 their trimmed value make half a count. TRIM is found on 200 kOhm, where the VCM source, the
