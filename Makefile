@@ -64,10 +64,12 @@ doc/plots/integrator_layout.png: build/gds/integrator.gds layout/plot.py
 # Draw the datasheet's curves from the last sign-off run's model benches and one conv_wave run
 PLOT_BLOCKS ?= $(wildcard build/signoff/noniq/spec/model/*/blocks.json)
 WAVE_RUN = build/plots/conv_wave
+CAP_LOG ?= build/signoff/noniq/spec/model/tt/command.log
 datasheet-plots: setup cosim layout
 	@test -n "$(PLOT_BLOCKS)" || { echo "no model bench results; run signoff on signoff/noniq.toml first"; exit 1; }
 	signoff sim sweeps/convert.toml conv_wave --corner tt --out $(WAVE_RUN)
-	$(PYTHON) tools/plots.py --blocks $(PLOT_BLOCKS) --wave-log $(WAVE_RUN)/spec/conv_wave/tt/run.log
+	$(PYTHON) tools/plots.py --blocks $(PLOT_BLOCKS) --wave-log $(WAVE_RUN)/spec/conv_wave/tt/run.log \
+		--cap-log $(CAP_LOG)
 
 setup: build/.setup
 

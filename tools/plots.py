@@ -21,7 +21,10 @@ from model import sweep  # noqa: E402
 SIZE = (6.4, 3.6)
 DPI = 110
 TCLK = 10e-6
-PLOTS = ("ota_gain", "count_noise", "count_error", "conversion")
+PLOTS = ("ota_gain", "count_noise", "count_error", "conversion", "capacitive")
+CAPACITIVE_CORNER = "tt"
+EXCITATION = 12e-3
+TRANSISTOR_CAPS = {"cap2n": 2.037e-9, "cap1n": 1e-9}
 
 
 def say(text):
@@ -128,6 +131,58 @@ def conversion_plot(log, path):
     save(figure, path)
 
 
+def read_capacitive_counts(log):
+    """Transistor counts of the capacitive windows that the model bench printed, as name = value lines."""
+    values = {}
+    for line in Path(log).read_text().splitlines():
+        match = re.match(r"^(cap\w+_[iq])_count = (-?[0-9.]+)$", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    expected = {f"{name}_{mode}" for name in TRANSISTOR_CAPS for mode in "iq"}
+    if set(values) != expected:
+        raise ValueError(f"{log} lacks the capacitive counts {sorted(expected - set(values))}")
+    return values
+
+
+def capacitive_plot(blocks, log, path):
+    """Count error and phase error against a pure electrode capacitance at 12 mV, one period, steady excitation."""
+    from model import channel, loads
+
+    capacitances = np.geomspace(100e-12, 2.04e-9, 14)
+    rows = []
+    for capacitance in capacitances:
+        load = loads.Load.capacitor(float(capacitance))
+        real = channel.convert(blocks, load, EXCITATION, mode=0, excitation="steady")
+        imaginary = channel.convert(blocks, load, EXCITATION, mode=1, excitation="steady")
+        rows.append((real.count - real.ideal.real, imaginary.count - imaginary.ideal.imag,
+                     np.degrees(np.arctan2(real.count, imaginary.count)), real.ovr or imaginary.ovr))
+    say(f"capacitive sweep: {len(rows)} electrodes from {capacitances[0] * 1e12:.0f} pF to "
+        f"{capacitances[-1] * 1e9:.2f} nF, OVR on {sum(row[3] for row in rows)}")
+    transistors = read_capacitive_counts(log)
+
+    figure, (counts, phase) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.6), sharex=True)
+    counts.plot(capacitances * 1e9, [row[0] for row in rows], "o-", markersize=3, label="real count, model")
+    counts.plot(capacitances * 1e9, [row[1] for row in rows], "s-", markersize=3, label="imaginary count, model")
+    phase.plot(capacitances * 1e9, [row[2] for row in rows], "o-", markersize=3, label="model")
+    for name, capacitance in TRANSISTOR_CAPS.items():
+        ideal = EXCITATION * 2 * np.pi * 390.625 * capacitance * 2 / np.pi * 256 / 50e-9
+        real, imaginary = transistors[f"{name}_i"], transistors[f"{name}_q"]
+        counts.plot(capacitance * 1e9, real, "k^", label="real count, transistors" if name == "cap2n" else None)
+        counts.plot(capacitance * 1e9, imaginary - ideal, "kv",
+                    label="imaginary count, transistors" if name == "cap2n" else None)
+        phase.plot(capacitance * 1e9, np.degrees(np.arctan2(real, imaginary)), "k^",
+                   label="transistors" if name == "cap2n" else None)
+    for axis in (counts, phase):
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=7)
+    counts.axhspan(-2, 2, color="0.9", zorder=0)
+    counts.set_ylabel("count - ideal")
+    phase.set_ylabel("phase error, deg")
+    phase.set_xlabel("pure electrode capacitance at 12 mV, nF (60 nA at 2.037 nF)")
+    counts.set_title(f"Capacitive electrodes, one period, {blocks.corner}")
+    save(figure, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draw the datasheet's plots")
     parser.add_argument("--blocks", nargs="+", required=True,
@@ -135,12 +190,16 @@ def main(argv=None):
     parser.add_argument("--error-corner", default="ss_cold",
                         help="corner of the count-error plot, one of the blocks' corners")
     parser.add_argument("--wave-log", type=Path, help="run.log of the conv_wave bench, for the conversion plot")
+    parser.add_argument("--cap-log", type=Path,
+                        help="command.log of the model bench at tt, for the transistors' capacitive counts")
     parser.add_argument("--plots", nargs="+", choices=PLOTS, default=list(PLOTS),
                         help="plots to draw (default all)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     args = parser.parse_args(argv)
     if "conversion" in args.plots and args.wave_log is None:
         parser.error("the conversion plot needs --wave-log")
+    if "capacitive" in args.plots and args.cap_log is None:
+        parser.error("the capacitive plot needs --cap-log")
 
     by_corner = {}
     for path in args.blocks:
@@ -160,6 +219,10 @@ def main(argv=None):
         say(f"count error ratio {ratio:.3f} at {current * 1e9:.3g} nA")
     if "conversion" in args.plots:
         conversion_plot(args.wave_log, args.out / "conversion.png")
+    if "capacitive" in args.plots:
+        if CAPACITIVE_CORNER not in by_corner:
+            parser.error(f"no blocks at {CAPACITIVE_CORNER} for the capacitive plot")
+        capacitive_plot(by_corner[CAPACITIVE_CORNER], args.cap_log, args.out / "capacitive.png")
     return 0
 
 
