@@ -89,3 +89,9 @@ XDUT vdda vss vcm in ibias iref clk pda az bz ba flip up dn rngl cmp noniq
 * point at ss_cold then failed in one CI run and not in its reruns. Power-down ties the node to
 * VCM within the first microsecond, so this start changes no figure.
 .ic v(xdut.xint.pos)={vcm}
+
+* Start the input buffer's held nodes near their awake levels
+* They too are open at the operating point, where bz and ba read 0, and conv_i's operating
+* point at ss_cold failed without a start. Power-down samples them within microseconds.
+.ic v(xdut.xbuf.h)=1.12 v(xdut.xbuf.nbh)=0.79 v(xdut.xbuf.pbh)=0.43 v(xdut.xbuf.nrh)=0.79
+.ic v(xdut.xbuf.xa)=0.52

@@ -291,11 +291,15 @@ VBA ba 0 0
 
 * Copy s gives the held gate level of the compensating source, which copies z and n
 * then hold through 1 GH. The 1 GH from g to xa stands for the charge that offset
-* sampling leaves on the series capacitor.
+* sampling leaves on the series capacitor, and those from the references to nbh, pbh
+* and nrh for the bias gates held since ba fell.
 Xs ins outs vcm ptail bzs ba pd vdd 0 inbuf
 CINS ins 0 5p
 VOS outs 0 {{vcm}}
 LS xs.g xs.xa 1g
+LSNS xs.ns xs.nbh 1g
+LSPB xs.pb xs.pbh 1g
+LSNR xs.nb xs.nrh 1g
 VHOLD hset 0 {{vcm}}
 
 * copy z: IN driven through 1 F for the input impedance and the current gain, OUT on VCM
@@ -303,6 +307,9 @@ Xz inz outz vcm ptail bz ba pd vdd 0 inbuf
 VZ az 0 dc 0 ac 1
 CZ az inz 1
 LZ xz.g xz.xa 1g
+LZNS xz.ns xz.nbh 1g
+LZPB xz.pb xz.pbh 1g
+LZNR xz.nb xz.nrh 1g
 LHZ hset xz.h 1g
 VOZ outz 0 {{vcm}}
 
@@ -310,6 +317,9 @@ VOZ outz 0 {{vcm}}
 Xn inn outn vcm ptail bz ba pd vdd 0 inbuf
 CINN inn 0 5p
 LN xn.g xn.xa 1g
+LNNS xn.ns xn.nbh 1g
+LNPB xn.pb xn.pbh 1g
+LNNR xn.nb xn.nrh 1g
 LHN hset xn.h 1g
 VON outn 0 dc {{vcm}} ac 0
 HOUT iout 0 VON 1
