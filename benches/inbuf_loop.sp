@@ -179,10 +179,15 @@ let zmag = 1 / mag(yz)
 let gain = voz#branch / yz
 let gmag = mag(gain)
 meas ac zin390 find zmag at=390.625
+let zre = real(1 / yz)
+let zim = imag(1 / yz)
+meas ac zre390 find zre at=390.625
+meas ac zim390 find zim at=390.625
 meas ac g390 find gmag at=390.625
 let const.zin = zin390
 let const.gerr = (g390 - 1) * 100
 echo progress: crossings $&fu_pin, $&fu_47p, $&fu_2n Hz
+echo progress: Zin at 390.625 Hz $&zre390 + j $&zim390 Ohm
 destroy all
 
 echo pm_pin_deg = $&pm_pin
