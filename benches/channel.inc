@@ -6,6 +6,12 @@
 * themselves leak femtoamperes (hold bench).
 .option gmin=1e-18
 
+* Skip source stepping
+* With gmin this low, gmin stepping fails at ss_cold and the transient operating point takes
+* over. Source stepping in between also fails, and on the way it drove the x-high poly body of
+* the buffer's tie gate out of range, which prints an ngspice error.
+.option srcsteps=0
+
 * timing
 * VALID rises 23 clocks after the window, at the end of the residue extension.
 .param tclk = 10u

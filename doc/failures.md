@@ -322,6 +322,23 @@ tie is now an lvt pair as strong as the input switch.
 The buffer drew 61 nA in power-down at ff_hot through its L = 0.15 um inverters and its output
 switch. The inverters are L = 0.5 um and the output node is tied to VCM in power-down: 1.2 nA.
 
+## Input buffer: loop gain capped by the pair's overlap
+Raising the loop amplifier's gm 2.5 times cut the reactance of Zin at 390 Hz from 501 to 229
+Ohm at tt, but the real part rose from 293 to 397 Ohm. The gate-drain overlap of the lvt
+self-cascode device, from g back to xa, formed a divider with the 4 pF offset capacitor that
+capped the gain from x to g near 200, and the wider pair made it worse. The lvt device is now
+20 um wide, the capacitor 8 pF, and the mirror's own lvt device 60 um for output resistance at
+g: 233 Ohm at tt and 277 Ohm at ss_cold (`inbuf_loop`, schematic). The input switch, about
+190 Ohm at ss_cold, was doubled to about 100 Ohm, because it is the fixed part of Re Zin.
+
+## Input buffer: output DC with 60 nA through AZ
+With about 200 pF at x for the bare-pin margin, the output read 0.61 nA off at tt with 60 nA
+through AZ (`inbuf_az_load`). Once IN joins x the loop settles over the zero's time constant
+(Rz Cc, about 25 us), and the fixed capacitance draws its charge into the clock that the row
+averages. The capacitance is about 100 pF, and the bare-pin margin at ss_cold came back by
+widening the switch between the offset capacitor and x, whose resistance on 8 pF was a pole
+near 2.5 MHz: 0.27, 0.36 and 0.40 nA at ss_cold, tt and ff_hot.
+
 ## IBIAS at 29 V in power-down
 In power-down the bias cell opens its reference diode, so nothing sinks the bench source's 1 uA
 and the pin rose to 29.07 V at ff_hot. An nfet on pd from the pin to vss holds it at about
