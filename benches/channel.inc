@@ -7,9 +7,9 @@
 .option gmin=1e-18
 
 * Skip source stepping
-* With gmin this low, gmin stepping fails at ss_cold and the transient operating point takes
-* over. Source stepping in between also fails, and on the way it drove the x-high poly body of
-* the buffer's tie gate out of range, which prints an ngspice error.
+* With gmin this low, gmin stepping can fail at ss_cold and the transient operating point takes
+* over. Source stepping in between failed there too, and once drove a resistor model of the
+* buffer out of range, which voids the run with an ngspice error.
 .option srcsteps=0
 
 * timing
