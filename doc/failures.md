@@ -394,3 +394,11 @@ The input tie's gate resistors were x-high poly, and conv_i at tt stopped with a
 (a value of 6e157 out of range). They are high poly now. The channel benches also start the
 buffer's held nodes at their awake levels with `.ic`, because conv_i's operating point at
 ss_cold failed with them open.
+
+## Model-moving fault no longer moving the count error
+The planted fault that drew the bias cell's nmos cascode diode 6 um wide took the OTA's gain to
+58 dB at ss_cold, which moved the count error past its limit while the electrode sat on SUM.
+With the input buffer, SUM's movement no longer reaches the electrode, so the finite gain stopped
+moving the count, and the fault was not caught (full sign-off run of 55b46c4). The model-moving
+fault now drives the buffer's bias sample switches from pdb instead of ba, so the reference
+chain's noise reaches SUM: count error 1.22 against 0.87 at ss_cold on a patched copy of 7f48754.
