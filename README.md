@@ -30,54 +30,72 @@ that a skin electrode's capacitance never loads the integrator.
 
 ## Results
 
-The figures below come from the CI run of commit 8fd2bf8 on a clean clone with an empty HOME
-(`.ci/run`: `make test`, then `signoff run` on signoff/integrator.toml and signoff/noniq.toml
-side by side, values in `build/signoff/*/spec/values.csv`). Both configurations ended
-SIGNOFF PASS with every planted fault caught, and signoff/pending is empty. The whole run took
-148 CPU-minutes (user plus system under /usr/bin/time) and 42 minutes on 8 cores, with the
-channel's sign-off on 4 of them. In the source column, "extracted core" means that the
-integrator, OTA included, was simulated from its Magic extraction of the drawn layout
-(capacitance only), while the bias, comparator, reference and clock generator stayed schematic
-with their estimated wire loads; signoff's own table calls these rows "on the schematic",
-because a block in the bench is not drawn. "Schematic" means that no drawn block was in the
-bench, and "model" that the figure is the model's, from block figures that the model bench
-simulated at the same corner. doc/datasheet.md gives the same figures as a user guide.
+The figures below come from a whole sign-off run of commit 55b46c4 on the developers' machine
+(`signoff run signoff/noniq.toml`, values in `build/signoff/noniq/spec/values.csv`), in which every
+row of the channel was met; its one failure was the old model-moving fault, which the input buffer
+no longer lets move the count error and which was replaced (doc/failures.md). The CI run of the
+final commit and its CPU time are given in the closing section of doc/sweeps.md. In the source
+column, "extracted core" means that the integrator, OTA included, was simulated from its Magic
+extraction of the drawn layout (capacitance only), while the input buffer, bias, comparator,
+reference and clock generator stayed schematic with their estimated wire loads; signoff's own
+table calls these rows "on the schematic", because a block in the bench is not drawn.
+"Schematic" means that no drawn block was in the bench, and "model" that the figure is the
+model's, from block figures that the model bench simulated at the same corner.
+doc/datasheet.md gives the same figures as a user guide.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| real count, 200 kOhm at 12 mV, one period (ideal 195.57) | 187.8 to 203.3 | 196 | 196 | 196 | extracted core, `conv_i` |
+| real count, 200 kOhm at 12 mV, one period (ideal 195.57) | 187.8 to 203.3 | 195 | 195 | 196 | extracted core, `conv_i` |
 | imaginary count, same input | -3 to 3 | 0 | 0 | 0 | extracted core, `conv_q` |
-| real count, 500 kOhm + (10 MOhm \|\| 2 nF) (ideal 66.70) | 64.1 to 69.3 | 67 | | | extracted core, `conv_rc_i` |
+| real count, 500 kOhm + (10 MOhm \|\| 2 nF) (ideal 66.70) | 64.1 to 69.3 | 66 | | | extracted core, `conv_rc_i` |
 | imaginary count, same load (ideal 26.94) | 24.0 to 29.9 | 27 | | | extracted core, `conv_rc_q` |
-| offset after correction, mean +- 3 sigma of 40, mV | -0.5 to 0.5 | -0.33 to 0.10 | -0.28 to 0.13 | | extracted core, `offset` |
-| offset before correction, mean +- 3 sigma of 40, mV | reported | -15.4 to 15.5 | -16.2 to 15.6 | | extracted core, `offset` |
-| active power, uW | 200 or less | 77.4 | | | extracted core, `conv_i` |
-| power-down current, nA | 100 or less | | | 3.8 | extracted core, `pd` |
+| offset after correction, mean +- 3 sigma of 40, mV | -0.5 to 0.5 | -0.31 to 0.12 | -0.28 to 0.14 | | extracted core, `offset` |
+| offset before correction, mean +- 3 sigma of 40, mV | reported | -14.5 to 16.8 | -15.3 to 17.0 | | extracted core, `offset` |
+| active power, uW | 200 or less | 103.2 | | | extracted core, `conv_i` |
+| power-down current, nA | 100 or less | | | 14.7 | extracted core, `pd` |
 | logic leakage beside it, nW | reported | 3.9 | | | flow, `flow` (typical Liberty) |
 | wake-up, us | 200 or less | 143 | 143 | 143 | extracted core, `conv_i` |
-| loop phase margin, deg | 60 or more | 85.8 | 77.5 | 87.3 | extracted core, `loop` |
-| count error over 40 pA to 60 nA, 64 periods, 12 mV across 12 mV / I, ratio | 1 or less | | 0.80 | | model, `model` |
-| model against its own conv_i, counts | 2 or less | 1 | 1 | 1 | model (195) and extracted core (196), `model` |
+| loop phase margin, deg | 60 or more | 77.8 | 69.9 | 78.6 | extracted core, `loop` |
+| count error over 40 pA to 60 nA, 64 periods, 12 mV across 12 mV / I, ratio | 1 or less | | 0.87 | | model, `model` |
+| model against its own conv_i, counts | 2 or less | 0 | 0 | 1 | model and extracted core, `model` |
 | magnitude error of the series-parallel load, % | 2 (stretch) | 0.41 | 0.41 | 0.41 | model, `model` |
 | logic bench failures | 0 | 0 | | | Icarus, `logic` |
 | unknown outputs after reset | 0 | 0 | | | Icarus, `logic` |
 | routing and antenna violations | 0 | 0 | | | flow, `flow` |
-| worst setup and hold slack, ss_100C_1v60, 5% derate, ns | 0 or more | 0.535 | | | flow, `flow` |
-| worst setup and hold slack, ff_n40C_1v95, 5% derate, ns | 0 or more | 0.159 | | | flow, `flow` |
+| worst setup and hold slack, ss_100C_1v60, 5% derate, ns | 0 or more | 0.571 | | | flow, `flow` |
+| worst setup and hold slack, ff_n40C_1v95, 5% derate, ns | 0 or more | 0.173 | | | flow, `flow` |
 
-The count error binds near 1 nA (225 counts against 223.21 at 1.07 nA on 11.21 MOhm, at
-ss_cold), where the 2-count floor meets 1% of reading. The residue is measured to a sixteenth of
-a count there; what is left is the trim residual at its 0.25% limit (0.5 count), the rounding to
-an integer (0.5), the comparator offset (0.1), TRIM found on 200 kOhm and applied on a
-high-impedance electrode, and the charge that Cf's plates share at the window's flip edges. A
-ratio of 0.5, the goal beyond the limit, is not reached: the trim residual and the rounding
-alone make 0.5. The OTA's noise, which kept the row open while the sweep made every current on
-200 kOhm, is now a reported figure (below): 12 mV across 12 mV / I is the specification's
-excitation, and the thesis "CMOS Impedance Measurement Array for Cell Sensing" measured its
-linearity in the same way, with 10 mV or more across a resistor chosen for each range (section
-4.1.1).
+The count error binds near 1 nA at ss_cold, where the 2-count floor meets 1% of reading. What
+sets it is the trim residual at its 0.25% limit, the rounding to an integer, the comparator
+offset, the buffer's DC at its 0.5 nA limit, the buffer's input resistance (which the trim on
+200 kOhm takes in as gain) and the buffer's current noise, which enters SUM undivided by the
+electrode (0.25 pA/rtHz at 390 Hz, 0.35 count rms over 64 periods at 40 pA). The OTA's voltage
+noise no longer reaches the electrode, so the count noise on 200 kOhm fell from 2.35 to 0.68
+counts rms. The sweep follows the specification's excitation, 12 mV across 12 mV / I, as the
+thesis "CMOS Impedance Measurement Array for Cell Sensing" measured its linearity with 10 mV or
+more across a resistor chosen for each range (section 4.1.1).
 
-The drawn core, from the same run (signoff/integrator.toml, SIGNOFF PASS):
+Capacitive electrodes, the ordinary case on skin, from the same run (the model bench's own
+transients at tt) and from `make sweeps` (sweeps/capacitive.toml, SIGNOFF PASS, same commit).
+Every window had OVR low.
+
+| electrode at 12 mV, steady excitation | real count (ideal) | imaginary count (ideal) | source |
+|---|---|---|---|
+| pure 2.037 nF (60 nA), tt | 1 (0) | 196 (195.55) | extracted core, `model` |
+| pure 1 nF (29 nA), tt | 0 (0) | 96 (96.00) | extracted core, `model` |
+| pure 2.037 nF, ss_cold | 0 (0) | 197 (195.55) | extracted core, make sweeps |
+| pure 2.037 nF, ff_hot | 1 (0) | 196 (195.55) | extracted core, make sweeps |
+| pure 470 pF, tt | 0 (0) | 45 (45.12) | extracted core, make sweeps |
+| pure 470 pF, four periods, tt | | 180 (180.48) | extracted core, make sweeps |
+| 10 kOhm + 2.037 nF, tt | 10 (9.75) | 195 (195.06) | extracted core, make sweeps |
+| 100 kOhm + 2.037 nF, tt | 78 (78.22) | 157 (156.45) | extracted core, make sweeps |
+
+Before the buffer the pure 2.037 nF electrode read 16 and 220 with OVR high (extracted core,
+tt). The model reads the four windows at tt within 2 counts of the transistors (row
+`cap_model_agreement`, 2 counts, at its limit).
+
+The drawn core, from the CI run of commit 8fd2bf8 (signoff/integrator.toml, SIGNOFF PASS; the
+integrator and its benches have not changed since):
 
 | check or row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -86,18 +104,32 @@ The drawn core, from the same run (signoff/integrator.toml, SIGNOFF PASS):
 | offset after correction, nominal devices, bench-side biases, mV | -0.5 to 0.5 | -0.123 | -0.092 | -0.160 | extracted, `integrator_offset` |
 | area, um2 | | 53,788 | | | layout |
 
-The project's own rows, from the same run:
+The project's own rows, from the whole sign-off run of 55b46c4:
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | imaginary count of a resistor, 200 kOhm at 12 mV | -0.5 to 0.5 | 0 | 0 | 0 | extracted core, `conv_q` |
-| count noise over 64 periods on 200 kOhm, counts rms | reported | | 2.35 | | model, noise estimate, `model` |
-| stored-offset drift over 164 ms, mV | -0.03 to 0.03 | -0.0037 | -0.0006 | 0.0272 | extracted core, `hold` |
-| IN less VCM in power-down with 60 nA flowing, mV | 0.5 or less | 0.014 | 0.084 | 0.007 | extracted core, `pd` |
-| IN less VCM from PD release to the first window, 60 nA flowing, mV | 25 or less | 8.3 | 19.9 | 7.9 | extracted core, `wake` |
-| step on SUM per packet, mV | reported | 1.21 | 1.24 | 1.37 | extracted core, `conv_i` |
+| capacitive windows with OVR high, of four | 0 | 0 | | | extracted core, `model` |
+| count noise over 64 periods on 200 kOhm, counts rms | reported | | 0.68 | | model, noise estimate, `model` |
+| count noise over 64 periods at 40 pA, with the buffer and without, counts rms | reported | | 0.35 and 0.002 | | model, noise estimate, `model` |
+| stored-offset drift over 164 ms, mV | -0.03 to 0.03 | -0.0035 | -0.0011 | 0.0278 | extracted core, `hold` |
+| IN less VCM in power-down with 60 nA flowing, mV | 0.5 or less | 0.004 | 0.008 | 0.003 | extracted core, `pd` |
+| IBIAS pin in power-down, V | 0.2 or less | 0.0022 | 0.0023 | 0.0023 | extracted core, `pd` |
+| IN less VCM from PD release to the first window, 60 nA flowing, mV | 25 or less | 1.4 | 2.5 | 1.9 | extracted core, `wake` |
+| step on SUM seen at IN per packet, mV | reported | 0.0003 | 0.012 | 0.0006 | extracted core, `conv_i` |
 | real count, 4.7 kOhm + 47 pF at 0.4 V (ideal 0.08) | -1.92 to 2.08 | 0 | | | extracted core, `conv_c_i` |
 | imaginary count, same electrode (ideal 150.40) | 148.40 to 152.40 | 151 | | | extracted core, `conv_c_q` |
+| input buffer's loop margin, bare pin / 47 pF / 2.04 nF, deg | 60 or more | 67.1 / 72.1 / 68.9 | 61.3 / 67.5 / 73.0 | 71.4 / 75.3 / 63.2 | schematic, `inbuf_loop` |
+| input buffer's \|Zin\| at 390.625 Hz, Ohm | 300 or less | 233 | 277 | 244 | schematic, `inbuf_loop` |
+| input buffer's current gain less 1, % | -0.05 to 0.05 | -0.010 | -0.013 | -0.011 | schematic, `inbuf_loop` |
+| IN less VCM after the buffer's auto-zero, from power-down, mean +- 3 sigma of 40, mV | -0.3 to 0.3 | 0.04 to 0.06 | -0.10 to 0.17 | | schematic, `inbuf_offset` |
+| buffer's output DC, mean +- 3 sigma of 40, nA | -0.5 to 0.5 | -0.19 to 0.01 | -0.18 to -0.03 | | schematic, `inbuf_offset` |
+| buffer's output DC with 60 nA through AZ, nA | -0.5 to 0.5 | 0.35 | 0.27 | 0.40 | schematic, `inbuf_az_load` |
+| drift of the buffer's held gates over 164 ms, nA | -0.16 to 0.16 | 0.030 | 0.002 | 0.050 | schematic, `inbuf_hold` |
+| buffer's output current noise at 390 Hz, 300 MOhm at IN, pA/rtHz | reported | 0.25 | 0.23 | 0.27 | schematic, `inbuf_noise` |
+| buffer's amplifier noise at IN at 390 Hz, nV/rtHz | reported | 222 | 215 | 228 | schematic, `inbuf_noise` |
+| buffer's supply current, uA | reported | 14.3 | | | schematic, `inbuf_offset` |
+| buffer's power-down current, nA | reported | | | 1.3 | schematic, `inbuf_pd` |
 | nmos booster loop phase margin, deg | 60 or more | 81.9 | 82.3 | 81.3 | schematic, `boost` |
 | pmos booster loop phase margin, deg | 60 or more | 78.0 | 77.5 | 78.6 | schematic, `boost` |
 | OTA gain, OUT from 0.3 to 1.4 V, dB | 80 or more | 91.8 | 88.4 | 88.3 | schematic, `ota_gain` |
@@ -113,17 +145,18 @@ The project's own rows, from the same run:
 | comparator wrong decisions | 0 | 0 | 0 | 0 | schematic, `cmp` |
 | least phase gap, ns | 0.5 or more | 4.35 | 5.71 | 3.53 | schematic, `clkgen` |
 | AZ input switch lead, ns | 0.5 or more | 4.49 | 5.91 | 3.63 | schematic, `clkgen` |
-| first window against the excitation's phase 0, ns | -1000 to 1000 | 2.7 | 2.7 | 2.7 | extracted core, `conv_i` |
+| first window against the excitation's phase 0, ns | -1000 to 1000 | 2.7 | 2.7 | 3.0 | extracted core, `conv_i` |
 
-All four planted faults are caught in the same run: the Cos switches' AZ phases exchanged in
-both the netlist and the layout script (the drawn core's nominal offset row), a Cf unit's bottom
-plate tabbed to the wrong net in the layout script (LVS of the drawn core), a packet weighted by
-the flip phase of the clock before (logic bench), and the bias cell's nmos cascode diode drawn
-6 um wide instead of 0.8 um, which takes the OTA's gain to 58 dB and the model's count error
-past its limit at ss_cold (about 1.5 on a patched copy of commit 3b01305). Each trim figure is
-mean - 3 sigma to mean + 3 sigma, and the trim codes of the 80 samples lie between -39 and +45
-LSB of 0.024% on the 50 nA range and between -58 and +53 on the 12.5 nA range (the CI run of
-81134f4; the reference and the trim bench have not changed since).
+The planted faults: the Cos switches' AZ phases exchanged in both the netlist and the layout
+script (the drawn core's nominal offset row), a Cf unit's bottom plate tabbed to the wrong net in
+the layout script (LVS of the drawn core), a packet weighted by the flip phase of the clock
+before (logic bench), the buffer's compensating source sampled while ba is high instead of bz
+(its output DC with 60 nA through AZ, 16.9 nA at tt on a patched copy), and the buffer's bias
+sample switches driven by pdb instead of ba, which lets the reference chain's noise into SUM and
+takes the model's count error at ss_cold from 0.87 to 1.22 (a patched copy of 7f48754). Each
+trim figure is mean - 3 sigma to mean + 3 sigma, and the trim codes of the 80 samples lie between
+-39 and +45 LSB of 0.024% on the 50 nA range and between -58 and +53 on the 12.5 nA range (the CI
+run of 81134f4; the reference and the trim bench have not changed since).
 
 ## Getting started
 

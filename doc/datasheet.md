@@ -31,10 +31,10 @@ the electrode's capacitance, which dominates on skin, never loads the integrator
 
 Every figure below names its source: the model, the schematic, or the extracted core (the
 integrator with its OTA simulated from the Magic extraction of its layout, capacitance only,
-with the other blocks schematic and their estimated wire loads). Unless a row says otherwise, the
-figures come from the CI run of commit 8fd2bf8 (`.ci/run` on a clean clone: `signoff run` on
-signoff/noniq.toml and signoff/integrator.toml, both SIGNOFF PASS), which the README's table of
-results also names.
+with the other blocks, the input buffer included, schematic and their estimated wire loads).
+Unless a row says otherwise, the figures come from a whole sign-off run of commit 55b46c4
+(`signoff run signoff/noniq.toml`, every row met), which the README's table of results also
+names, and the capacitive electrodes outside CI from `make sweeps` on the same commit.
 
 ## Pins
 
@@ -198,40 +198,106 @@ one reference unit.
 
 Counts are for one period on the 50 nA range at TRIM = 0, with the excitation following SYNC
 unless the load is marked steady. Where the limit column is empty the figure is reported only.
+The figures come from a whole sign-off run of commit 55b46c4 (`signoff run
+signoff/noniq.toml`) unless a row names another run.
 
 | characteristic | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| real count, 200 kOhm at 12 mV (ideal 195.57) | 187.8 to 203.3 | 196 | 196 | 196 | extracted core |
+| real count, 200 kOhm at 12 mV (ideal 195.57) | 187.8 to 203.3 | 195 | 195 | 196 | extracted core |
 | the same, model from the corner's block figures | | 195 | 195 | 195 | model |
-| the same, on the schematic core | | 195 | | | schematic, design run of 34a7f8c |
 | imaginary count, same input (ideal 0) | -3 to 3 | 0 | 0 | 0 | extracted core |
-| real count, 500 kOhm + (10 MOhm \|\| 2 nF), steady (ideal 66.70) | 64.1 to 69.3 | 67 | | | extracted core |
+| real count, 500 kOhm + (10 MOhm \|\| 2 nF), steady (ideal 66.70) | 64.1 to 69.3 | 66 | | | extracted core |
 | imaginary count, same load (ideal 26.94) | 24.0 to 29.9 | 27 | | | extracted core |
 | magnitude error of that load | 2% (stretch) | 0.41% | 0.41% | 0.41% | model |
 | real count, 4.7 kOhm + 47 pF at 0.4 V (ideal 0.08) | -1.92 to 2.08 | 0 | | | extracted core |
 | imaginary count, same electrode (ideal 150.40) | 148.40 to 152.40 | 151 | | | extracted core |
-| offset after correction, 40 samples, mV | -0.5 to 0.5 | -0.33 to 0.10 | -0.28 to 0.13 | | extracted core |
-| offset before correction, 40 samples, mV | | -15.4 to 15.5 | -16.2 to 15.6 | | extracted core |
-| offset after correction, nominal devices, mV | -0.5 to 0.5 | -0.123 | -0.092 | -0.160 | extracted core alone (signoff/integrator.toml) |
-| stored-offset drift over 164 ms, mV | -0.03 to 0.03 | -0.0037 | -0.0006 | 0.0272 | extracted core |
-| step on SUM per packet, mV | | 1.21 | 1.24 | 1.37 | extracted core |
+| offset after correction, 40 samples, mV | -0.5 to 0.5 | -0.31 to 0.12 | -0.28 to 0.14 | | extracted core |
+| offset before correction, 40 samples, mV | | -14.5 to 16.8 | -15.3 to 17.0 | | extracted core |
+| offset after correction, nominal devices, mV | -0.5 to 0.5 | -0.123 | -0.092 | -0.160 | extracted core alone (signoff/integrator.toml, CI run of 8fd2bf8) |
+| stored-offset drift over 164 ms, mV | -0.03 to 0.03 | -0.0035 | -0.0011 | 0.0278 | extracted core |
 | OTA gain, OUT from 0.3 to 1.4 V, dB | 80 or more | 91.8 | 88.4 | 88.3 | schematic |
 | OTA gain, OUT from 0.27 to 1.43 V, dB | 70 or more | 87.2 | 84.8 | 82.3 | schematic |
-| offset-sampling loop phase margin, deg | 60 or more | 85.8 | 77.5 | 87.3 | extracted core |
-| the same on the schematic core, deg | | 87.5 | 78.7 | 88.7 | schematic, design run of 34a7f8c |
+| offset-sampling and integrating loop margin, the smaller, deg | 60 or more | 77.8 | 69.9 | 78.6 | extracted core |
 | booster loop margins, nmos and pmos, deg | 60 or more | 81.9, 78.0 | 82.3, 77.5 | 81.3, 78.6 | schematic |
 | UP and DN packets against IREF, worst of both ranges | -0.3 to 0.3% | 0.078% | 0.091% | 0.075% | schematic |
 | range settling after a RANGE change, us | 80 or less | 10 | 10 | 10 | schematic |
-| IN less VCM in power-down, 60 nA flowing, mV | 0.5 or less | 0.014 | 0.084 | 0.007 | extracted core |
-| IN less VCM from PD release to the first window, mV | 25 or less | 8.3 | 19.9 | 7.9 | extracted core |
+| IN less VCM in power-down, 60 nA flowing, mV | 0.5 or less | 0.004 | 0.008 | 0.003 | extracted core |
+| IN less VCM from PD release to the first window, mV | 25 or less | 1.4 | 2.5 | 1.9 | extracted core |
 | comparator wrong decisions (+-1 mV, +-0.5 V, 0.27 and 1.43 V) | 0 | 0 | 0 | 0 | schematic |
 | least gap between flip and AZ phases, ns | 0.5 or more | 4.35 | 5.71 | 3.53 | schematic |
-| first window against the excitation's phase 0, ns | -1000 to 1000 | 2.7 | 2.7 | 2.7 | extracted core |
+| first window against the excitation's phase 0, ns | -1000 to 1000 | 2.7 | 2.7 | 3.0 | extracted core |
 
 The logic's own checks: the self-checking bench and the reset test pass with no failure and no
 unknown output (Icarus), and the stock ORFS sky130hd flow routes it with no violation, with
-0.535 ns of slack at ss_100C_1v60 and 0.159 ns at ff_n40C_1v95 (hold binds; setup has about
+0.571 ns of slack at ss_100C_1v60 and 0.173 ns at ff_n40C_1v95 (hold binds; setup has about
 2990 ns), with a 5% derate.
+
+## Input buffer
+
+The input buffer holds IN at VCM and hands the electrode's current to SUM. It is a folded
+regulated cascode with no mirror ratio: a source of about 200 nA feeds the buffer's input node,
+a common-gate pfet whose gate an amplifier drives carries the current down to a degenerated
+sink, and a folding cascode passes the difference to SUM. A current copier at the output nulls
+the bias's DC. The amplifier is PI-compensated, and about 100 pF of gate capacitance at the input
+node keeps its loop stable from a bare pin to a 2.04 nF electrode.
+
+The buffer zeroes itself in the last AZ of every idle period and at wake-up, while the
+integrator's Cf is still reset. While ba is high (AZ clocks 0 to 2) IN is tied to VCM and parted
+from the buffer, the amplifier stores its offset, and the bias gates are sampled and then held
+through the window. While bz alone is high (clocks 3 to 5) the loop holds the buffer's input with
+no electrode current, and the copier samples the output's DC. In the last two AZ clocks IN and
+the output are connected, so that their settling is dumped uncounted. You need to do nothing for
+this, but note that the electrode's current flows into VCM for six clocks before each window.
+
+| characteristic | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| \|Zin\| at 390.625 Hz, Ohm | 300 or less | 233 | 277 | 244 | schematic |
+| Zin as R + jX at 390.625 Hz, Ohm | | 143 + j184 | 213 + j178 | 142 + j199 | schematic |
+| current gain less 1, % | -0.05 to 0.05 | -0.010 | -0.013 | -0.011 | schematic |
+| loop margin, bare pin / 47 pF / 2.04 nF, deg | 60 or more | 67.1 / 72.1 / 68.9 | 61.3 / 67.5 / 73.0 | 71.4 / 75.3 / 63.2 | schematic |
+| IN less VCM after auto-zero, from power-down, mean +- 3 sigma of 40, mV | -0.3 to 0.3 | 0.04 to 0.06 | -0.10 to 0.17 | | schematic |
+| output DC after auto-zero, mean +- 3 sigma of 40, nA | -0.5 to 0.5 | -0.19 to 0.01 | -0.18 to -0.03 | | schematic |
+| output DC with 60 nA through AZ, nA | -0.5 to 0.5 | 0.35 | 0.27 | 0.40 | schematic |
+| drift of the held gates over 164 ms, nA | -0.16 to 0.16 | 0.030 | 0.002 | 0.050 | schematic |
+| output current noise at 390 Hz, 300 MOhm at IN, pA/rtHz | | 0.25 | 0.23 | 0.27 | schematic, `.noise` |
+| amplifier noise at IN at 390 Hz, nV/rtHz | | 222 | 215 | 228 | schematic, `.noise` |
+| supply current, uA | | 14.3 | | | schematic |
+
+The copier's kT/C on its 4.5 pF hold at its 0.7 uS of transconductance is about 20 pA rms, and
+the switch's charge, mostly taken back by a half-size dummy, about 0.1 nA: both estimates from C
+and gm, not simulated, and both inside the output DC rows above, which sample the copier in a
+transient. The buffer's reactance turns a resistor's current by -X/R, so a 200 kOhm electrode's
+imaginary count carries about -0.1 count per 100 Ohm of it, and its resistance counts like a
+series resistor.
+
+## Capacitive electrodes
+
+A skin electrode is mostly capacitive at 390 Hz. Behind the buffer its capacitance never
+loads SUM, so the count of a pure capacitor is as accurate as that of a resistor. Before the
+buffer, a pure 2.037 nF electrode read 16 in phase and 220 in quadrature with OVR high (extracted
+core, tt, against 0 and 195.55).
+
+| electrode at 12 mV, steady excitation, one period | real count (ideal) | imaginary count (ideal) | source |
+|---|---|---|---|
+| pure 2.037 nF (60 nA), tt | 1 (0) | 196 (195.55) | extracted core, model bench |
+| pure 1 nF (29 nA), tt | 0 (0) | 96 (96.00) | extracted core, model bench |
+| pure 2.037 nF, ss_cold | 0 (0) | 197 (195.55) | extracted core, make sweeps |
+| pure 2.037 nF, ff_hot | 1 (0) | 196 (195.55) | extracted core, make sweeps |
+| pure 470 pF, tt | 0 (0) | 45 (45.12) | extracted core, make sweeps |
+| pure 470 pF, four periods, tt | | 180 (180.48) | extracted core, make sweeps |
+| 10 kOhm + 2.037 nF, tt | 10 (9.75) | 195 (195.06) | extracted core, make sweeps |
+| 100 kOhm + 2.037 nF, tt | 78 (78.22) | 157 (156.45) | extracted core, make sweeps |
+
+Every window above ended with OVR low. The model reads the two tt electrodes within 2 counts of
+the transistors. The curves below are the model's, over pure capacitances from 100 pF to
+2.04 nF, with the transistors' counts at 1 nF and 2.037 nF; the phase error is the angle of the
+measured current from the imaginary axis.
+
+![capacitive electrodes](plots/capacitive.png)
+
+A 60 nA capacitive current peaks at the window's end, and half a clock of it (0.6 count) reaches
+the last strobe of the residue extension, which no order of the extension's flips can cancel.
+It is the largest part of the 2.037 nF electrode's error.
 
 ## Count error and noise
 
@@ -239,53 +305,43 @@ The model takes its block figures from the model bench's own simulations at each
 converts clock by clock: the integrator state, the flip and SUM's recovery from it, the
 comparator as a sign with an offset, the UP and DN packets with their own charges, the OTA's gain
 against OUT, the steps that packets and input leave on SUM, the stored offset and its drift, the
-residue extension, the trim with its rounding, and noise.
+input buffer (its impedance, gain, DC and noise), the residue extension, the trim with its
+rounding, and noise.
 
 The count error is judged at ss_cold as the worst of |count - ideal| / max(2 counts, 1% of
 ideal) over 40 pA to 60 nA, 64 periods, on the 50 nA range. Each current is the 12 mV
 excitation across a resistor of 12 mV / I, from 200 kOhm at 60 nA to 300 MOhm at 40 pA. The
 model samples every 1 pA from 0.1 to 3 nA, puts the trim residual (0.25%), the stored offset's
-drift (0.03 mV over 164 ms) and the comparator offset (6 mV) at both signs, and finds TRIM as at
-test. The figures below come from the model bench's own block figures of commit 7d4c9eb
-(`signoff sim signoff/noniq.toml model --corner X`), not from a CI run. The CI run of commit
-8fd2bf8, whose held node was redrawn after those runs, reads 0.80 at ss_cold, with 225 against
-223.21 at 1.07 nA on 11.21 MOhm.
+drift (0.03 mV over 164 ms), the comparator offset (6 mV) and the buffer's DC (0.5 nA) at both
+signs, and finds TRIM as at test.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| count error ratio, limit 1 at ss_cold | 0.753 | 0.724 | 0.857 | model |
-| worst point | 223 against 221.33 (1.061 nA) | 199 against 197.55 (0.947 nA) | 255 against 252.83 (1.212 nA) | model |
-| the same sweep without the noise estimate | 0.820 | 0.802 | 0.920 | model, same block figures |
+| count error ratio, limit 1 at ss_cold | 0.899 | 0.875 | 0.899 | model |
+| worst point | 257 against 254.71 (1.221 nA) | 192 against 190.25 (0.912 nA) | 257 against 254.71 (1.221 nA) | model |
 
 The error binds near 1 nA, where 200 counts meet the 2-count floor. Half a count there is the
-trim residual, and TRIM, found on 200 kOhm, lifts the count on a high-impedance electrode by
-about 0.15% (the VCM source, the finite gain and the packet step lower it on 200 kOhm only).
-The charge that Cf's plates share at the window's flip edges adds up to as much as 0.4 count
-at ss_cold and 1.3 counts at ff_hot, at currents where the loop leaves the integrator mostly on
-one side at the edges. The
-comparator offset adds 0.1 count and the residue extension 1/16, and the rounding to an integer
-takes the rest.
+trim residual. TRIM, found on 200 kOhm, takes the buffer's input resistance in as gain, which
+lifts the count on a high-impedance electrode by 0.07 to 0.1%. The buffer's DC and current noise,
+the comparator offset and the rounding to an integer make up the rest.
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
-is an estimate. The OTA's input-referred density at SUM comes from .noise in the integrating
-connection. A voltage at SUM drives a current through the electrode, which the channel weights
-by the square wave like the signal, so the count noise is the density weighted by the electrode's
-admittance and the window's spectrum. The kT/C of the Cf reset adds a start charge, and that of
-Cos is a constant that whole periods cancel.
+is an estimate. It has two parts. The buffer's amplifier noise at IN drives a current through
+the electrode, which the channel weights by the square wave like the signal, so it scales with
+the electrode's admittance. The buffer's output current noise enters SUM undivided and sets the
+floor at high electrode impedance. Both come from .noise of the buffer in the model bench. The
+kT/C of the Cf reset adds a start charge, and that of Cos is a constant that whole periods
+cancel.
 
 | figure, 64 periods | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| OTA input-referred density at SUM at 390.6 Hz, uV/rtHz | 1.0 | 1.0 | 1.0 | extracted core, `.noise` in the model bench (CI run of 0af1be6) |
-| count noise on 200 kOhm, counts rms | 2.37 | 2.35 | 2.40 | model estimate, noise_200k_counts of the runs above |
-| count noise on 2 MOhm, counts rms | 0.27 | 0.26 | 0.27 | model estimate |
-| count noise on 20 MOhm, counts rms | 0.027 | 0.027 | 0.028 | model estimate |
+| count noise on 200 kOhm, counts rms | 0.70 | 0.68 | 0.71 | model estimate |
+| count noise at 40 pA (300 MOhm), counts rms | 0.35 | 0.35 | 0.36 | model estimate |
+| the same without the buffer, counts rms | 0.0018 | 0.0018 | 0.0019 | model estimate |
 
-Most of the density is flicker noise of the OTA's folding current sinks. Because the count noise
-scales with the electrode's admittance and not with the signal, it is 0.02% of reading at 12 mV
-on any electrode, and it matters only when you measure a small current on a low-impedance
-electrode with a small excitation: 40 pA made from 8 uV on 200 kOhm has about 2.4 counts rms over
-64 periods, 28% of its reading. In that case average over several windows.
-The note "OTA low-frequency noise" records three attempts at the OTA that halve the density.
+Without the buffer the OTA's 1 uV/rtHz drove the 200 kOhm electrode to 2.35 counts rms at
+ss_cold. At 40 pA (ideal 8.34 counts over 64 periods) the buffer's 0.35 count rms is 4% of the
+reading, inside the 2-count floor; average over several windows if you need better.
 
 ![count noise against the electrode](plots/count_noise.png)
 
@@ -293,9 +349,9 @@ The note "OTA low-frequency noise" records three attempts at the OTA that halve 
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| active power, 50 nA range, uW | 77.4 | 71.7 | 83.5 | extracted core, `conv_i` (tt is the row; ss_cold and ff_hot from design runs of 121a9a9) |
-| active power on the schematic core, uW | 75.4 | | | schematic, design run of 34a7f8c |
-| power-down current, analog blocks, nA | | | 3.8 | extracted core, `pd` |
+| active power, 50 nA range, uW | 103.2 | | | extracted core, `conv_i` |
+| of which the input buffer, uW | 25.7 | | | schematic, 14.3 uA at 1.8 V |
+| power-down current, analog blocks, nA | | | 14.7 | extracted core, `pd` |
 | logic leakage, nW | 3.9 | | | flow, typical Liberty tt_025C_1v80 |
 | IREF into the macro in power-down, nA | 50 | 50 | 50 | condition of use |
 | IREF's cost at the supply in power-down, nW | 90 | 85 | 95 | 50 nA x VDD |
@@ -303,8 +359,9 @@ The note "OTA low-frequency noise" records three attempts at the OTA that halve 
 The limits are 200 uW of active power at tt and 100 nA in power-down at ff_hot, and the rows
 above them are the macro's own. IREF and IBIAS are not included. IREF must keep flowing in
 power-down, so the chip keeps its reference on between measurements: 50 nA drawn from the
-supply (90 nW at 1.8 V) plus whatever the chip's reference generator needs to make it, which is
-more than ten times the macro's own 3.8 nA (7 nW at 1.9 V).
+supply (90 nW at 1.8 V) plus whatever the chip's reference generator needs to make it. IBIAS is
+sunk to VSS in power-down, where the pin sits at about 2.2 mV at every corner; stop the chip's
+1 uA source in power-down, or its current flows into VSS (1.8 uW at 1.8 V).
 
 ## Layout
 
@@ -323,6 +380,8 @@ with dummies, and the clock phases in their own channel away from SUM and the he
 ## Plots
 
 ![count error](plots/count_error.png)
+
+![capacitive electrodes](plots/capacitive.png)
 
 ![OTA gain against OUT](plots/ota_gain.png)
 

@@ -512,5 +512,39 @@ from VCM to 0.97 mV below it with a time constant of about 2 clocks, and stays t
 window. It is still 0.47 mV above that level at phase 0, so the 2.037 nF hands about 1 pC into
 the window at phi = +1, and the electrode's phi-weighted charge reads 2.33 and 197.99 counts. The
 same buffer with the same capacitor and no current settles at +0.13 mV (the inbuf_offset deck with
-2.037 nF in place of 200 kOhm, tt, 28 clocks after the buffer joins IN), so the 0.97 mV comes
-with the electrode's current. The model holds IN at VCM + Zin I from steady state and misses it.
+2.037 nF in place of 200 kOhm, tt, 28 clocks after the buffer joins IN). That deck started from an
+operating point, though, and the channel from power-down: the 0.97 mV was the offset that the
+amplifier stored while its compensation capacitor still charged through the zero resistor after
+the wake-up (R-10 in doc/design_review.rst), and it went away when that resistor was shorted in
+the offset phase. The model holds IN at VCM + Zin I from steady state, as the channel now does.
+
+## Capacitive electrodes on the finished buffer
+
+The buffer as it stands after the noise, wake-up and input-impedance work (commit 55b46c4, whose
+cells are those of the final commit). The tt electrodes are the model bench's own transients in a
+whole sign-off run (`signoff run signoff/noniq.toml`); the others are `signoff run
+sweeps/capacitive.toml` (part of `make sweeps`, SIGNOFF PASS). One period at 12 mV with the
+excitation in steady state, extracted core with the other blocks schematic; the model is the
+model bench's at tt, noise on.
+
+| electrode | corner | ideal | transistors | OVR | model |
+|---|---|---|---|---|---|
+| pure 2.037 nF | tt | 0 and 195.55 | 1 and 196 | low | -1 and 197 |
+| pure 1 nF | tt | 0 and 96.00 | 0 and 96 | low | 0 and 96 |
+| pure 2.037 nF | ss_cold | 0 and 195.55 | 0 and 197 | low | |
+| pure 2.037 nF | ff_hot | 0 and 195.55 | 1 and 196 | low | |
+| pure 470 pF | tt | 0 and 45.12 | 0 and 45 | low | |
+| pure 470 pF, four periods | tt | 180.48 in quadrature | 180 | low | |
+| 10 kOhm + 2.037 nF | tt | 9.75 and 195.06 | 10 and 195 | low | |
+| 100 kOhm + 2.037 nF | tt | 78.22 and 156.45 | 78 and 157 | low | |
+
+Every count lies within 2 of its ideal with OVR low. The largest model-against-transistor
+difference of the four tt windows is 2 counts (row cap_model_agreement, at its limit).
+
+In the same sign-off run the count error over the 12 mV sweep is 0.899, 0.875 and 0.899 at tt,
+ss_cold and ff_hot (limit 1 at ss_cold), worst at 1.221 nA (257 against 254.71) at tt and ff_hot
+and at 0.912 nA (192 against 190.25) at ss_cold. The count noise over 64 periods is 0.70, 0.68
+and 0.71 counts rms on 200 kOhm and 0.35, 0.35 and 0.36 at 40 pA, against 0.0018 at 40 pA
+without the buffer. The buffer's figures in that run were Zin = 143 + j184, 213 + j178 and
+142 + j199 Ohm at 390.625 Hz and an output current noise of 0.25, 0.23 and 0.27 pA/rtHz at
+390 Hz (inbuf_loop, inbuf_noise).
