@@ -187,11 +187,14 @@ error and prints no result.
 CI runs `make test` and then `signoff run`, whole, on every configuration in signoff/
 (`.ci/run`): signoff/integrator.toml for the drawn core and signoff/noniq.toml for the channel,
 side by side. The channel's configuration holds the transistor benches, the model bench
-(`benches/model.py`), the logic bench and the logic's flow (`make flow`, the stock ORFS
-sky130hd flow at its slow and fast corners). Runs too long for CI (two windows on the reactive
-load, VCM through 1 kOhm, the range crossings, the offset with mismatch at the crossings) are
-`make sweeps`, and the model against the transistors on five more loads is `make agreement`;
-their last results and each bench's run time are in doc/sweeps.md.
+(`benches/model.py`, which also converts the capacitive electrodes at tt), the input buffer's
+own benches, the logic bench and the logic's flow (`make flow`, the stock ORFS sky130hd flow at
+its slow and fast corners). Runs too long for CI (two windows on the reactive load, VCM through
+1 kOhm, the range crossings, the offset with mismatch at the crossings, and capacitive electrodes
+at the extreme corners and behind series resistors) are `make sweeps`, and the model against the
+transistors on five more loads is `make agreement`; their last results and each bench's run time
+are in doc/sweeps.md. The behavioural loop that compared the remedies for capacitive electrodes
+is `python3 sweeps/remedies/loop.py`.
 
 The integrator core, its OTA included, is drawn by a gdstk script (`layout/integrator.py`)
 from devices that the PDK's own Magic generators draw (`layout/devices.tcl`). Build it before
@@ -281,7 +284,7 @@ count of that window is then wrong without a flag. Assert PD before you stop the
 
 | folder | contents |
 |---|---|
-| cells/ | one block a file: bias, ota, integrator, comparator, refsrc, clkgen and the top cell noniq |
+| cells/ | one block a file: inbuf, bias, ota, integrator, comparator, refsrc, clkgen and the top cell noniq |
 | rtl/ | the conversion logic and its Icarus benches |
 | benches/ | ngspice decks, one per row or block figure, the trim bench and the d_cosim wrapper |
 | layout/ | the Magic device script and the gdstk script that draw the integrator core, and its plot |
@@ -289,6 +292,6 @@ count of that window is then wrong without a flag. Assert PD before you stop the
 | tools/ | the conversion command, the agreement runs, the datasheet plots, gm/ID tables |
 | flow/ | the stock ORFS sky130hd flow of the logic, its constraints and its report script |
 | signoff/ | the channel's and the drawn core's sign-off configurations, the locked limits and the pending list |
-| sweeps/ | the configurations of the runs outside CI (crossings, convert and agreement runs) and the OTA noise attempts |
+| sweeps/ | the configurations of the runs outside CI (crossings, capacitive electrodes, convert and agreement runs), the remedies' behavioural loop and the OTA noise attempts |
 | tests/ | pytest for the measurement and trim code, planted faults |
 | doc/ | design review, design failures, runs outside CI, plots |
