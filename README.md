@@ -253,6 +253,13 @@ the first falling CLK edge that sees PD low. Windows then repeat, each followed 
 period whose last 8 clocks sample the offset again. The loop keeps running, uncounted, through
 the idle period, so the summing node never leaves VCM.
 
+The input buffer zeroes itself in the same 8 clocks. For the first 6 (logic outputs bz, and ba
+for the first 3) IN is parted from the buffer and tied to VCM, so the electrode's current flows
+into VCM, while the buffer stores its amplifier's offset, holds its bias gates and samples its
+output's DC. In the last 2 the electrode drives the buffer again, while Cf is still reset, so
+that the reconnection is never counted. During AZ a snubber in the top cell damps the
+offset-sampling loop, whose summing node sees only current sources.
+
 You can run the excitation from SYNC, which suits resistive loads, or keep it running and
 release PD 14 clocks before its phase 0, which gives a reactive load its steady state from the
 first window. In power-down and reset IN is tied to VCM, so a reactive load keeps its operating
