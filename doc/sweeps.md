@@ -524,22 +524,24 @@ The buffer as it stands after the noise, wake-up and input-impedance work (commi
 cells are those of the final commit). The tt electrodes are the model bench's own transients in a
 whole sign-off run (`signoff run signoff/noniq.toml`); the others are `signoff run
 sweeps/capacitive.toml` (part of `make sweeps`, SIGNOFF PASS). One period at 12 mV with the
-excitation in steady state, extracted core with the other blocks schematic; the model is the
-model bench's at tt, noise on.
+excitation in steady state, extracted core with the other blocks schematic. The model column is
+the model bench's own noiseless conversion for the tt electrodes, and for the others the model
+with the corner's block figures of the same run and its noise estimate (seed 1).
 
 | electrode | corner | ideal | transistors | OVR | model |
 |---|---|---|---|---|---|
 | pure 2.037 nF | tt | 0 and 195.55 | 1 and 196 | low | -1 and 197 |
 | pure 1 nF | tt | 0 and 96.00 | 0 and 96 | low | 0 and 96 |
-| pure 2.037 nF | ss_cold | 0 and 195.55 | 0 and 197 | low | |
-| pure 2.037 nF | ff_hot | 0 and 195.55 | 1 and 196 | low | |
-| pure 470 pF | tt | 0 and 45.12 | 0 and 45 | low | |
-| pure 470 pF, four periods | tt | 180.48 in quadrature | 180 | low | |
-| 10 kOhm + 2.037 nF | tt | 9.75 and 195.06 | 10 and 195 | low | |
-| 100 kOhm + 2.037 nF | tt | 78.22 and 156.45 | 78 and 157 | low | |
+| pure 2.037 nF | ss_cold | 0 and 195.55 | 0 and 197 | low | 0 and 195 |
+| pure 2.037 nF | ff_hot | 0 and 195.55 | 1 and 196 | low | 0 and 197 |
+| pure 470 pF | tt | 0 and 45.12 | 0 and 45 | low | -1 and 46 |
+| pure 470 pF, four periods | tt | 180.48 in quadrature | 180 | low | 180 |
+| 10 kOhm + 2.037 nF | tt | 9.75 and 195.06 | 10 and 195 | low | 9 and 196 |
+| 100 kOhm + 2.037 nF | tt | 78.22 and 156.45 | 78 and 157 | low | 78 and 157 |
 
-Every count lies within 2 of its ideal with OVR low. The largest model-against-transistor
-difference of the four tt windows is 2 counts (row cap_model_agreement, at its limit).
+Every count lies within 2 of its ideal with OVR low, on the transistors and in the model, and the
+model lies within 2 counts of the transistors on every window (row cap_model_agreement, the four
+tt windows, 2 counts, at its limit).
 
 In the same sign-off run the count error over the 12 mV sweep is 0.899, 0.875 and 0.899 at tt,
 ss_cold and ff_hot (limit 1 at ss_cold), worst at 1.221 nA (257 against 254.71) at tt and ff_hot
