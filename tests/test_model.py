@@ -400,6 +400,35 @@ def test_counts_are_continuous_in_the_series_resistance(electrode, mode):
     assert abs(rows[0].count - rows[-2].count) <= 1
 
 
+def series_counts(figures, electrode, mode):
+    counts = []
+    with warnings.catch_warnings():
+        warnings.simplefilter("error")
+        for rs in SERIES:
+            load = Load.capacitor(2.037e-9, rs=rs) if electrode == "2.037 nF" else Load.series_parallel(rs, 10e6, 2e-9)
+            counts.append(channel.convert(figures, load, 12e-3, mode=mode, excitation="steady").count)
+    return counts
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+@pytest.mark.parametrize("electrode", ["2.037 nF", "10 MOhm || 2 nF"])
+def test_each_count_within_one_of_its_neighbour_behind_the_buffer(electrode, mode):
+    print(f"converting Rs of 0 to 1 kOhm before {electrode}, mode {mode}, with the input buffer")
+    counts = series_counts(blocks.nominal(), electrode, mode)
+    print(f"  counts {counts}")
+    assert all(abs(high - low) <= 1 for low, high in zip(counts, counts[1:]))
+
+
+# A listed miss: without the buffer the capacitance sits on SUM, and a decision that changes near a
+# flip edge moves the 2.037 nF electrode's count by 2 at 100 Ohm (16, 16, 16, 14, 16 in phase).
+@pytest.mark.xfail(strict=True, reason="listed miss: the channel before the buffer hops by 2 counts on 2.037 nF in phase at 100 Ohm")
+def test_each_count_within_one_of_its_neighbour_without_the_buffer():
+    print("converting Rs of 0 to 1 kOhm before 2.037 nF in phase, without the input buffer")
+    counts = series_counts(blocks.nominal().replace(front_end=None), "2.037 nF", 0)
+    print(f"  counts {counts}")
+    assert all(abs(high - low) <= 1 for low, high in zip(counts, counts[1:]))
+
+
 def test_auto_zero_stores_the_current_of_a_capacitive_electrode():
     # 60 nA at its peak through 1/gm = 26.6 kOhm, settling with 2.037 nF x 26.6 kOhm = 54 us over AZ's 80 us
     print("AZ on 2.037 nF and on 200 kOhm")

@@ -273,11 +273,17 @@ tt), against 0 and 195.55. The electrode's capacitance sat on SUM. In AZ the OTA
 electrode's current, which a capacitive electrode has at its peak at phase 0, so Cos stored its
 I/Gm as offset and the window started inside the overload. At each flip edge SUM stood
 (I_e + I_p)/Gm off VCM, and the capacitance handed that charge back after the edge with the
-other weight. A behavioural loop of the integrator reads 12 and 210 with OVR high on the same
+other weight. Read clock by clock from a quadrature run (extracted core, tt, 214 counts): SUM
+stood at +1.475 mV at the end of AZ with 56 nA flowing (I/Gm gives 1.50 mV), OUT sat below
+0.27 V from window clock 6 to 55, and at the two flip edges SUM stood at -2.74 and -2.02 mV,
+the stored offset plus the electrode's and the packet's current times the OTA's 28 kOhm input
+resistance; the capacitance then handed 3.7 and 2.5 pC back with the other weight. The AZ store
+gave +11.3 counts and the two edges +5.8 net. A behavioural loop of the integrator reads 12 and 210 with OVR high on the same
 electrode (sweeps/remedies), and no change of the OTA's Gm, however applied, brings it within
 2 counts with OVR low. An input current buffer now holds IN at VCM and hands the electrode's
 current to SUM, so SUM sees a current source of a few tens of femtofarads. With the buffer the
-same electrode reads 2 and 198 with OVR low (schematic buffer, extracted core, tt).
+same electrode reads 1 and 196 with OVR low (schematic buffer, extracted core, tt, whole sign-off
+run of 55b46c4).
 
 ## Input buffer: loop gain too low at 390 Hz
 The first loop amplifier, a plain L = 1 um pair, had about 1.3 MOhm at its output, so the
