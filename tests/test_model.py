@@ -618,9 +618,13 @@ def test_buffer_noise_draws_have_their_density():
 
 
 def test_blocks_without_a_front_end_run_as_before():
+    print("the nominal blocks with their buffer and without it, 200 kOhm at 12 mV")
     figures = blocks.nominal()
-    assert figures.front_end is None
+    assert figures.front_end is not None
     assert channel.convert(figures, RESISTOR, 12e-3).count == 195
+    bare = figures.replace(front_end=None)
+    assert bare.front_end is None
+    assert channel.convert(bare, RESISTOR, 12e-3).count == 195
 
 
 def front_end_object():
