@@ -550,3 +550,20 @@ and 0.71 counts rms on 200 kOhm and 0.35, 0.35 and 0.36 at 40 pA, against 0.0018
 without the buffer. The buffer's figures in that run were Zin = 143 + j184, 213 + j178 and
 142 + j199 Ohm at 390.625 Hz and an output current noise of 0.25, 0.23 and 0.27 pA/rtHz at
 390 Hz (inbuf_loop, inbuf_noise).
+
+## Input buffer at the crossings
+
+The buffer's short benches at the crossings of the specification's ranges, schematic, `signoff
+sim sweeps/long.toml BENCH --corner C` on commit de67e23 (the buffer's rows in sweeps/long.toml).
+
+| figure | limit | ss_cold_hv | ss_hot | ff_cold | ff_hot_lv |
+|---|---|---|---|---|---|
+| loop margin, bare pin, deg | 60 or more | 68.9 | 64.7 | 70.1 | 65.3 |
+| loop margin, 47 pF, deg | 60 or more | 73.6 | 70.1 | 74.4 | 70.2 |
+| loop margin, 2.04 nF and 2 pF, deg | 60 or more | 65.7 | 69.7 | 66.7 | 67.4 |
+| \|Zin\| at 390.625 Hz, Ohm | 300 or less | 229 | 299 | 204 | 234 |
+| drift of the held gates over 164 ms, nA | -0.16 to 0.16 | 0.002 | 0.032 | 0.002 | 0.032 |
+| output DC with 60 nA through AZ, nA | -0.5 to 0.5 | 0.36 | 0.34 | 0.36 | 0.39 |
+
+Every figure is met. |Zin| at ss_hot sits at its limit (299 Ohm), where a 200 kOhm electrode's
+imaginary count carries about -0.3 count; conv_q was not run at the crossings.
