@@ -66,6 +66,7 @@ TRIM_VDD = 1.8
 CAPACITIVE_CORNER = "tt"
 CAPACITIVE = (("cap2n", 2.037e-9), ("cap1n", 1e-9))
 CAPACITIVE_MODES = (("i", 0), ("q", 1))
+CAPACITIVE_AT_ONCE = 2
 EXCITATION = 12e-3
 
 HEAD = """\
@@ -1064,41 +1065,56 @@ def run(bench):
     if not COSIM.exists():
         raise RuntimeError(f"{COSIM} is missing; run make cosim")
 
-    # Start conv_i in the background, and at tt the capacitive electrodes beside it
+    # Start conv_i in the background
     conv_deck = conv_i_deck(bench.folder, bench.header, bench.netlist)
-    runs = [("conv_i", conv_deck, start(bench.folder, conv_deck))]
-    if bench.corner == CAPACITIVE_CORNER:
-        for name, capacitance in CAPACITIVE:
-            for suffix, mode in CAPACITIVE_MODES:
-                deck = capacitive_deck(bench.folder, bench.header, bench.netlist, f"{name}_{suffix}",
-                                       capacitance, mode)
-                runs.append((deck.stem, deck, start(bench.folder, deck)))
-    bench.say(f"{len(runs)} channel transients started in the background (1 to 20 minutes each)")
+    conv = start(bench.folder, conv_deck)
+    bench.say("conv_i transient started in the background (1 to 20 minutes)")
 
     # Simulate the blocks one after another
-    # A failed block stops the transients too, so that no orphan run is left behind.
+    # A failed block stops conv_i too, so that no orphan run is left behind.
     try:
         blocks = simulate_blocks(bench)
     except BaseException:
-        for _, _, (process, log) in runs:
-            process.terminate()
-            finish_quietly(process, log)
+        conv[0].terminate()
+        finish_quietly(*conv)
         raise
 
-    # Collect the transients
-    bench.say("block simulations done, waiting for the channel transients")
-    conv_values = conv_i_figures(finish(bench.folder, conv_deck, *runs[0][2]), bench.vdd)
+    # Collect conv_i
+    bench.say("block simulations done, waiting for conv_i")
+    conv_values = conv_i_figures(finish(bench.folder, conv_deck, *conv), bench.vdd)
     blocks["conv_i"] = {"real_count": conv_values["real_count"], "wake_us": conv_values["wake_us"],
                         "out_min": conv_values["out_min"], "out_max": conv_values["out_max"]}
     bench.say(f"conv_i real count {conv_values['real_count']:.0f}, wake-up {conv_values['wake_us']:.1f} us")
-    capacitive = {}
-    for name, deck, process in runs[1:]:
-        values = window_figures(finish(bench.folder, deck, *process), bench.vdd)
-        capacitive[name] = {"count": values["window_count"], "ovr": values["ovr"]}
-        bench.say(f"{name} count {values['window_count']:.0f}, OVR {values['ovr']:.0f}")
     (bench.folder / "blocks.json").write_text(json.dumps(blocks, indent=1) + "\n")
     bench.say("wrote blocks.json")
+    capacitive = capacitive_transients(bench) if bench.corner == CAPACITIVE_CORNER else {}
     return blocks, capacitive
+
+
+def capacitive_transients(bench):
+    """COUNT and OVR of the capacitive electrodes on the transistors, two transients at a time.
+
+    More at once slowed every transient of a CI run several times over, because the channel's
+    transients are limited by memory.
+    """
+    decks = [capacitive_deck(bench.folder, bench.header, bench.netlist, f"{name}_{suffix}", capacitance, mode)
+             for name, capacitance in CAPACITIVE for suffix, mode in CAPACITIVE_MODES]
+    capacitive = {}
+    for pair in (decks[index:index + CAPACITIVE_AT_ONCE] for index in range(0, len(decks), CAPACITIVE_AT_ONCE)):
+        bench.say(f"capacitive transients {', '.join(deck.stem for deck in pair)} started")
+        running = [(deck, start(bench.folder, deck)) for deck in pair]
+        try:
+            for deck, process in running:
+                values = window_figures(finish(bench.folder, deck, *process), bench.vdd)
+                capacitive[deck.stem] = {"count": values["window_count"], "ovr": values["ovr"]}
+                bench.say(f"{deck.stem} count {values['window_count']:.0f}, OVR {values['ovr']:.0f}")
+        except BaseException:
+            for _, (process, log) in running:
+                if process.poll() is None:
+                    process.terminate()
+                    finish_quietly(process, log)
+            raise
+    return capacitive
 
 
 def capacitive_figures(bench, path, transistors):
