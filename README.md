@@ -33,8 +33,10 @@ that a skin electrode's capacitance never loads the integrator.
 The figures below come from a whole sign-off run of commit 55b46c4 on the developers' machine
 (`signoff run signoff/noniq.toml`, values in `build/signoff/noniq/spec/values.csv`), in which every
 row of the channel was met; its one failure was the old model-moving fault, which the input buffer
-no longer lets move the count error and which was replaced (doc/failures.md). The CI run of the
-final commit and its CPU time are given in the closing section of doc/sweeps.md. In the source
+no longer lets move the count error and which was replaced (doc/failures.md). The CI run of
+commit e242135 on a clean clone with an empty HOME ended SIGNOFF PASS for both configurations,
+every planted fault caught and signoff/pending empty, in 132.7 CPU-minutes (user plus system
+under /usr/bin/time) and 34 minutes on 8 cores; each bench's time is in doc/sweeps.md. In the source
 column, "extracted core" means that the integrator, OTA included, was simulated from its Magic
 extraction of the drawn layout (capacitance only), while the input buffer, bias, comparator,
 reference and clock generator stayed schematic with their estimated wire loads; signoff's own

@@ -66,39 +66,49 @@ core (the bench allows 90).
 
 ## Run time of the CI benches
 
-The CI run of commit 8fd2bf8 on a clean clone with an empty HOME, alone on the 8-core machine,
-took 148 CPU-minutes (8759 s user and 105 s system under /usr/bin/time) and 42 minutes of wall
-time, with the channel's sign-off on 4 cores and the drawn core's on 2 (.ci/run). The channel's
-spec check took 1856 s and its two planted faults 450 s; the drawn core's configuration,
-including its two faults, ended within the first 13 minutes. Each run's time below is from its
-run folder (the deck's start to its log's last write); every run is one ngspice thread, except
-the model bench, which runs its own conv_i beside its block simulations (418, 428 and 393 s of
-ngspice CPU and 51 to 57 s of the model itself at tt, ss_cold and ff_hot).
+The CI run of commit e242135 on a clean clone with an empty HOME, alone on the 8-core machine,
+took 132.7 CPU-minutes (7859 s user and 102 s system under /usr/bin/time) and 34 minutes of wall
+time, with the channel's sign-off on 4 cores and the drawn core's on 2 (.ci/run); both ended
+SIGNOFF PASS, every planted fault caught, and pytest read 296 passed and 1 xfailed (the listed
+miss of the model before the buffer, tests/test_model.py). The channel's spec check took 1621 s
+and its three planted faults 252 s. Each run's time below is from its run folder (the deck's
+start to its log's last write); every run is one ngspice thread, except the model bench, which
+runs its own conv_i beside its block simulations and, at tt, the four capacitive transients two
+at a time after it (1448 s of ngspice CPU at tt, 318 s at ss_cold and 289 s at ff_hot, and 79 to
+99 s of the model itself).
 
 | bench | runs | each, s | total, min |
 |---|---|---|---|
-| conv_q | 3 | 401 | 20.0 |
-| conv_i | 3 | 385 | 19.2 |
-| model | 3 | 374 | 18.7 |
-| trim | 80 | 9 | 11.8 |
-| offset | 80 | 6 | 8.0 |
-| flow | 1 | 369 | 6.2 |
-| conv_rc_i | 1 | 361 | 6.0 |
-| ref | 3 | 121 | 6.0 |
-| conv_rc_q | 1 | 356 | 5.9 |
-| conv_c_q | 1 | 355 | 5.9 |
-| conv_c_i | 1 | 354 | 5.9 |
-| wake | 3 | 56 | 2.8 |
-| logic | 1 | 164 | 2.7 |
-| pd | 3 | 28 | 1.4 |
-| loop | 3 | 13 | 0.6 |
-| ota_gain | 3 | 11 | 0.6 |
-| clkgen | 3 | 8 | 0.4 |
-| cmp | 3 | 5 | 0.2 |
-| hold | 3 | 3 | 0.2 |
-| boost | 3 | 2 | 0.1 |
+| model | 3 | 533 | 26.7 |
+| conv_i | 3 | 277 | 13.9 |
+| conv_q | 3 | 266 | 13.3 |
+| trim | 80 | 6 | 7.7 |
+| offset | 80 | 5 | 6.3 |
+| conv_rc_q | 1 | 321 | 5.4 |
+| conv_c_q | 1 | 297 | 4.9 |
+| conv_c_i | 1 | 294 | 4.9 |
+| conv_rc_i | 1 | 289 | 4.8 |
+| ref | 3 | 81 | 4.1 |
+| flow | 1 | 230 | 3.8 |
+| wake | 3 | 65 | 3.2 |
+| inbuf_offset | 81 | 2 | 2.6 |
+| logic | 1 | 83 | 1.4 |
+| pd | 3 | 25 | 1.3 |
+| loop | 3 | 20 | 1.0 |
+| inbuf_loop, inbuf_hold, ota_gain, clkgen, cmp, inbuf_noise, hold, boost, inbuf_az_load, inbuf_pd | 28 | 1 to 10 | 1.8 |
 
-The faults reran the model bench at ss_cold (about 7 minutes) and the logic bench. The three
+A conversion transient takes 50 to 80 s of CPU alone on this machine (conv_i at tt: 53 s before
+the buffer, 80 s with it), and four copies side by side took 45 to 50 s each, but in the CI run
+each took 270 to 320 s. A first clean-clone CI run of commit de67e23, whose model bench started
+its conv_i and the four capacitive transients at once at tt, took 142.4 CPU-minutes and 35
+minutes; with the capacitive transients two at a time after conv_i the same checks took 132.7.
+The channel's transients are limited by memory, so the more run at once, the more CPU each
+takes. The CI run of commit 8fd2bf8 on an earlier machine of this kind took 148 CPU-minutes
+before the buffer.
+
+In the CI run of e242135 the faults reran the model bench at ss_cold, the logic bench and the
+buffer's output DC row with 60 nA through AZ. In that of 8fd2bf8 they reran the model bench at
+ss_cold (about 7 minutes) and the logic bench. The three
 levers against the 207 CPU-minutes of d89a655 were the model fault aimed at the one-corner
 count_error row (one model bench run instead of three), the offset fault moved to the drawn
 core's nominal offset row (3 short runs instead of 80 mismatch runs), and the offset bench's
