@@ -804,10 +804,9 @@ def comparator_offset(rows, clocks, vcm, vdd):
     return (thresholds[0] + thresholds[1]) / 2 - vcm, thresholds[0] - thresholds[1]
 
 
-def conv_i_figures(text, vdd):
-    names = ["real_count", "count", "valid", "ovr", "wake_us", "align_ns", "out_min", "out_max"]
-    names += [f"b{bit}" for bit in range(16)]
-    values = read_values(text, names)
+def read_out(text, vdd, names):
+    """The named values and COUNT's bits of a channel run, with VALID high and every bit at a rail."""
+    values = read_values(text, names + ["count", "valid", "ovr"] + [f"b{bit}" for bit in range(16)])
     if abs(values["valid"] - 1) > 0.1:
         raise ValueError("VALID was low at the read-out")
     for bit in range(16):
@@ -816,15 +815,13 @@ def conv_i_figures(text, vdd):
     return values
 
 
+def conv_i_figures(text, vdd):
+    return read_out(text, vdd, ["real_count", "wake_us", "align_ns", "out_min", "out_max"])
+
+
 def window_figures(text, vdd):
     """COUNT and OVR of a conv_load run, with VALID high and every bit at a rail."""
-    names = ["window_count", "count", "valid", "ovr"] + [f"b{bit}" for bit in range(16)]
-    values = read_values(text, names)
-    if abs(values["valid"] - 1) > 0.1:
-        raise ValueError("VALID was low at the read-out")
-    for bit in range(16):
-        if 0.1 < values[f"b{bit}"] / vdd < 0.9:
-            raise ValueError(f"COUNT bit {bit} sat between the rails at the read-out")
+    values = read_out(text, vdd, ["window_count"])
     if 0.1 < values["ovr"] < 0.9:
         raise ValueError("OVR sat between the rails at the read-out")
     return values

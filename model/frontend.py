@@ -86,13 +86,16 @@ def parse(data):
     return FrontEnd(**values)
 
 
-def density(table, column, f):
-    """Density of a table, log-log between its points, the first slope below it and the last value above."""
+def density(table, column, f, floor=1e-40):
+    """Density of a table, log-log between its points, the first slope below it and the last value above.
+
+    Entries below floor are taken at floor, so that the logarithm stays finite.
+    """
     table_f = np.log(np.asarray(table["f"]))
     table_v = np.asarray(table[column], dtype=float)
     if not np.any(table_v > 0):
         return np.zeros_like(np.asarray(f, dtype=float))
-    table_v = np.log(np.maximum(table_v, 1e-40))
+    table_v = np.log(np.maximum(table_v, floor))
     log_f = np.log(np.maximum(np.asarray(f, dtype=float), 1e-30))
     slope = (table_v[1] - table_v[0]) / (table_f[1] - table_f[0])
     inside = np.interp(log_f, table_f, table_v)

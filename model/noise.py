@@ -15,16 +15,7 @@ def density(blocks, f):
     Below the table the first segment's slope continues (1/f noise), above it
     the last value holds (white).
     """
-    table_f = np.log(np.asarray(blocks.noise["f"]))
-    table_v = np.asarray(blocks.noise["vn"], dtype=float)
-    if not np.any(table_v > 0):
-        return np.zeros_like(np.asarray(f, dtype=float))
-    table_v = np.log(np.maximum(table_v, 1e-30))
-    log_f = np.log(np.maximum(np.asarray(f, dtype=float), 1e-30))
-    slope = (table_v[1] - table_v[0]) / (table_f[1] - table_f[0])
-    inside = np.interp(log_f, table_f, table_v)
-    below = table_v[0] + slope * (log_f - table_f[0])
-    return np.exp(np.where(log_f < table_f[0], below, inside))
+    return frontend.density(blocks.noise, "vn", f, floor=1e-30)
 
 
 def draw(blocks, steps, step_time, rng, realizations=1):
