@@ -13,6 +13,9 @@ XCF2 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ one of four equal units, s
 XCF3 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ unit
 XCF4 ca cb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ unit
 
+* summing node capacitor
+XCS sum vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF sets the integrating loop's feedback factor: crossing 4.6 MHz and 72 deg at ss_cold, against 8.6 MHz and 60 deg on SUM's own capacitance
+
 * flip switches, phase 0
 XF0AN ca p0 sum vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 11 kOhm at ss_cold: Cf settles in 0.1 us, far inside the half clock
 XF0AP ca p0b sum vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet for equal conductance

@@ -80,6 +80,8 @@ MIM_ROW = [("ca", "cb"), ("ca", "cb"), ("ca", "cb"), ("ca", "cb")]
 COS = ("pos", "a")
 BOOST_CAP = ("ncas_r", "vss")
 BOOST_CAP_SIDE = 5
+SUM_CAP = ("sum", "vss")
+SUM_CAP_SIDE = 16
 
 # Extra drain length of the held node's two devices on pos, in um
 DRAIN_EXTENSION = {"XSPN": 0.015, "XSPP": 0.065}
@@ -217,6 +219,8 @@ def device_list():
     lines.append(f"integrator_mim sky130_fd_pr__cap_mim_m3_1 w {MIM_SIDE} l {MIM_SIDE}")
     lines.append(f"integrator_mim_boost sky130_fd_pr__cap_mim_m3_1 "
                  f"w {BOOST_CAP_SIDE} l {BOOST_CAP_SIDE}")
+    lines.append(f"integrator_mim_sum sky130_fd_pr__cap_mim_m3_1 "
+                 f"w {SUM_CAP_SIDE} l {SUM_CAP_SIDE}")
     return lines
 
 
@@ -449,6 +453,18 @@ class Layout:
         y = base_y + by0 - sy0
         self.top.add(gdstk.Reference(small, (x, y)))
         top_net, bottom_net = BOOST_CAP
+        line_top = x + sx0 - 1.5
+        box(self.top, M4, line_top - 0.3, y - 0.5, x + small_plate[0][0] + 0.5, y + 0.5)
+        lines.append((line_top, y + 0.5, top_net))
+        lines.append((x + (small_strip[0][0] + small_strip[1][0]) / 2, y + sy0 + 0.5, bottom_net))
+
+        # Put SUM's capacitor left of the array
+        small, small_strip, small_plate = self.mim("integrator_mim_sum")
+        (sx0, sy0), (sx1, sy1) = small.bounding_box()
+        x = origin_x + bx0 - 4.0 - sx1
+        y = base_y + by0 - sy0
+        self.top.add(gdstk.Reference(small, (x, y)))
+        top_net, bottom_net = SUM_CAP
         line_top = x + sx0 - 1.5
         box(self.top, M4, line_top - 0.3, y - 0.5, x + small_plate[0][0] + 0.5, y + 0.5)
         lines.append((line_top, y + 0.5, top_net))
