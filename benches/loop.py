@@ -15,7 +15,7 @@ TIE = "1e9"
 DC_LIMIT = 0.05
 FAILED = 1e30
 
-# AC sweep around the crossings, 0.3 to 10 MHz
+# AC sweep over the crossings, 0.4 to 10 MHz at every corner
 POINTS = 100
 START = "100k"
 STOP = "100meg"
@@ -51,7 +51,7 @@ def open_top_cell(text):
     text, found = header.subn(rf".subckt {OPEN_CELL} \1 out oa", text)
     if found != 1:
         raise RuntimeError(f"{TOP} has no single .subckt noniq line")
-    text, found = re.subn(r"^\.ends noniq\s*$", f".ends {OPEN_CELL}", text, flags=re.MULTILINE)
+    text, found = re.subn(r"^\.ends noniq[ \t]*$", f".ends {OPEN_CELL}", text, flags=re.MULTILINE)
     if found != 1:
         raise RuntimeError(f"{TOP} has no single .ends noniq line")
     text, found = re.subn(r"^(XINT sum out) out ", r"\1 oa ", text, flags=re.MULTILINE)
@@ -203,6 +203,10 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+    # open the loop in a copy of the top cell
+    # The copy is made afresh from cells/noniq.spice at every run, so that SUM carries exactly
+    # the top cell's blocks and wiring, and no stand-in of the bench's own.
     (folder / f"{OPEN_CELL}.spice").write_text(open_top_cell(TOP.read_text()))
 
     # sample the held nodes, then run each other state alone

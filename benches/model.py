@@ -147,10 +147,9 @@ LOOP_DECK = HEAD + """\
 * Sparse in place of KLU, because KLU breaks .noise
 .option sparse
 """ + BIAS_AND_SUPPLIES + """
-* integrator integrating, IN open with 0.5 pF of reference switches and pad
+* integrator integrating, SUM open
 XI sum out out vcm {gates} pd pd ptail nbias ncas pcas vdd 0 integrator
 XCMP out vcm 0 pd icmp cmp vdd 0 comparator
-CSUM sum 0 0.5p
 LDC out sum 1e9
 LPOS vcm xi.pos 1e9
 IIN 0 sum dc 0 ac 1
