@@ -408,6 +408,19 @@ class Layout:
         strip, plate = sorted(bbox_of(cell, M4), key=lambda b: b[1][0] - b[0][0])
         return cell, strip, plate
 
+    def small_mim(self, name, nets, edge, bottom, from_left):
+        """Place a single MIM beside the array with its bottom at bottom; return its plate lines."""
+        small, strip, plate = self.mim(name)
+        (sx0, sy0), (sx1, sy1) = small.bounding_box()
+        x = edge - sx0 if from_left else edge - sx1
+        y = bottom - sy0
+        self.top.add(gdstk.Reference(small, (x, y)))
+        top_net, bottom_net = nets
+        line_top = x + sx0 - 1.5
+        box(self.top, M4, line_top - 0.3, y - 0.5, x + plate[0][0] + 0.5, y + 0.5)
+        return [(line_top, y + 0.5, top_net),
+                (x + (strip[0][0] + strip[1][0]) / 2, y + sy0 + 0.5, bottom_net)]
+
     def draw_mim(self):
         cell, strip, plate = self.mim("integrator_mim")
         (bx0, by0), (bx1, by1) = cell.bounding_box()
@@ -446,29 +459,11 @@ class Layout:
                 if column in (0, columns - 1) and row < 2:
                     box(self.top, M3, x - 1, y + by1 - 0.5, x + 1, y + by1 + MIM_GAP + 0.5)
 
-        # Put the booster's capacitor right of the array
-        small, small_strip, small_plate = self.mim("integrator_mim_boost")
-        (sx0, sy0), (sx1, sy1) = small.bounding_box()
-        x = origin_x + (columns - 1) * pitch_x + bx1 + 4.0 - sx0
-        y = base_y + by0 - sy0
-        self.top.add(gdstk.Reference(small, (x, y)))
-        top_net, bottom_net = BOOST_CAP
-        line_top = x + sx0 - 1.5
-        box(self.top, M4, line_top - 0.3, y - 0.5, x + small_plate[0][0] + 0.5, y + 0.5)
-        lines.append((line_top, y + 0.5, top_net))
-        lines.append((x + (small_strip[0][0] + small_strip[1][0]) / 2, y + sy0 + 0.5, bottom_net))
-
-        # Put SUM's capacitor left of the array
-        small, small_strip, small_plate = self.mim("integrator_mim_sum")
-        (sx0, sy0), (sx1, sy1) = small.bounding_box()
-        x = origin_x + bx0 - 4.0 - sx1
-        y = base_y + by0 - sy0
-        self.top.add(gdstk.Reference(small, (x, y)))
-        top_net, bottom_net = SUM_CAP
-        line_top = x + sx0 - 1.5
-        box(self.top, M4, line_top - 0.3, y - 0.5, x + small_plate[0][0] + 0.5, y + 0.5)
-        lines.append((line_top, y + 0.5, top_net))
-        lines.append((x + (small_strip[0][0] + small_strip[1][0]) / 2, y + sy0 + 0.5, bottom_net))
+        # Put the booster's capacitor right of the array and SUM's left of it
+        right = origin_x + (columns - 1) * pitch_x + bx1 + 4.0
+        left = origin_x + bx0 - 4.0
+        lines += self.small_mim("integrator_mim_boost", BOOST_CAP, right, base_y + by0, from_left=True)
+        lines += self.small_mim("integrator_mim_sum", SUM_CAP, left, base_y + by0, from_left=False)
 
         # Drop each plate line to its track
         for x, y_end, net in lines:
