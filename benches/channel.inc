@@ -13,12 +13,12 @@
 .option srcsteps=0
 
 * timing
-* VALID rises 23 clocks after the window, at the end of the residue extension.
+* VALID rises 25 clocks after the window, at the end of the residue extension.
 .param tclk = 10u
 .param tfirst = {tpd + 3u}
 .param t0 = {tfirst + 14*tclk}
 .param twin = {256*tclk}
-.param tvalid = {23*tclk}
+.param tvalid = {25*tclk}
 .param tread = {t0 + twin + tvalid + tclk/2}
 .param tstop = {tread + tclk/2}
 

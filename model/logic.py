@@ -17,8 +17,8 @@ WAKE_AZ_CLOCKS = 12
 NPERS = (1, 4, 16, 64)
 
 # Residue extension after the window
-EXTENSION_CLOCKS = 23
-FULL_PACKETS = 5
+EXTENSION_CLOCKS = 25
+FULL_PACKETS = 6
 SIXTEENTHS = 16
 SMALL_SIXTEENTHS = {0: 4, 1: 16}
 ROUND_HALF = 1 << 15
@@ -137,7 +137,7 @@ class Extension:
         if self.clock == 0:
             self.tail = sign.copy()
 
-        # end the full phase on a sign change or after the fifth full packet
+        # end the full phase on a sign change or after the sixth full packet
         ending = quiet_full & (self.clock > 0) & ((sign != self.tail) | (self.full_packets == FULL_PACKETS))
         going_on = quiet_full & ~ending
         self.full_phase &= ~ending

@@ -148,7 +148,7 @@ def extension_leftover(blocks, current, phases, mode=0, nper=1, range_=0):
     """Phi-weighted charge, in counts, that a current I sin(omega t + phase) puts on Cf from the window's end to the last strobe.
 
     Clock n of the extension has the flip w (-1)^n, with w that of the
-    window's last clock, and the last strobe falls half way through clock 22.
+    window's last clock, and the last strobe falls half way through clock 24.
     The estimate of the residue carries this charge into the count.
     """
     logic.check_nper(nper)

@@ -30,8 +30,8 @@ module noniq_ctrl (
   localparam logic [7:0] BZ_LAST_PHASE = 8'd253;
   localparam logic [7:0] BA_LAST_PHASE = 8'd250;
   localparam logic [6:0] OVR_RUN = 7'd112;
-  localparam logic [7:0] LAST_FULL_DECISION = 8'd10;
-  localparam logic [7:0] LAST_EXTENSION_PHASE = 8'd22;
+  localparam logic [7:0] LAST_FULL_DECISION = 8'd12;
+  localparam logic [7:0] LAST_EXTENSION_PHASE = 8'd24;
 
   // Extension stages
   localparam logic [1:0] STAGE_FULL = 2'd0;
@@ -144,7 +144,7 @@ module noniq_ctrl (
   assign idle_next = loop_next && !in_window_next;
   assign mode_next = idle_next ? mode_i : mode;
 
-  // Find the extension, idle phases 0 to 22 after every window
+  // Find the extension, idle phases 0 to 24 after every window
   logic extension;
   logic extension_next;
   logic extension_last;
@@ -155,8 +155,8 @@ module noniq_ctrl (
 
   // Schedule the extension from the decision of the clock that is ending
   // After the quiet tail, full packets alternate with quiet clocks until a decision changes sign
-  // or five have flowed. A quiet switch clock then moves the source to 12.5 nA, and small packets
-  // alternate with quiet clocks up to phase 22. Every extension packet starts on a flip edge,
+  // or six have flowed. A quiet switch clock then moves the source to 12.5 nA, and small packets
+  // alternate with quiet clocks up to phase 24. Every extension packet starts on a flip edge,
   // which mirrors OUT about VCM, so it is steered by the decision inverted (dn = cmp).
   logic       residue_negative;
   logic [1:0] stage;

@@ -11,9 +11,9 @@ module tb_noniq_ctrl;
   localparam real VCM = 0.85;
   localparam real PI = 3.14159265358979;
   localparam int  WAKE_CLOCKS = 14;
-  localparam int  VALID_DELAY = 23;
-  localparam int  EXTENSION_CLOCKS = 23;
-  localparam int  FULL_PACKETS_MAX = 5;
+  localparam int  VALID_DELAY = 25;
+  localparam int  EXTENSION_CLOCKS = 25;
+  localparam int  FULL_PACKETS_MAX = 6;
   localparam int  OVR_RUN = 112;
   localparam int  AZ_FIRST_PHASE = 248;
   localparam int  BZ_LAST_PHASE = 253;
@@ -730,7 +730,7 @@ module tb_noniq_ctrl;
     check(name, rule_errors == rule_before, $sformatf("published rule, %0d counts wrong", rule_errors - rule_before));
   endtask
 
-  // Published count with every packet of one weight: the window's 256 N, five full packets, six
+  // Published count with every packet of one weight: the window's 256 N, six full packets, six
   // small ones, and the end correction m - 2 s of -1 against the residue's sign
   function automatic int forced_count(input int periods, input bit positive, input int trim_code, input bit range_bit);
     longint value;
@@ -1088,8 +1088,8 @@ module tb_noniq_ctrl;
     run_abort("reset_extension_tail", 1'b1, 0);
     run_abort("pd_extension_full_phase", 1'b0, 5);
     run_abort("reset_extension_small_phase", 1'b1, 15);
-    run_abort("pd_extension_last_clock", 1'b0, 22);
-    run_abort("reset_extension_last_clock", 1'b1, 22);
+    run_abort("pd_extension_last_clock", 1'b0, 24);
+    run_abort("reset_extension_last_clock", 1'b1, 24);
 
     // Abort the AZ where the buffer's phases are low
     run_abort_in_az("pd_az_phase_251", 1'b0, 251);

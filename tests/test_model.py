@@ -281,9 +281,9 @@ def extension_loop(residue, range_=0, offset=0.0, last_weight=-1):
 
 
 @pytest.mark.parametrize("range_, resolution", [(0, RESOLUTION), (1, RESOLUTION_LOW)])
-def test_extension_reaches_six_counts(range_, resolution):
-    print(f"resolving residues up to 6 counts on range {range_}")
-    for residue in np.linspace(-6, 6, 961):
+def test_extension_reaches_seven_counts(range_, resolution):
+    print(f"resolving residues up to 7 counts on range {range_}")
+    for residue in np.linspace(-7, 7, 1121):
         estimate, unresolved, _ = extension_loop(residue, range_)
         assert not unresolved
         assert abs(estimate - residue) <= resolution + 1e-9
@@ -298,10 +298,10 @@ def test_comparator_offset_adds_its_own_size(offset):
 
 
 @pytest.mark.parametrize("residue, expected", [
-    (2.4, "qFqFqFqSQqQqQqQqQqQqQqQ"),
-    (0.3, "qFqSQqQqQqQqQqQqQqQqQqQ"),
-    (-0.3, "qFqSQqQqQqQqQqQqQqQqQqQ"),
-    (5.8, "qFqFqFqFqFqSQqQqQqQqQqQ"),
+    (2.4, "qFqFqFqSQqQqQqQqQqQqQqQqQ"),
+    (0.3, "qFqSQqQqQqQqQqQqQqQqQqQqQ"),
+    (-0.3, "qFqSQqQqQqQqQqQqQqQqQqQqQ"),
+    (5.8, "qFqFqFqFqFqFqSQqQqQqQqQqQ"),
 ])
 def test_extension_schedule(residue, expected):
     assert extension_loop(residue)[2] == expected
@@ -311,7 +311,7 @@ def test_residue_beyond_reach_is_unresolved():
     print("resolving 8 counts")
     estimate, unresolved, _ = extension_loop(8.0)
     assert unresolved
-    assert estimate < 7
+    assert estimate < 7.5
 
 
 def test_extension_refuses_a_wrong_clock():
@@ -550,12 +550,12 @@ def test_five_picofarads_on_sum_at_todays_gm(electrode, mode):
 
 def test_five_picofarads_on_sum_through_the_extension():
     # Each extension packet steps SUM by r_packet I at one flip edge and back at the next, so
-    # 5 pF hands 2 C r I back with the other weight: 0.029 count for each of up to 5 full
-    # packets and 0.007 for each of 6 small ones, about 0.19 count with the 1/16
+    # 5 pF hands 2 C r I back with the other weight: 0.029 count for each of up to 6 full
+    # packets and 0.007 for each of 6 small ones, about 0.22 count with the 1/16
     print("pure 2.037 nF behind an ideal buffer, 5 pF on SUM against none, both modes")
     plain = blocks.ideal(gm=37.55e-6, r_input=29.15e3, r_packet=29.04e3, front_end=frontend.ideal())
     loaded = plain.replace(front_end=frontend.ideal(c_out=5e-12))
-    bound = 5 * 2 * 5e-12 * 29.04e3 * 50e-9 / 0.5e-12 + 6 * 2 * 5e-12 * 29.04e3 * 12.5e-9 / 0.5e-12 + RESOLUTION
+    bound = 6 * 2 * 5e-12 * 29.04e3 * 50e-9 / 0.5e-12 + 6 * 2 * 5e-12 * 29.04e3 * 12.5e-9 / 0.5e-12 + RESOLUTION
     for mode in (0, 1):
         options = dict(mode=mode, excitation="steady", rvcm=0.0)
         shift = channel.convert(loaded, Load.capacitor(2.037e-9), 12e-3, **options).value / 16

@@ -58,7 +58,7 @@ share remains.
 ## Residue extension
 
 The window leaves a residue on Cf of up to 1.5 counts on a resistor and up to about 4.7 counts
-when a 60 nA capacitive current peaks at the window's end. The logic measures it in the 23
+when a 60 nA capacitive current peaks at the window's end. The logic measures it in the 25
 clocks after the window's last clock, and the model runs the same schedule per lane
 (`model.logic.Extension`):
 
@@ -66,9 +66,9 @@ clocks after the window's last clock, and the model runs the same schedule per l
 |---|---|---|
 | 0, the tail | that of the window's last clock | none |
 | 1, 3, 5, ... | toggled at every edge from n = 1 | full packet of the window's range, steered by the last quiet decision |
-| 2, 4, ... | | none; the phase ends at the first decision whose residue sign differs from the tail's, or at n = 10 |
+| 2, 4, ... | | none; the phase ends at the first decision whose residue sign differs from the tail's, or at n = 12 |
 | the next odd n, the switch clock | | none; RNG goes to 1 so that the 12.5 nA source settles |
-| even n up to 22 | | small packet, steered by the quiet decision before it |
+| even n up to 24 | | small packet, steered by the quiet decision before it |
 | odd n between them | | none |
 
 Each extension packet flows with dn = cmp, because the flip at its edge mirrors OUT about VCM,
@@ -76,7 +76,7 @@ and its counter weight is the residue sign of the decision that steered it. The 
 is the 12.5 nA range's measured packet with the trim residual, a quarter count on the 50 nA
 range. On the 12.5 nA range there is no smaller unit and every extension packet counts one. When
 every steering decision of the small phase has one sign, the residue was beyond reach (about
-6 counts) and OVR is set. OVR's run of 112 equal decisions is counted as the logic counts it
+7 counts) and OVR is set. OVR's run of 112 equal decisions is counted as the logic counts it
 (`model.logic.DecisionRun`): the AZ decision, which steers the window's first packet, starts
 the run, and the window's last decision is never counted.
 
@@ -84,20 +84,20 @@ The published count follows the logic's rule, in `model.logic.sixteenths` and
 `model.logic.publish`. In sixteenths of a count, V = 16 x counter + 16 x (full-packet weights) +
 u x (small-packet weights) + (u / 4)(m - 2 s), with u = 4 on the 50 nA range and 16 on the
 12.5 nA range, s the weight of the last small packet and m the residue sign of the decision at
-the middle of clock 22. Then COUNT = floor((V g + 32768) / 65536) with g = 4096 + TRIM, which
+the middle of clock 24. Then COUNT = floor((V g + 32768) / 65536) with g = 4096 + TRIM, which
 rounds half up. At TRIM = 0 no value is an exact half. With an ideal loop the estimate lies within
 1/16 count of the residue on the 50 nA range and 1/4 count on the 12.5 nA range.
 
 What the extension leaves is carried by the model and not corrected by the logic:
 
-- The electrode's current flows on through the 23 clocks. The flip every clock cancels its
-  constant part pairwise, and its slope s moves q by s T^2 every two clocks (0.3 count by
-  clock 21 on 200 kOhm at 60 nA). The last half clock up to the final strobe takes that back,
+- The electrode's current flows on through the 25 clocks. The flip every clock cancels its
+  constant part pairwise, and its slope s moves q by s T^2 every two clocks (0.35 count by
+  clock 23 on 200 kOhm at 60 nA). The last half clock up to the final strobe takes that back,
   so what is left is I(end) x T/2 with the window's last flip, plus s T^2 / 8. That is zero
   on a resistor, whose current crosses zero at phase 0, and 0.60 count at 60 nA where the
   current peaks at the window's end, of which the slope's part is 0.004 at most
   (`sweep.extension_leftover`). No order of the flips removes the half clock, because the
-  last strobe falls half a clock after a flip edge and 22 whole clocks of weight +-1 never
+  last strobe falls half a clock after a flip edge and 24 whole clocks of weight +-1 never
   sum to a half.
 - The flip recovery changes the residue at every edge, uncounted (see above).
 - The comparator offset theta shifts the estimate by up to theta x Cf, 0.1 count at 6 mV.
