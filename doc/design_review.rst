@@ -307,7 +307,7 @@ electrodes; they are listed here so that the table is whole.
        edge and a strobe leaves I x T/2, and each flip's recovery on SUM drains part of the
        residue through the electrode.
      - Systematic error near full scale on capacitive loads
-     - Full packets first, then 12.5 nA packets, sized for about 6 counts; the half clock and
+     - Full packets first, then 12.5 nA packets, sized for about 7 counts; the half clock and
        the flip recovery are carried in the model. A residue out of reach raises OVR.
      - The model's extension; the logic bench's ``extension_beyond_reach_*`` cases (OVR at +-8 counts).
    * - DR-22
@@ -395,7 +395,7 @@ in both modes, worst +1.94 in quadrature on 10 kOhm + 2.037 nF, with or without 
      - The model counts the run on the packet, seeded by the AZ decision, as the logic does.
      - Model tests on runs of 111 and 112 decisions at each end of the window.
    * - DR-34
-     - The electrode's current keeps flowing through the 23 extension clocks, and a flip every
+     - The electrode's current keeps flowing through the 25 extension clocks, and a flip every
        clock cancels only its constant part.
      - Up to a third of a count at full scale
      - Sized in the model for both modes and every load phase (doc/sweeps.md).
@@ -464,3 +464,8 @@ in both modes, worst +1.94 in quadrature on 10 kOhm + 2.037 nF, with or without 
      - The locked loop margin, and the capacitive rows
      - A 100 kOhm and 10 pF snubber in the top cell, switched onto SUM during AZ only.
      - ``loop`` (the offset-sampling loop with the snubber and the buffer); ``cap_ovr_low``.
+   * - R-12
+     - The integrating loop had 59.8 deg at ss_cold with the top cell's own load on SUM.
+     - The locked loop margin
+     - A 0.5 pF MIM from SUM to VSS in the core, and an extension reach of about 7.4 counts.
+     - ``loop`` and ``cap_ovr_low``.

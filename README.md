@@ -30,13 +30,11 @@ that a skin electrode's capacitance never loads the integrator.
 
 ## Results
 
-The figures below come from a whole sign-off run of commit 55b46c4 on the developers' machine
-(`signoff run signoff/noniq.toml`, values in `build/signoff/noniq/spec/values.csv`), in which every
-row of the channel was met; its one failure was the old model-moving fault, which the input buffer
-no longer lets move the count error and which was replaced (doc/failures.md). The CI run of
-commit e242135 on a clean clone with an empty HOME ended SIGNOFF PASS for both configurations,
-every planted fault caught and signoff/pending empty, in 132.7 CPU-minutes (user plus system
-under /usr/bin/time) and 34 minutes on 8 cores; each bench's time is in doc/sweeps.md. In the source
+The figures below come from the CI run of commit 909cfb2 on a clean clone with an empty HOME
+(`.ci/run`, which runs `signoff run` whole on both configurations; values in
+`build/signoff/noniq/spec/values.csv`). Both ended SIGNOFF PASS with every planted fault caught,
+and signoff/pending held only CI's CPU time: the run took 212 CPU-minutes (12610 s user and 135 s
+system under /usr/bin/time) and 55 minutes on 8 cores, over the 150 budget (doc/sweeps.md). In the source
 column, "extracted core" means that the integrator, OTA included, was simulated from its Magic
 extraction of the drawn layout (capacitance only), while the input buffer, bias, comparator,
 reference and clock generator stayed schematic with their estimated wire loads; signoff's own
@@ -49,16 +47,16 @@ doc/datasheet.md gives the same figures as a user guide.
 |---|---|---|---|---|---|
 | real count, 200 kOhm at 12 mV, one period (ideal 195.57) | 187.8 to 203.3 | 195 | 195 | 196 | extracted core, `conv_i` |
 | imaginary count, same input | -3 to 3 | 0 | 0 | 0 | extracted core, `conv_q` |
-| real count, 500 kOhm + (10 MOhm \|\| 2 nF) (ideal 66.70) | 64.1 to 69.3 | 66 | | | extracted core, `conv_rc_i` |
+| real count, 500 kOhm + (10 MOhm \|\| 2 nF) (ideal 66.70) | 64.1 to 69.3 | 67 | | | extracted core, `conv_rc_i` |
 | imaginary count, same load (ideal 26.94) | 24.0 to 29.9 | 27 | | | extracted core, `conv_rc_q` |
-| offset after correction, mean +- 3 sigma of 40, mV | -0.5 to 0.5 | -0.31 to 0.12 | -0.28 to 0.14 | | extracted core, `offset` |
-| offset before correction, mean +- 3 sigma of 40, mV | reported | -14.5 to 16.8 | -15.3 to 17.0 | | extracted core, `offset` |
+| offset after correction, mean +- 3 sigma of 40, mV | -0.5 to 0.5 | -0.33 to 0.11 | -0.29 to 0.14 | | extracted core, `offset` |
+| offset before correction, mean +- 3 sigma of 40, mV | reported | -15.4 to 16.3 | -16.3 to 16.4 | | extracted core, `offset` |
 | active power, uW | 200 or less | 103.2 | | | extracted core, `conv_i` |
 | power-down current, nA | 100 or less | | | 14.7 | extracted core, `pd` |
 | logic leakage beside it, nW | reported | 3.9 | | | flow, `flow` (typical Liberty) |
 | wake-up, us | 200 or less | 143 | 143 | 143 | extracted core, `conv_i` |
-| loop phase margin, deg | 60 or more | 77.8 | 69.9 | 78.6 | extracted core, `loop` |
-| count error over 40 pA to 60 nA, 64 periods, 12 mV across 12 mV / I, ratio | 1 or less | | 0.87 | | model, `model` |
+| loop phase margin, the smallest of the states below, deg | 60 or more | 78.7 | 69.9 | 78.7 | extracted core, `loop` |
+| count error over 40 pA to 60 nA, 64 periods, 12 mV across 12 mV / I, ratio | 1 or less | | 0.94 | | model, `model` |
 | model against its own conv_i, counts | 2 or less | 0 | 0 | 1 | model and extracted core, `model` |
 | magnitude error of the series-parallel load, % | 2 (stretch) | 0.41 | 0.41 | 0.41 | model, `model` |
 | logic bench failures | 0 | 0 | | | Icarus, `logic` |
@@ -67,23 +65,24 @@ doc/datasheet.md gives the same figures as a user guide.
 | worst setup and hold slack, ss_100C_1v60, 5% derate, ns | 0 or more | 0.571 | | | flow, `flow` |
 | worst setup and hold slack, ff_n40C_1v95, 5% derate, ns | 0 or more | 0.173 | | | flow, `flow` |
 
-The count error binds near 1 nA at ss_cold, where the 2-count floor meets 1% of reading. What
+The count error binds near 0.9 nA at ss_cold, where the 2-count floor meets 1% of reading. What
 sets it is the trim residual at its 0.25% limit, the rounding to an integer, the comparator
 offset, the buffer's DC at its 0.5 nA limit, the buffer's input resistance (which the trim on
 200 kOhm takes in as gain) and the buffer's current noise, which enters SUM undivided by the
 electrode (0.25 pA/rtHz at 390 Hz, 0.35 count rms over 64 periods at 40 pA). The OTA's voltage
-noise no longer reaches the electrode, so the count noise on 200 kOhm fell from 2.35 to 0.68
-counts rms. The sweep follows the specification's excitation, 12 mV across 12 mV / I, as the
+noise no longer reaches the electrode, so the count noise on 200 kOhm is 0.68 counts rms against
+2.35 without the buffer. The sweep follows the specification's excitation, 12 mV across 12 mV / I, as the
 thesis "CMOS Impedance Measurement Array for Cell Sensing" measured its linearity with 10 mV or
 more across a resistor chosen for each range (section 4.1.1).
 
 Capacitive electrodes, the ordinary case on skin, from the same run (the model bench's own
-transients at tt) and from `make sweeps` (sweeps/capacitive.toml, SIGNOFF PASS, same commit).
-Every window had OVR low.
+transients at tt) and from `make sweeps` on commit 55b46c4 (sweeps/capacitive.toml, SIGNOFF PASS),
+which had neither the summing-node capacitor nor the sixth extension packet. Every window had
+OVR low.
 
 | electrode at 12 mV, steady excitation | real count (ideal) | imaginary count (ideal) | source |
 |---|---|---|---|
-| pure 2.037 nF (60 nA), tt | 1 (0) | 196 (195.55) | extracted core, `model` |
+| pure 2.037 nF (60 nA), tt | 0 (0) | 196 (195.55) | extracted core, `model` |
 | pure 1 nF (29 nA), tt | 0 (0) | 96 (96.00) | extracted core, `model` |
 | pure 2.037 nF, ss_cold | 0 (0) | 197 (195.55) | extracted core, make sweeps |
 | pure 2.037 nF, ff_hot | 1 (0) | 196 (195.55) | extracted core, make sweeps |
@@ -94,31 +93,34 @@ Every window had OVR low.
 
 Before the buffer the pure 2.037 nF electrode read 16 and 220 with OVR high (extracted core,
 tt). The model reads the four windows at tt within 2 counts of the transistors (row
-`cap_model_agreement`, 2 counts, at its limit).
+`cap_model_agreement`, 1 count).
 
-The drawn core, from the CI run of commit 8fd2bf8 (signoff/integrator.toml, SIGNOFF PASS; the
-integrator and its benches have not changed since):
+The drawn core, with the summing-node capacitor, from the same CI run (signoff/integrator.toml,
+SIGNOFF PASS):
 
 | check or row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | DRC, Magic and KLayout | no error | no error | | | layout |
 | LVS, netgen | match | match | | | layout |
-| offset after correction, nominal devices, bench-side biases, mV | -0.5 to 0.5 | -0.123 | -0.092 | -0.160 | extracted, `integrator_offset` |
+| offset after correction, nominal devices, bench-side biases, mV | -0.5 to 0.5 | -0.123 | -0.091 | -0.160 | extracted, `integrator_offset` |
 | area, um2 | | 53,788 | | | layout |
 
-The project's own rows, from the whole sign-off run of 55b46c4:
+The project's own rows, from the same run:
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | imaginary count of a resistor, 200 kOhm at 12 mV | -0.5 to 0.5 | 0 | 0 | 0 | extracted core, `conv_q` |
 | capacitive windows with OVR high, of four | 0 | 0 | | | extracted core, `model` |
+| offset-sampling loop, buffer sampling, copier and connected, phase margin, deg | 60 or more | 92.5 | 69.9 | 100.8 | extracted core, `loop` |
+| integrating loop on a quiet clock, either flip phase, phase margin, deg | 60 or more | 78.7 | 72.1 | 78.7 | extracted core, `loop` |
+| integrating loop with an UP or DN packet, either flip phase, phase margin, deg | 60 or more | 79.0 | 72.4 | 79.2 | extracted core, `loop` |
 | count noise over 64 periods on 200 kOhm, counts rms | reported | | 0.68 | | model, noise estimate, `model` |
 | count noise over 64 periods at 40 pA, with the buffer and without, counts rms | reported | | 0.35 and 0.002 | | model, noise estimate, `model` |
-| stored-offset drift over 164 ms, mV | -0.03 to 0.03 | -0.0035 | -0.0011 | 0.0278 | extracted core, `hold` |
+| stored-offset drift over 164 ms, mV | -0.03 to 0.03 | -0.0030 | -0.0011 | 0.0281 | extracted core, `hold` |
 | IN less VCM in power-down with 60 nA flowing, mV | 0.5 or less | 0.004 | 0.008 | 0.003 | extracted core, `pd` |
 | IBIAS pin in power-down, V | 0.2 or less | 0.0022 | 0.0023 | 0.0023 | extracted core, `pd` |
 | IN less VCM from PD release to the first window, 60 nA flowing, mV | 25 or less | 1.4 | 2.5 | 1.9 | extracted core, `wake` |
-| step on SUM seen at IN per packet, mV | reported | 0.0003 | 0.012 | 0.0006 | extracted core, `conv_i` |
+| step on SUM seen at IN per packet, mV | reported | 0.013 | 0.012 | 0.0006 | extracted core, `conv_i` |
 | real count, 4.7 kOhm + 47 pF at 0.4 V (ideal 0.08) | -1.92 to 2.08 | 0 | | | extracted core, `conv_c_i` |
 | imaginary count, same electrode (ideal 150.40) | 148.40 to 152.40 | 151 | | | extracted core, `conv_c_q` |
 | input buffer's loop margin, bare pin / 47 pF / 2.04 nF, deg | 60 or more | 67.1 / 72.1 / 68.9 | 61.3 / 67.5 / 73.0 | 71.4 / 75.3 / 63.2 | schematic, `inbuf_loop` |
@@ -152,10 +154,11 @@ The project's own rows, from the whole sign-off run of 55b46c4:
 The planted faults: the Cos switches' AZ phases exchanged in both the netlist and the layout
 script (the drawn core's nominal offset row), a Cf unit's bottom plate tabbed to the wrong net in
 the layout script (LVS of the drawn core), a packet weighted by the flip phase of the clock
-before (logic bench), the buffer's compensating source sampled while ba is high instead of bz
-(its output DC with 60 nA through AZ, 16.9 nA at tt on a patched copy), and the buffer's bias
+before (logic bench, 188 failed checks), the buffer's compensating source sampled while ba is
+high instead of bz (its output DC with 60 nA through AZ, 23.3 nA at ss_cold), and the buffer's bias
 sample switches driven by pdb instead of ba, which lets the reference chain's noise into SUM and
-takes the model's count error at ss_cold from 0.87 to 1.22 (a patched copy of 7f48754). Each
+takes the model's count error at ss_cold from 0.94 to 1.27. These figures are from the faults of
+the CI run of 909cfb2. Each
 trim figure is mean - 3 sigma to mean + 3 sigma, and the trim codes of the 80 samples lie between
 -39 and +45 LSB of 0.024% on the 50 nA range and between -58 and +53 on the 12.5 nA range (the CI
 run of 81134f4; the reference and the trim bench have not changed since).
@@ -235,16 +238,16 @@ the last sign-off run's model benches and one `conv_wave` transistor run.
 A count is (2/pi) x 256 x N x Re{I} / Iref for a window of N periods (Im{I} in mode 1). It is
 positive for a current in phase with SYNC, or leading it. The counter sums the window's packets,
 and the residue that the window leaves on the integrator (up to 1.5 counts on a resistor) is
-measured before the count is published. In the 23 clocks after the window the flip alternates
+measured before the count is published. In the 25 clocks after the window the flip alternates
 every clock, so that the electrode's own charge cancels pairwise, and packets steered toward
 zero residue alternate with quiet clocks: full packets first, then, after one clock for the
 range switch, 12.5 nA packets (a quarter count on the 50 nA range). The decision in the middle of
 the last packet halves its step once more. With V the window's value in sixteenths of a count,
 the logic publishes COUNT = floor((V x (4096 + TRIM) + 32768) / 65536), the nearest count. At
 TRIM = 0 no value falls on an exact half, and a resistor's imaginary count lands on 0. COUNT never
-exceeds 17411 in magnitude on the 50 nA range and 17415 on the 12.5 nA range, reached at NPER = 64
+exceeds 17412 in magnitude on the 50 nA range and 17416 on the 12.5 nA range, reached at NPER = 64
 and TRIM = +255 with every packet of one weight (logic bench), so it never saturates. OVR also rises when the residue is beyond the extension's reach (more than
-about 6 counts). doc/datasheet.md is the user guide, with the timing, the trim procedure at test
+about 7 counts). doc/datasheet.md is the user guide, with the timing, the trim procedure at test
 and the characteristics at each corner.
 
 ## Operation
@@ -260,7 +263,9 @@ for the first 3) IN is parted from the buffer and tied to VCM, so the electrode'
 into VCM, while the buffer stores its amplifier's offset, holds its bias gates and samples its
 output's DC. In the last 2 the electrode drives the buffer again, while Cf is still reset, so
 that the reconnection is never counted. During AZ a snubber in the top cell damps the
-offset-sampling loop, whose summing node sees only current sources.
+offset-sampling loop, whose summing node sees only current sources. In the window a 0.5 pF
+capacitor from SUM to VSS in the core sets the integrating loop's feedback factor, so that the
+loop crosses near 4.5 MHz at every corner.
 
 You can run the excitation from SYNC, which suits resistive loads, or keep it running and
 release PD 14 clocks before its phase 0, which gives a reactive load its steady state from the
@@ -273,7 +278,7 @@ wake up empty. The ties on IN and OUT are released on the first CLK rise after P
 the amplifier has started. From PD falling to the first window, IN stays within 20 mV of VCM
 with 60 nA flowing, and the largest excursion lasts well under 1 us (row `wake_in_excursion`).
 
-VALID rises 23 clocks after the end of a window's last clock, at the end of the residue
+VALID rises 25 clocks after the end of a window's last clock, at the end of the residue
 extension, and stays high for one clock. Power-down or reset in a window or in those clocks drops
 the window: COUNT goes to 0 and VALID stays low. A
 change of RANGE, MODE, NPER or TRIM takes effect at the next offset sampling. Between windows the

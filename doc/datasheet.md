@@ -32,9 +32,11 @@ the electrode's capacitance, which dominates on skin, never loads the integrator
 Every figure below names its source: the model, the schematic, or the extracted core (the
 integrator with its OTA simulated from the Magic extraction of its layout, capacitance only,
 with the other blocks, the input buffer included, schematic and their estimated wire loads).
-Unless a row says otherwise, the figures come from a whole sign-off run of commit 55b46c4
-(`signoff run signoff/noniq.toml`, every row met), which the README's table of results also
-names, and the capacitive electrodes outside CI from `make sweeps` on the same commit.
+Unless a row says otherwise, the figures come from the CI run of commit 909cfb2 on a clean clone
+(`.ci/run`, which runs `signoff run` whole on signoff/noniq.toml and signoff/integrator.toml,
+every row met), which the README's table of results also names. The capacitive electrodes outside
+CI come from `make sweeps` on commit 55b46c4, before the summing-node capacitor and the sixth
+extension packet.
 
 ## Pins
 
@@ -99,9 +101,9 @@ The logic sums the window's packets in a counter, +phi for a DN packet and -phi 
 The window then leaves a residue of up to 1.5 counts on the integrator, which the logic measures
 before it publishes the count. After one quiet clock, the flip alternates at every clock, so
 that the electrode's own charge cancels pairwise, and packets steered toward zero residue
-alternate with quiet clocks: first full packets, until the residue changes sign or five have
+alternate with quiet clocks: first full packets, until the residue changes sign or six have
 flowed, then, after one quiet clock for the range switch, 12.5 nA packets (a quarter count on
-the 50 nA range) up to the 23rd clock. The decision in the middle of the last packet tells
+the 50 nA range) up to the 25th clock. The decision in the middle of the last packet tells
 whether half of it has crossed the residue, which places the residue within a sixteenth of a
 count. With V the window's value in sixteenths of a count (the counter, the full and quarter
 packets and that last half), the published count is
@@ -110,11 +112,11 @@ packets and that last half), the published count is
 
 which rounds to the nearest count. At TRIM = 0 no value falls on an exact half. On the 12.5 nA
 range there is no smaller unit, so every extension packet is one count and V carries quarters.
-COUNT never exceeds 17411 in magnitude on the 50 nA range and 17415 on the 12.5 nA range, reached
+COUNT never exceeds 17412 in magnitude on the 50 nA range and 17416 on the 12.5 nA range, reached
 at NPER = 64 and TRIM = +255 with every packet of one weight (logic bench), so it never
 saturates. OVR has two causes: a gross overrange, such as a shorted electrode, where one
 decision repeats for 112 clocks in the window, and a residue that the extension could not
-reach (more than about 6 counts). At 60 nA, 20% over the 50 nA range, it stays low.
+reach (more than about 7 counts). At 60 nA, 20% over the 50 nA range, it stays low.
 
 What the extension leaves is small on a resistor. Each strobe of the extension sees half a
 clock of the electrode current at the window's end (I x 5 us), which is zero on a resistor,
@@ -130,17 +132,17 @@ up to 0.1 count. The model carries all three.
 | PD falls to the first window (READY rises) | 14, plus up to 1 to meet an edge | 143 us at every corner (extracted core) |
 | offset sampling (AZ) before each window | 8 | 80 us |
 | idle period between windows, AZ included | 256 | 2.56 ms |
-| end of a window to VALID | 23 | 230 us |
+| end of a window to VALID | 25 | 250 us |
 | VALID high | 1 | 10 us |
 
 From PD falling, the logic takes 2 clocks to synchronise, holds the integrator in reset for 4
 clocks and samples the offset for 8. The first window starts at phase 0, 14 clocks after the
 first falling CLK edge that sees PD low. Windows then repeat, each followed by an idle period
 whose last 8 clocks sample the offset again, and the loop keeps running, uncounted, through the
-idle period so that SUM never leaves VCM. The 23 clocks to VALID are the residue extension,
-which takes the first 23 clocks of the idle period.
+idle period so that SUM never leaves VCM. The 25 clocks to VALID are the residue extension,
+which takes the first 25 clocks of the idle period.
 
-Power-down or reset in a window, or in the 23 clocks after it, drops that window: COUNT goes to 0
+Power-down or reset in a window, or in the 25 clocks after it, drops that window: COUNT goes to 0
 and VALID stays low. In power-down and reset IN and OUT are tied to VCM, so a reactive electrode
 keeps its operating point while the channel sleeps, and the ties are released on the first CLK
 rise after PD falls.
@@ -198,26 +200,27 @@ one reference unit.
 
 Counts are for one period on the 50 nA range at TRIM = 0, with the excitation following SYNC
 unless the load is marked steady. Where the limit column is empty the figure is reported only.
-The figures come from a whole sign-off run of commit 55b46c4 (`signoff run
-signoff/noniq.toml`) unless a row names another run.
+The figures come from the CI run of commit 909cfb2 unless a row names another run.
 
 | characteristic | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | real count, 200 kOhm at 12 mV (ideal 195.57) | 187.8 to 203.3 | 195 | 195 | 196 | extracted core |
 | the same, model from the corner's block figures | | 195 | 195 | 195 | model |
 | imaginary count, same input (ideal 0) | -3 to 3 | 0 | 0 | 0 | extracted core |
-| real count, 500 kOhm + (10 MOhm \|\| 2 nF), steady (ideal 66.70) | 64.1 to 69.3 | 66 | | | extracted core |
+| real count, 500 kOhm + (10 MOhm \|\| 2 nF), steady (ideal 66.70) | 64.1 to 69.3 | 67 | | | extracted core |
 | imaginary count, same load (ideal 26.94) | 24.0 to 29.9 | 27 | | | extracted core |
 | magnitude error of that load | 2% (stretch) | 0.41% | 0.41% | 0.41% | model |
 | real count, 4.7 kOhm + 47 pF at 0.4 V (ideal 0.08) | -1.92 to 2.08 | 0 | | | extracted core |
 | imaginary count, same electrode (ideal 150.40) | 148.40 to 152.40 | 151 | | | extracted core |
-| offset after correction, 40 samples, mV | -0.5 to 0.5 | -0.31 to 0.12 | -0.28 to 0.14 | | extracted core |
-| offset before correction, 40 samples, mV | | -14.5 to 16.8 | -15.3 to 17.0 | | extracted core |
-| offset after correction, nominal devices, mV | -0.5 to 0.5 | -0.123 | -0.092 | -0.160 | extracted core alone (signoff/integrator.toml, CI run of 8fd2bf8) |
-| stored-offset drift over 164 ms, mV | -0.03 to 0.03 | -0.0035 | -0.0011 | 0.0278 | extracted core |
+| offset after correction, 40 samples, mV | -0.5 to 0.5 | -0.33 to 0.11 | -0.29 to 0.14 | | extracted core |
+| offset before correction, 40 samples, mV | | -15.4 to 16.3 | -16.3 to 16.4 | | extracted core |
+| offset after correction, nominal devices, mV | -0.5 to 0.5 | -0.123 | -0.091 | -0.160 | extracted core alone (signoff/integrator.toml) |
+| stored-offset drift over 164 ms, mV | -0.03 to 0.03 | -0.0030 | -0.0011 | 0.0281 | extracted core |
 | OTA gain, OUT from 0.3 to 1.4 V, dB | 80 or more | 91.8 | 88.4 | 88.3 | schematic |
 | OTA gain, OUT from 0.27 to 1.43 V, dB | 70 or more | 87.2 | 84.8 | 82.3 | schematic |
-| offset-sampling and integrating loop margin, the smaller, deg | 60 or more | 77.8 | 69.9 | 78.6 | extracted core |
+| offset-sampling loop margin (AZ: buffer sampling, copier, connected), deg | 60 or more | 92.5 | 69.9 | 100.8 | extracted core |
+| integrating loop margin, quiet clock, either flip phase, deg | 60 or more | 78.7 | 72.1 | 78.7 | extracted core |
+| integrating loop margin, UP or DN packet flowing, either flip phase, deg | 60 or more | 79.0 | 72.4 | 79.2 | extracted core |
 | booster loop margins, nmos and pmos, deg | 60 or more | 81.9, 78.0 | 82.3, 77.5 | 81.3, 78.6 | schematic |
 | UP and DN packets against IREF, worst of both ranges | -0.3 to 0.3% | 0.078% | 0.091% | 0.075% | schematic |
 | range settling after a RANGE change, us | 80 or less | 10 | 10 | 10 | schematic |
@@ -279,7 +282,7 @@ core, tt, against 0 and 195.55).
 
 | electrode at 12 mV, steady excitation, one period | real count (ideal) | imaginary count (ideal) | source |
 |---|---|---|---|
-| pure 2.037 nF (60 nA), tt | 1 (0) | 196 (195.55) | extracted core, model bench |
+| pure 2.037 nF (60 nA), tt | 0 (0) | 196 (195.55) | extracted core, model bench |
 | pure 1 nF (29 nA), tt | 0 (0) | 96 (96.00) | extracted core, model bench |
 | pure 2.037 nF, ss_cold | 0 (0) | 197 (195.55) | extracted core, make sweeps |
 | pure 2.037 nF, ff_hot | 1 (0) | 196 (195.55) | extracted core, make sweeps |
@@ -317,8 +320,8 @@ signs, and finds TRIM as at test.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| count error ratio, limit 1 at ss_cold | 0.899 | 0.875 | 0.899 | model |
-| worst point | 257 against 254.71 (1.221 nA) | 192 against 190.25 (0.912 nA) | 257 against 254.71 (1.221 nA) | model |
+| count error ratio, limit 1 at ss_cold | 0.848 | 0.936 | 0.958 | model |
+| worst point | 169 against 167.30 (0.802 nA) | 194 against 192.13 (0.921 nA) | 193 against 191.08 (0.916 nA) | model |
 
 The error binds near 1 nA, where 200 counts meet the 2-count floor. Half a count there is the
 trim residual. TRIM, found on 200 kOhm, takes the buffer's input resistance in as gain, which
@@ -367,13 +370,13 @@ sunk to VSS in power-down, where the pin sits at about 2.2 mV at every corner; s
 
 The integrator core, its OTA included, is drawn: the input pair in common centroid (ABBA over
 BAAB with dummies), the mirrors interdigitated, the four Cf units and Cos in a 7 x 3 MIM array
-with dummies, and the clock phases in their own channel away from SUM and the held node.
+with dummies, SUM's 0.5 pF MIM beside the array, and the clock phases in their own channel away from SUM and the held node.
 
 | figure | value | source |
 |---|---|---|
-| area | 53,624 um2 (347 x 155 um) | layout |
+| area | 53,788 um2 (348 x 155 um) | layout |
 | DRC, Magic and KLayout | no error (antenna rules not run) | layout |
-| LVS, netgen | 63 devices and 22 ports match | layout |
+| LVS, netgen | 64 devices and 22 ports match | layout |
 
 ![integrator layout](plots/integrator_layout.png)
 

@@ -408,3 +408,26 @@ With the input buffer, SUM's movement no longer reaches the electrode, so the fi
 moving the count, and the fault was not caught (full sign-off run of 55b46c4). The model-moving
 fault now drives the buffer's bias sample switches from pdb instead of ba, so the reference
 chain's noise reaches SUM: count error 1.22 against 0.87 at ss_cold on a patched copy of 7f48754.
+
+## Integrating loop short of margin with the top cell's own load on SUM
+The loop bench put 0.5 pF on SUM in place of the reference source and the wiring, and kept the
+buffer sampling in its integrating states. With SUM loaded as the top cell loads it (reference
+source, buffer and the 20 fF wire estimate, benches/loop.py), the integrating loop crossed at
+8.56 MHz with 59.8 deg at ss_cold on a quiet clock of the extension (68.7 at tt). The feedback
+factor was near 1. A 0.5 pF MIM from SUM to VSS, drawn in the core, moves the crossing to about
+4.5 MHz. In the CI run of 909cfb2 the smallest margins at ss_cold are 69.9 deg for offset
+sampling, 72.1 on a quiet clock and 72.4 with a packet flowing. More capacitance costs the offset-sampling loop, whose crossing falls toward the
+snubber's zero (ss_cold, other blocks schematic): 0.35 pF gave 69.0 deg integrating and 73.1
+sampling, 0.5 pF 71.9 and 70.3, 2 pF 81.4 and 56.9. A capacitor on OUT instead gave 71.7 and
+69.9 at 0.5 pF, and 76.3 and 64.0 at 1 pF.
+
+## OVR on a 60 nA capacitive electrode after the SUM capacitor
+With the SUM capacitor, the pure 2.037 nF electrode in quadrature at tt read 196 (ideal 195.55)
+with OVR high. The window ended with 6.46 counts on Cf, and five full packets and six small ones
+reach about 6.5. Before, each flip kicked SUM to -372 mV and lost about 1% of the residue
+through the recovery, which brought it into reach. With 0.5 pF the kick is -220 mV, the full
+packets step 62 to 64 mV (62.5 ideal), and the small phase ended 0.06 count short. The
+extension now allows a sixth full packet and takes 25 clocks, which reaches about 7.4 counts. In the
+CI run of 909cfb2 all four capacitive windows at tt ended with OVR low (0 and 196 on 2.037 nF, 0
+and 96 on 1 nF). The model's count error at ss_cold reads 0.936 there, against 0.875 in the whole
+sign-off run of 1fe81cb before the sixth packet.

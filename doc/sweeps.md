@@ -66,6 +66,34 @@ core (the bench allows 90).
 
 ## Run time of the CI benches
 
+The CI run of commit 909cfb2 on a clean clone with an empty HOME took 212 CPU-minutes (12610 s
+user and 135 s system under /usr/bin/time) and 55 minutes of wall time on 8 cores. Both
+configurations ended SIGNOFF PASS with every planted fault caught. Each ngspice run took 1.3 to 1.7
+times as long as in the run of e242135 below, the benches that have not changed since (offset,
+wake, pd) as much as the others. The loop bench's nine decks a corner, new since, spanned about
+7 minutes of wall time in all (from its run folders' file times).
+The conv_i deck at tt from that run's folder took 293 s of CPU alone on the machine and 317 s with
+a second copy beside it, against 409 s in the CI run. ngspice's accounting of it gives 24,326 time
+points and 112,373 iterations, and 234 s of its 307 s of analysis in loading the devices. Elapsed
+time of each ngspice run, from its log (the model bench's transients by name):
+
+| bench | runs | each, s | total, min |
+|---|---|---|---|
+| model, conv_i | 3 | 421 | 21.1 |
+| conv_i | 3 | 409 | 20.5 |
+| conv_q | 3 | 376 | 18.8 |
+| offset | 80 | 7 | 9.4 |
+| model, the four capacitive windows at tt | 4 | 418 to 494 | 30.5 |
+| conv_rc_i | 1 | 485 | 8.1 |
+| conv_c_i | 1 | 441 | 7.3 |
+| conv_c_q | 1 | 434 | 7.2 |
+| conv_rc_q | 1 | 427 | 7.1 |
+| wake | 3 | 96 | 4.8 |
+| inbuf_offset | 81 | 3 | 3.7 |
+| pd | 3 | 32 | 1.6 |
+
+The planted faults took 495 s of wall time, most of it the model bench at ss_cold.
+
 The CI run of commit e242135 on a clean clone with an empty HOME, alone on the 8-core machine,
 took 132.7 CPU-minutes (7859 s user and 102 s system under /usr/bin/time) and 34 minutes of wall
 time, with the channel's sign-off on 4 cores and the drawn core's on 2 (.ci/run); both ended
@@ -424,31 +452,33 @@ and above it 14% larger than the old flip_area x q / Rs, because the excursion m
 
 ## Electrode current through the residue extension (DR-34)
 
-The electrode's current keeps flowing through the 23 extension clocks. Clock n has the flip
-w (-1)^n, with w the window's last flip, and the final strobe falls half way through clock 22.
+The electrode's current keeps flowing through the 25 extension clocks. Clock n has the flip
+w (-1)^n, with w the window's last flip, and the final strobe falls half way through clock 24.
 A constant current cancels pairwise, and a slope s moves q by s T^2 every two clocks: at 60 nA
-on a resistor at phase 0, 1.47 nA a clock, that is 0.32 count by clock 21, which is the drift
-of OUT that DR-34 read on conv_i. The last half clock adds the current at that point back, so
-the estimate carries only I(end) T/2 with the weight w, plus s T^2 / 8. The table gives it at
-60 nA from `model.sweep.extension_leftover` (tt figures, counts; a current at phase theta is
+on a resistor at phase 0, 1.47 nA a clock, that is 0.35 count by clock 23. The last half clock
+adds the current at that point back, so the estimate carries only I(end) T/2 with the weight w,
+plus s T^2 / 8. The table gives it at 60 nA from `model.sweep.extension_leftover` with the
+block figures of model/blocks/tt.json, on commit 95a20dc (counts; a current at phase theta is
 I sin(omega t + theta) from the window's start, and the window ends at the same phase).
 
 | phase, deg | 0 | 15 | 30 | 45 | 60 | 75 | 90 | 105 | 120 | 135 | 150 | 165 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| real | -0.003 | -0.158 | -0.302 | -0.425 | -0.520 | -0.579 | -0.598 | -0.577 | -0.516 | -0.421 | -0.296 | -0.152 |
-| beyond I(end) T/2 | -0.003 | -0.003 | -0.002 | -0.001 | 0.000 | 0.001 | 0.002 | 0.003 | 0.003 | 0.004 | 0.004 | 0.004 |
+| real | -0.003 | -0.158 | -0.302 | -0.425 | -0.519 | -0.578 | -0.598 | -0.577 | -0.516 | -0.421 | -0.296 | -0.152 |
+| beyond I(end) T/2 | -0.003 | -0.002 | -0.002 | -0.001 | 0.000 | 0.001 | 0.002 | 0.003 | 0.003 | 0.004 | 0.004 | 0.003 |
 
 The imaginary mode has the opposite sign, and each phase from 180 to 345 deg has the opposite
 sign of the phase 180 deg before it. The worst is 0.60 count, where the current peaks at the
 window's end. Of that, the slope leaves at most 0.004 count, so no reordering of the
 extension's flips is needed. The half clock itself cannot be cancelled by any order, because
-22 whole clocks of weight +-1 never sum to a half. It stays as the budgeted I x T/2 term. The
-ideal loop (model.blocks.ideal, 200 kOhm at 12 mV) publishes the window's charge plus this
-leftover within 0.07 count (the extension's 1/16 and a little more) at every phase from 0 to 90 deg and from 150 to 270 deg and at 330
-and 345 deg, in both modes. At 105 to 135 deg and 285 to 315 deg the window ends at the tail of
-the overload lobe, the whole lobe (3.17 pC, 6.3 counts) is left on Cf with the ordinary residue,
-and the ideal loop sets OVR. No passive electrode has its current there while the excitation
-follows SYNC, because its current leads the excitation by 0 to 90 deg.
+24 whole clocks of weight +-1 never sum to a half. It stays as the budgeted I x T/2 term.
+
+The ideal loop (model.blocks.ideal, 200 kOhm at 12 mV, every 15 deg, commit 95a20dc) publishes
+the window's charge plus this leftover within 0.07 count (the extension's 1/16 and a little
+more) at every phase in the real mode except 120 and 300 deg, and in the imaginary mode except
+105 to 135 and 285 to 315 deg. There the window ends at the tail of the overload lobe, the whole
+lobe (3.17 pC, 6.3 counts) is left on Cf with the ordinary residue, and the ideal loop sets OVR.
+No passive electrode has its current there while the excitation follows SYNC, because its
+current leads the excitation by 0 to 90 deg.
 
 ## The channel with the input buffer
 
