@@ -465,7 +465,7 @@ in both modes, worst +1.94 in quadrature on 10 kOhm + 2.037 nF, with or without 
      - A 100 kOhm and 10 pF snubber in the top cell, switched onto SUM during AZ only.
      - ``loop`` (the offset-sampling loop with the snubber and the buffer); ``cap_ovr_low``.
    * - R-12
-     - The integrating loop had 59.8 deg at ss_cold with the top cell's own load on SUM.
-     - The locked loop margin
-     - A 0.5 pF MIM from SUM to VSS in the core, and an extension reach of about 7.4 counts.
-     - ``loop`` and ``cap_ovr_low``.
+     - The integrating loop had 59.8 deg at ss_cold with SUM loaded by the top cell.
+     - Locked loop margin
+     - A 0.5 pF MIM from SUM to VSS, and a sixth full extension packet.
+     - ``loop`` and ``cap_ovr_low``
