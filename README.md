@@ -110,7 +110,7 @@ The project's own rows, from the same run:
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | imaginary count of a resistor, 200 kOhm at 12 mV | -0.5 to 0.5 | 0 | 0 | 0 | extracted core, `conv_q` |
-| capacitive windows with OVR high, of four | 0 | 0 | | | extracted core, `model` |
+| capacitive windows with OVR high, of four (2.037 nF and 1 nF, both modes) | 0 | 0 | | | extracted core, `model` |
 | offset-sampling loop, buffer sampling, copier and connected, phase margin, deg | 60 or more | 92.5 | 69.9 | 100.8 | extracted core, `loop` |
 | integrating loop on a quiet clock, either flip phase, phase margin, deg | 60 or more | 78.7 | 72.1 | 78.7 | extracted core, `loop` |
 | integrating loop with an UP or DN packet, either flip phase, phase margin, deg | 60 or more | 79.0 | 72.4 | 79.2 | extracted core, `loop` |

@@ -116,7 +116,9 @@ COUNT never exceeds 17412 in magnitude on the 50 nA range and 17416 on the 12.5 
 at NPER = 64 and TRIM = +255 with every packet of one weight (logic bench), so it never
 saturates. OVR has two causes: a gross overrange, such as a shorted electrode, where one
 decision repeats for 112 clocks in the window, and a residue that the extension could not
-reach (more than about 7 counts). At 60 nA, 20% over the 50 nA range, it stays low.
+reach (more than about 7 counts). At 60 nA, 20% over the 50 nA range, it stays low. A pure
+2.037 nF electrode at 12 mV (60 nA in quadrature, steady excitation) read 196 against 195.55 with
+OVR low at tt in the CI run of 909cfb2.
 
 What the extension leaves is small on a resistor. Each strobe of the extension sees half a
 clock of the electrode current at the window's end (I x 5 us), which is zero on a resistor,
@@ -214,7 +216,7 @@ The figures come from the CI run of commit 909cfb2 unless a row names another ru
 | imaginary count, same electrode (ideal 150.40) | 148.40 to 152.40 | 151 | | | extracted core |
 | offset after correction, 40 samples, mV | -0.5 to 0.5 | -0.33 to 0.11 | -0.29 to 0.14 | | extracted core |
 | offset before correction, 40 samples, mV | | -15.4 to 16.3 | -16.3 to 16.4 | | extracted core |
-| offset after correction, nominal devices, mV | -0.5 to 0.5 | -0.123 | -0.091 | -0.160 | extracted core alone (signoff/integrator.toml) |
+| offset after correction, nominal devices, mV | -0.5 to 0.5 | -0.123 | -0.091 | -0.160 | extracted core alone (signoff/integrator.toml, with the summing-node capacitor) |
 | stored-offset drift over 164 ms, mV | -0.03 to 0.03 | -0.0030 | -0.0011 | 0.0281 | extracted core |
 | OTA gain, OUT from 0.3 to 1.4 V, dB | 80 or more | 91.8 | 88.4 | 88.3 | schematic |
 | OTA gain, OUT from 0.27 to 1.43 V, dB | 70 or more | 87.2 | 84.8 | 82.3 | schematic |
@@ -370,7 +372,9 @@ sunk to VSS in power-down, where the pin sits at about 2.2 mV at every corner; s
 
 The integrator core, its OTA included, is drawn: the input pair in common centroid (ABBA over
 BAAB with dummies), the mirrors interdigitated, the four Cf units and Cos in a 7 x 3 MIM array
-with dummies, SUM's 0.5 pF MIM beside the array, and the clock phases in their own channel away from SUM and the held node.
+with dummies, SUM's 0.5 pF MIM beside the array, and the clock phases in their own channel away
+from SUM and the held node. The figures below are from signoff/integrator.toml in the CI run of
+909cfb2, which ended SIGNOFF PASS with the summing-node capacitor drawn.
 
 | figure | value | source |
 |---|---|---|
