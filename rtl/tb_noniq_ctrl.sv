@@ -1152,6 +1152,8 @@ module tb_noniq_ctrl;
 
     // Flag a residue beyond the extension's reach
     run_forced_residue("extension_reach_plus_5.3", 1'b0, 1'b0, 5.3, 0, VALUE_TOLERANCE, 0);
+    run_forced_residue("extension_reach_plus_6.9", 1'b0, 1'b0, 6.9, 0, VALUE_TOLERANCE, 0);
+    run_forced_residue("extension_reach_minus_6.9", 1'b1, 1'b0, -6.9, 0, VALUE_TOLERANCE, 0);
     run_forced_residue("extension_beyond_reach_plus_8", 1'b0, 1'b0, 8.0, 0, -1.0, 1);
     run_forced_residue("extension_beyond_reach_minus_8", 1'b1, 1'b0, -8.0, 0, -1.0, 1);
     run_forced_residue("extension_beyond_reach_plus_13_range1", 1'b0, 1'b1, 13.0, 0, -1.0, 1);
